@@ -1,0 +1,1 @@
+"""malift level-shifting cell library"""

@@ -1,0 +1,183 @@
+"""ma_lsdvf4_1 sizing judge tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import lsdvf4_sizing as sizing  # noqa: E402
+
+EDGE = sizing.EDGE_RISE
+RAIL = 3.6
+MEASURED = {"i_high": 1e-9, "i_low": 2e-9, "i_ref": 1e-4, "out_high": 3.6, "out_low": 0.0}
+
+
+def ramp(cross_at, rising=True):
+    """X crossing its 10 % level cross_at seconds after the rising edge of A."""
+    start, stop = (0.0, RAIL) if rising else (RAIL, 0.0)
+    level = 0.9 * RAIL if rising else 0.1 * RAIL
+    times = [0.0, EDGE, EDGE + cross_at, EDGE + cross_at + 1e-9, 60e-9]
+    values = [start, start, level, stop, stop]
+    return times, values
+
+
+def switching_wave(rise_at, fall_at):
+    times = [0.0, EDGE, EDGE + rise_at, EDGE + rise_at + 1e-10,
+             sizing.EDGE_FALL, sizing.EDGE_FALL + fall_at, sizing.EDGE_FALL + fall_at + 1e-10, 60e-9]
+    values = [0.0, 0.0, 0.9 * RAIL, RAIL, RAIL, 0.1 * RAIL, 0.0, 0.0]
+    return times, values
+
+
+# switching time
+def test_rise_just_inside_deadline():
+    times, values = ramp(9.99e-9)
+    delay = sizing.switch_delay(times, values, EDGE, RAIL, True)
+    assert delay == pytest.approx(9.99e-9)
+    assert sizing.in_time(delay)
+
+
+def test_rise_just_past_deadline():
+    times, values = ramp(10.01e-9)
+    assert not sizing.in_time(sizing.switch_delay(times, values, EDGE, RAIL, True))
+
+
+def test_fall_just_inside_and_past_deadline():
+    for cross_at, expected in ((9.99e-9, True), (10.01e-9, False)):
+        times, values = ramp(cross_at, rising=False)
+        assert sizing.in_time(sizing.switch_delay(times, values, EDGE, RAIL, False)) is expected
+
+
+def test_never_switching_is_none():
+    times, values = [0.0, 30e-9, 60e-9], [0.0, 3.0, 3.0]
+    assert sizing.switch_delay(times, values, EDGE, RAIL, True) is None
+    assert not sizing.in_time(None)
+
+
+def test_judge_fails_late_rise_and_passes_in_time():
+    print("judging a late and an in-time rise")
+    assert sizing.judge(MEASURED, *switching_wave(9.9e-9, 1e-9), RAIL)["passed"]
+    assert not sizing.judge(MEASURED, *switching_wave(10.1e-9, 1e-9), RAIL)["passed"]
+    assert not sizing.judge(MEASURED, *switching_wave(1e-9, 10.1e-9), RAIL)["passed"]
+
+
+# static current
+def test_static_share_just_below_and_above_limit():
+    wave = switching_wave(1e-9, 1e-9)
+    below = dict(MEASURED, i_high=-0.99e-6, i_ref=-1e-4)
+    above = dict(MEASURED, i_low=-1.01e-6, i_ref=-1e-4)
+    assert sizing.judge(below, *wave, RAIL)["passed"]
+    assert not sizing.judge(above, *wave, RAIL)["passed"]
+
+
+def test_static_share_takes_worse_state_in_both_orders():
+    assert sizing.static_share(3e-9, 5e-9, 1e-6) == pytest.approx(5e-3)
+    assert sizing.static_share(5e-9, 3e-9, 1e-6) == pytest.approx(5e-3)
+
+
+# worst over combinations
+def test_worst_picks_greatest_in_both_orders():
+    slow, fast = {"rise": 2e-9, "id": "slow"}, {"rise": 1e-9, "id": "fast"}
+    assert sizing.worst([slow, fast], "rise")["id"] == "slow"
+    assert sizing.worst([fast, slow], "rise")["id"] == "slow"
+
+
+def test_worst_picks_least_in_both_orders():
+    small, large = {"share": 1e-4, "id": "small"}, {"share": 2e-4, "id": "large"}
+    assert sizing.worst([small, large], "share", greatest=False)["id"] == "small"
+    assert sizing.worst([large, small], "share", greatest=False)["id"] == "small"
+
+
+def test_worst_ranks_never_above_any_delay():
+    stuck, slow = {"rise": None, "id": "stuck"}, {"rise": 9e-9, "id": "slow"}
+    assert sizing.worst([stuck, slow], "rise")["id"] == "stuck"
+    assert sizing.worst([slow, stuck], "rise")["id"] == "stuck"
+
+
+def test_worst_of_nothing_or_missing_key_fails():
+    with pytest.raises(sizing.JudgeError):
+        sizing.worst([], "rise")
+    with pytest.raises(sizing.JudgeError):
+        sizing.worst([{"fall": 1e-9}], "rise")
+
+
+# missing or garbled input
+def test_missing_measurement_fails():
+    measured = dict(MEASURED)
+    del measured["i_ref"]
+    with pytest.raises(sizing.JudgeError, match="i_ref"):
+        sizing.judge(measured, *switching_wave(1e-9, 1e-9), RAIL)
+
+
+def test_nan_or_zero_current_fails():
+    with pytest.raises(sizing.JudgeError):
+        sizing.static_share(math.nan, 1e-9, 1e-4)
+    with pytest.raises(sizing.JudgeError):
+        sizing.static_share(1e-9, 1e-9, 0.0)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(x)\n 0.0 0.0\n 1e-9 3.6e\n")
+    with pytest.raises(sizing.JudgeError, match="cannot read"):
+        sizing.read_wave(path)
+
+
+def test_missing_or_empty_waveform_fails(tmp_path):
+    with pytest.raises(sizing.JudgeError, match="missing"):
+        sizing.read_wave(tmp_path / "wave.txt")
+    (tmp_path / "wave.txt").write_text(" time v(x)\n")
+    with pytest.raises(sizing.JudgeError, match="empty"):
+        sizing.read_wave(tmp_path / "wave.txt")
+
+
+def test_nan_in_waveform_fails():
+    with pytest.raises(sizing.JudgeError, match="NaN"):
+        sizing.crossing([0.0, 1e-9], [0.0, math.nan], 0.0, 1.0, True)
+
+
+def test_garbled_cdl_fails(tmp_path):
+    path = tmp_path / "bad.cdl"
+    path.write_text(".SUBCKT ma_lsdvf4_1 X A VDD VDDH VSS\nM1 p VDD an VSS sg13_lv_nmos m=2 w=1u l=130n ng=1\n.ENDS\n")
+    with pytest.raises(sizing.JudgeError, match="cannot read device line"):
+        sizing.read_cdl(path)
+
+
+# cell view and mismatch
+def test_cdl_is_the_chosen_step_and_fits_fingers():
+    devices = sizing.read_cdl()
+    sizing.check_chosen(devices)
+    assert "m=" not in sizing.CDL.read_text()
+    for name, device in devices.items():
+        count, width = sizing.fingers(device["model"], device["w"])
+        assert width <= sizing.FINGER_LIMIT[device["model"][-4:]], name
+        assert count * width == pytest.approx(device["w"]), name
+
+
+def test_fingers_just_past_limit():
+    assert sizing.fingers("sg13_hv_nmos", 0.90) == (1, 0.90)
+    assert sizing.fingers("sg13_hv_nmos", 0.91) == (2, 0.455)
+    assert sizing.fingers("sg13_hv_pmos", 2.80) == (2, 1.40)
+    assert sizing.fingers("sg13_hv_pmos", 2.81)[0] == 3
+
+
+def test_mismatch_sigma_follows_kit_scaling():
+    sigma = sizing.mismatch_sigma("sg13_hv_nmos", 2.70, 0.45)
+    assert sigma == pytest.approx(0.007 / math.sqrt(2.70 * 0.45))
+
+
+def test_gate_offsets_cover_the_fight():
+    devices = sizing.read_cdl()
+    offsets = sizing.gate_offsets(devices, "rise", 3.0)
+    assert set(offsets) == {"M1", "M1C", "M3"}
+    assert all(shift > 0 for shift in offsets.values())
+
+
+def test_ngspice_smoke(tmp_path, monkeypatch):
+    print("running the chosen size at sf, -40 C, 1.08 V, 3.6 V")
+    monkeypatch.setattr(sizing, "RUN", tmp_path)
+    devices = sizing.read_cdl()
+    result = sizing.simulate("smoke", devices, ("sf", -40, 1.08, 3.6))
+    assert result["passed"]

@@ -34,7 +34,8 @@ ISLAND_Y = (THICK_N_TOP + tech.NW_TO_NACT["hv"], H - THICK_N_TOP - tech.NW_TO_NA
 ISLAND_P_Y = ISLAND_Y[0] + tech.NW_OVER_PACT["hv"]
 RAIL_CLEAR = template.VDD_RAIL[0] - tech.M1_SPACE - tech.M1_END
 EDGE = 0.22
-TGO_Y = (template.SUBSTRATE_TIES[0][1] + tech.TGO_OVER_ACT, template.SUBSTRATE_TIES[1][0] - tech.TGO_OVER_ACT)
+# ThickGateOx keeps half of TGO.e from the top and bottom edges, as from the sides
+TGO_Y = (tech.TGO_WIDTH / 2, H - tech.TGO_WIDTH / 2)
 
 
 class Half:

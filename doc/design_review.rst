@@ -1,0 +1,238 @@
+Design review
+=============
+
+The malift plan was checked twice before its cells were built. The design
+review of the architecture found nine failures (DR-1 to DR-9), and the plan was
+fixed. A second review of the plan raised five further cases. This page carries
+both forward. For each finding it gives the fix and the test or run that covers
+it, so you can see which findings a run already addresses and which wait for a
+later part. A later part is named by its step in the architecture, section
+"Order of work".
+
+A case marked "not built yet" has no test yet. Its rule is recorded here, and
+the case must stand as a row of the pending list (the architecture, section
+"Sign-off"). A case is marked "held" or "wrong" only where a run shows it, and
+no case on this page is.
+
+Findings of the design review
+-----------------------------
+
+The failing cases, severities and fixes below follow the design review of the
+architecture (sections "Serious" and "Minor").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-1
+     - With M3 at 0.50/0.40 um and 1 um pull-downs, ``out`` of ma_lsdvf4_1
+       stays high when A rises (ss, 125 C, 1.08 V, 3.6 V), X never rises and
+       VDDH draws static current. M1C sets the pull-down's strength.
+     - serious
+     - The sizing study starts from M3 at L of 1.5 um or more and pull-downs
+       of 2 to 4 um, and keeps a case one step below the chosen size.
+     - The schematic sizing run of ma_lsdvf4_1 swept tt, ss, sf, fs and ff at
+       -40 C and 125 C, VDD of 1.08 V and 1.32 V and VDDH of 3.0 V and 3.6 V on
+       the hand-written CDL. These are schematic runs, not extracted ones. The
+       chosen size (M1C 2.70/0.45 um, M3 0.30/1.50 um) passes all 40
+       combinations. The step below (M1C 1.80/0.45 um, M3 0.30/0.75 um) fails
+       at sf, -40 C, 1.08 V and 3.6 V, where X reaches 90 % of VDDH 10.79 ns
+       after the edge against a limit of 10 ns (ma_lsdvf4_1 schematic sizing,
+       sections "Ladder of sizes" and "Failing cases").
+
+       The margins bench on the extracted cell, its spec row and the fault
+       that plants the undersized converter are not built yet (part 2).
+   * - DR-2
+     - A DVF4 with M3 at 0.15/0.5 um switches at ss and 125 C but sticks at
+       sf and -40 C (1.08 V, 3.6 V). The thick PMOS threshold grows in the
+       cold while the 1.2 V gate drive gains little, and no specification
+       corner reaches that point.
+     - serious
+     - The margins bench sweeps process, temperature, VDD and VDDH and counts
+       failures of the converters, the slave write, the reset and the scan
+       out, and locked rows require zero failures. The contention rows run at
+       -40 C and 125 C.
+     - The schematic sizing run of DR-1 includes sf and ss at -40 C, 1.08 V
+       and 3.6 V, and the chosen size passes both.
+
+       The margins bench at these combinations on the extracted cell and its
+       spec row are not built yet (part 2). The slave write, reset and scan
+       out cases come with the flops (part 3).
+   * - DR-3
+     - A thick PMOS supplied from VDD inside the VDDH-tied NWell barely
+       conducts at ss and 125 C, so SO takes 482 ns to rise into 5 fF. With
+       VDDH off, its junctions feed about 74 uA into the unpowered VDDH net.
+     - serious
+     - A DCVS down-shifter (thick NMOS pull-downs gated by the slave nodes,
+       cross-coupled thin PMOS at VDD) drives SO and the enable flop's hold
+       path, and no device supplied from VDD sits in the 3.3 V island.
+     - Not built yet. The margins bench's SO and hold-path cases at ss hot and
+       cold come with the flops (parts 3 and 7), the sequencing bench with
+       part 2, and ``signoff`` logic at ss with ma_sdfrls_1 (part 3).
+   * - DR-4
+     - The stress rows read every bench's waveforms, so upset strikes (130 to
+       187 % of VDD) and the 3.6 V contention runs failed them, and a maximum
+       over no waveforms read 0 %.
+     - serious
+     - The stress bench runs its own functional transients at the corner's
+       supplies and at 1.32 V and 3.6 V, normalises each run to its applied
+       supply, adds absolute rows against the ratings, and fails on a missing
+       device class or an empty run.
+     - Not built yet (the stress bench, part 2). The bench at 3.6 V must pass,
+       an empty run must fail, and a fault that moves M1C's gate to VDDH must
+       fail the thin-oxide row.
+   * - DR-5
+     - A 500 fC strike on the kit flop's master node while CLK is low leaves Q
+       unchanged, so every node had a search that could not conclude and
+       coverage could not reach 90 %.
+     - serious
+     - Critical charge is found in each latch's holding phase. The
+       transparent-phase strike peaks a fixed time before the closing edge,
+       and "no upset up to 500 fC" is a concluded bound. Coverage counts
+       holding-phase searches.
+     - Not built yet (the upset bench, part 5). The upset bench runs on
+       sg13g2_dfrbp_1 and ma_dfrls_1 and prints its coverage figure.
+   * - DR-6
+     - About 800 searched constraint points per corner at ten bisection steps
+       each, and 0.28 to 0.65 s per kit-flop transient, give 42 to 107 minutes
+       on two cores before the other stages. A 50 ps step moved clock-to-Q by
+       9 ps, so a coarse step cannot buy the time back.
+     - serious
+     - One ngspice process per table, constraint searches seeded from the
+       neighbouring point, a step of 5 ps or less near edges, upset runs of
+       about 5 ns, 3 by 3 constraint grids where needed, and a project budget
+       of 50 minutes.
+     - Not built yet (the characteriser, part 2, and CI timing). CI prints the
+       minutes of every stage and the seconds of one transient of the
+       extracted ma_sdfrls_1 (part 3).
+   * - DR-7
+     - ThickGateOx 0.27 um from each side left 0.54 um between two abutted
+       malift cells, below the 0.86 um of TGO.e.
+     - minor
+     - A ThickGateOx side margin of 0.43 um, and 0.86 um for thick N+Activ
+       within the NWell band (NW.d1 against a kit neighbour's NWell).
+     - The abutment check of ``signoff run signoff/malift.toml`` covers
+       ma_tapdh and ma_lsdvf4_1. It abuts every pair of the two cells in every
+       flip, and each of them with the kit cells sg13g2_inv_1, sg13g2_nand2_1
+       and sg13g2_dfrbp_1. The flops join it with their parts.
+   * - DR-8
+     - The longchannel table set raw factors beside normalised delays, so 1.48
+       stood next to a normalised 1.00.
+     - minor
+     - The table prints raw (1.48, 2.04, 3.2) and normalised (1.00, 1.38,
+       2.16) factors, and only normalised ones are compared.
+     - Not built yet (the longchannel unit test, part 2). The unit test
+       recomputes both sets of factors.
+   * - DR-9
+     - OpenROAD makes the ``ma_dh`` rows alternate R0 and MX, and the placer
+       moved a cell with ``SYMMETRY Y`` off the MX rows, so every second
+       double row was unusable. A stripe pitch of 7.56 um fed no cell over
+       half the rows.
+     - minor
+     - ``SYMMETRY X Y``, Metal3 VDDH stripes at a pitch of 15.12 um at both
+       strap heights, and a strap of 0.50 um.
+     - The site ``ma_dh`` is declared ``SYMMETRY X Y`` in its LEF, and so is
+       the LEF of every cell (ma_tapdh and ma_lsdvf4_1).
+
+       The block run that places malift cells in both orientations and
+       reports the Metal3 tracks lost to VDDH is not built yet (part 4).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 13 52
+
+   * - case
+     - the case in brief
+     - status
+     - rule, and where it lives
+   * - 1
+     - An upset is judged from Q after the struck phase and after the next
+       active edge. A strike that flips the slave while it holds (CLK low)
+       changes Q at once, but the next rising edge writes the master's data
+       into the slave again, so both samples can match the run without the
+       strike and the upset is missed.
+     - not built yet (the upset bench, part 5)
+     - Q is also compared within the struck holding phase, after it settles
+       and before the next clock edge. A lasting difference at any sample
+       point counts as an upset. The rule lives on this page until the upset
+       bench is built.
+   * - 2
+     - The sequential arcs are setup, hold, clock-to-Q, recovery and removal.
+       No minimum pulse width or period is given, so a clock or reset pulse
+       too short to win the slave's ratioed fight passes timing.
+     - not built yet (the sequential Liberty, parts 3 and 7)
+     - Minimum pulse widths for CLK high and low, RESET_B and SET_B, and a
+       minimum period for ma_edfrls_1, are given in the Liberty and in the
+       Verilog timing checks. The rule lives on this page until the
+       sequential Liberty is built.
+   * - 3
+     - The Liberty corners are the specification's tt and ss corners, but the
+       ratioed fights are slowest with slow NMOS, VDD at 1.08 V, VDDH at
+       3.6 V and -40 C. No timing view describes the cells at that point.
+     - not built yet (the Liberty, parts 2 and 3)
+     - An extra Liberty corner with slow NMOS (the slower of ss and sf) at
+       VDD 1.08 V, VDDH 3.60 V and -40 C is made for every converter and flop,
+       besides the specification's corners. The rule lives on this page until
+       the Liberty is built.
+
+       The schematic sizing run of ma_lsdvf4_1 gives the chosen size's
+       rising delay (A to X at 90 % of VDDH) as 1.24 ns at sf, -40 C, 1.08 V
+       and 3.6 V, against 1.19 ns at the specification's slow corner (ss,
+       125 C, 1.08 V, 3.0 V). The cold slow-NMOS point is slower by 0.05 ns
+       (4 %). At ss, -40 C, 1.08 V and 3.6 V, the slower of ss and sf there,
+       the rising delay is 1.42 ns (19 % above the slow corner). The falling
+       delay (A to X within 10 % of VSS) is 1.20 ns at sf and 1.35 ns at ss at
+       the cold point, against 2.35 ns at the slow corner, so the slow corner
+       stays the worse one for that edge. These are schematic figures.
+   * - 4
+     - The required fault plants a converter one sizing step below the chosen
+       size and must fail the margins bench. That pins the chosen size to one
+       step above failure, and the sweep moves only global process, so local
+       mismatch is not seen.
+     - partly handled
+     - The schematic sizing study keeps the fixed undersized case of DR-1,
+       which fails at all 40 combinations, apart from the one-step-weaker
+       case, which fails only at sf, -40 C, 1.08 V and 3.6 V (10.79 ns against
+       10 ns). It also shifts the thresholds of the fighting devices of each
+       edge by 3 sigma of local mismatch in the adverse direction at sf and
+       ss, -40 C, 1.08 V, 3.6 V and at ss, 125 C, 1.08 V, 3.0 V and 3.6 V. The
+       chosen size passes every one of these runs, and also at 6 and 12
+       sigma (ma_lsdvf4_1 schematic sizing, sections "Failing cases" and
+       "Local mismatch").
+
+       The shifts leave out mismatch of the current factor and of width and
+       length, the input and output inverters, the other combinations, a
+       Monte Carlo run with the kit's mismatch sections, and the extracted
+       cell.
+
+       The margins bench with mismatch and the fault entry that plants the
+       fixed undersized size are not built yet (part 2). Their rule lives on
+       this page, and the runs above live in the sizing study.
+   * - 5
+     - The race bench runs only at the two specification corners, but the
+       timing of ``clki`` against the master's new data shifts with process,
+       temperature and both supplies, so a race elsewhere in the sweep is not
+       seen.
+     - not built yet (the race bench, part 3)
+     - The race bench runs over the margins bench's full sweep of process,
+       temperature, VDD and VDDH and counts every disturbance. The rule lives
+       on this page until the race bench is built.
+
+What was run
+------------
+
+Every figure on this page comes from the schematic sizing run of ma_lsdvf4_1
+(``.venv/bin/python benches/lsdvf4_sizing.py --mismatch``), as given in
+ma_lsdvf4_1 schematic sizing. The falling delays of case 3 at the cold point
+were read from that run's results (``build/lsdvf4_sizing/results.json``),
+because the sizing study prints only the slowest fall. The symmetry of the site
+and the cells was read from their LEF. No simulation, extraction or ``signoff
+run`` was made for this page.

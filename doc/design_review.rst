@@ -10,8 +10,9 @@ later part. A later part is named by its step in the architecture, section
 "Order of work".
 
 A case marked "not built yet" has no test yet. Its rule is recorded here, and
-the case must stand as a row of the pending list (the architecture, section
-"Sign-off"). A case is marked "held" or "wrong" only where a run shows it, and
+the case stands as a row of the pending list, ``signoff/pending`` (rows
+``library:rule:*``, ``library:fault:*`` and ``library:bench:*``). A case is
+marked "held" or "wrong" only where a run shows it, and
 no case on this page is.
 
 Findings of the design review

@@ -1,0 +1,55 @@
+# malift
+
+malift is a library of double-height level-shifting cells for the IHP SG13G2
+process. Its cells take data from 1.2 V core logic and drive 3.3 V outputs, so a
+core register can control pad-side logic directly. The cells sit in the rows of
+the kit's `sg13g2_stdcell` library and abut its cells. They are meant for space
+electronics, so their storage nodes are to be characterised for single-event
+upsets.
+
+| cell | function | state |
+|---|---|---|
+| `ma_lsdvf4_1` | X = A, DVF4 up-converter from VDD (1.2 V) to VDDH (3.3 V) | layout, CDL, LEF, functional Verilog |
+| `ma_tapdh` | double-height well tap and row end | layout, CDL, LEF, Verilog |
+
+Every other cell of the plan, and every view, bench and fault not built yet,
+stands in `signoff/pending`.
+
+## Commands
+
+On a fresh machine two commands do all the set-up and the work:
+
+- `make` installs the pinned Python packages into `.venv`, generates every
+  cell's layout (`build/gds/`), writes its LEF and runs `signoff`.
+- `make test` runs the unit tests, rebuilds the views, checks each layout
+  against the double-height template and runs the whole `signoff run`.
+
+`make test` is the test command of CI (`.ci/run`).
+
+## What you need
+
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice, Magic, Netgen and
+  KLayout.
+- `signoff`, the sign-off command of the machine. The project needs it and
+  never changes it. Only a run whose last line is `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- Python 3.11 with `venv`. The layouts are generated with PDKMaster,
+  c4m-pdk-ihpsg13g2 (its technology gives the rules and layers) and klayout.db
+  (`malift/`). c4m-flexcell is installed with them.
+
+ngspice needs `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck.
+`malift/spice.py` sets both up for every run.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| `malift/` | technology handle, template, device drawing, cell generators, LEF writer, template check, ngspice runner |
+| `cells/NAME/` | the views of one cell: hand-written CDL, generated LEF, Verilog |
+| `cells/ma_dh.lef` | the site `ma_dh`, 0.48 by 7.56 um |
+| `benches/` | the sizing study of ma_lsdvf4_1 |
+| `signoff/` | configuration, locked limits, pending list |
+| `doc/` | template, sizing study, design review |
+| `tests/` | unit tests, own inputs (`cases/`), deliberate-bug patches (`faults/`) |
+
+GDS, extraction output and waveforms stay in `build/` and are never committed.

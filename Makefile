@@ -3,7 +3,7 @@
 PYTHON := .venv/bin/python
 CELLS := ma_tapdh ma_lsdvf4_1
 GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/ma_dh.lef
 SOURCES := $(wildcard malift/*.py)
 
 .SECONDEXPANSION:
@@ -25,18 +25,24 @@ build/gds/%.gds: malift/cells/%.py $(SOURCES) | $(PYTHON)
 	@mkdir -p build/gds
 	$(PYTHON) -m malift.cells.$* --out $@
 
-views: lef cells/ma_dh.lef
+# the LEF files are built in build/lef; views copies them to cells/, where they are committed
+views: lef
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	cp build/lef/ma_dh.lef cells/ma_dh.lef
 
 lef: $(LEF)
 
-cells/ma_tapdh/ma_tapdh.lef: build/gds/ma_tapdh.gds cells/ma_tapdh/ma_tapdh.cdl malift/lef.py
+build/lef/ma_tapdh.lef: build/gds/ma_tapdh.gds cells/ma_tapdh/ma_tapdh.cdl malift/lef.py
+	@mkdir -p build/lef
 	$(PYTHON) -m malift.lef --gds $< --cell ma_tapdh --cdl cells/ma_tapdh/ma_tapdh.cdl --out $@ --class welltap
 
-cells/%.lef: build/gds/$$(notdir $$*).gds cells/%.cdl malift/lef.py
-	$(PYTHON) -m malift.lef --gds $< --cell $(notdir $*) --cdl cells/$*.cdl --out $@
-
-cells/ma_dh.lef: malift/lef.py | $(PYTHON)
+build/lef/ma_dh.lef: malift/lef.py | $(PYTHON)
+	@mkdir -p build/lef
 	$(PYTHON) -m malift.lef --site --out $@
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl malift/lef.py
+	@mkdir -p build/lef
+	$(PYTHON) -m malift.lef --gds $< --cell $* --cdl cells/$*/$*.cdl --out $@
 
 templatecheck: $(GDS)
 	for cell in $(CELLS); do $(PYTHON) -m malift.templatecheck build/gds/$$cell.gds $$cell || exit 1; done
@@ -47,7 +53,7 @@ signoff: views
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: unit views templatecheck
+test: unit lef templatecheck
 	signoff run signoff/malift.toml
 
 clean:

@@ -38,8 +38,9 @@ Chosen sizes
 ------------
 
 The hand-written CDL of the cell holds one line per device with its total
-width. The layout draws each device as equal parallel fingers of at most
-0.90 um for an NMOS and 1.40 um for a PMOS, as follows.
+width. The layout draws each device as equal parallel fingers, whose split is
+given in the section Layout below. LVS merges parallel fingers, so only the
+totals are compared.
 
 ====== ============ ================ ======= ======= ============ ======
 device type         gate, drain,     W total fingers W per finger L (um)
@@ -48,17 +49,17 @@ device type         gate, drain,     W total fingers W per finger L (um)
 MN0    sg13_lv_nmos A, an, VSS       0.74    1       0.74         0.13
 MP0    sg13_lv_pmos A, an, VDD       1.12    1       1.12         0.13
 M1     sg13_lv_nmos VDD, p, an       2.70    3       0.90         0.13
-M1C    sg13_hv_nmos VDD, out, p      2.70    3       0.90         0.45
+M1C    sg13_hv_nmos VDD, out, p      2.70    4       0.675        0.45
 M2     sg13_lv_nmos an, q, VSS       2.70    3       0.90         0.13
-M2C    sg13_hv_nmos VDD, xi, q       2.70    3       0.90         0.45
+M2C    sg13_hv_nmos VDD, xi, q       2.70    4       0.675        0.45
 M3     sg13_hv_pmos xi, out, VDDH    0.30    1       0.30         1.50
 M4     sg13_hv_pmos out, xi, VDDH    0.30    1       0.30         2.00
-MN1    sg13_hv_nmos out, X, VSS      1.80    2       0.90         0.45
+MN1    sg13_hv_nmos out, X, VSS      1.80    3       0.60         0.45
 MP1    sg13_hv_pmos out, X, VDDH     2.80    2       1.40         0.40
 ====== ============ ================ ======= ======= ============ ======
 
 Every NMOS body is at VSS, the thin PMOS body at VDD and every thick PMOS body
-at VDDH. The cell has 20 fingers in all. The output inverter has the size of
+at VDDH. The cell has 22 fingers in all. The output inverter has the size of
 the kit's two-finger inverters in thick oxide. Its drive of 50 fF was not
 simulated in this study.
 
@@ -268,12 +269,119 @@ The mismatch runs leave out the following:
 * any combination other than the four above,
 * a statistical (Monte Carlo) run with the kit's ``*_mismatch`` sections.
 
+Second method
+-------------
+
+The study reports two kinds of figure, the delay of X after each edge of A and
+the cell's static VDDH current as a share of the reference inverter's. Each kind
+was compared once with a second method at two combinations: tt, 25 C, 1.2 V and
+3.3 V, and the chosen size's slowest rise of the sweep (ss, 125 C, 1.08 V and
+3.6 V, taken from the study's stored results). The comparison is meant to catch
+a factor of 2 or a swapped edge or sense, not small model differences.
+
+For the delays, the script ``benches/lsdvf4_crosscheck.py`` simulates the cell
+in a deck of its own. It includes the CDL as written, drives A with a pulse
+source with the study's edges and loads X with the study's 10 fF. It writes
+v(A) and v(X) and finds each edge of A from its 10 % and 90 % crossings,
+extrapolated back to the start of the ramp. The rise is the delay from the
+rising edge of A to X at 90 % of VDDH, and the fall is the delay from the
+falling edge of A to X at 10 % of VDDH, which are the study's definitions. X
+must be low when A rises and high when A falls, so an inverted X fails. The
+same deck also measures both delays with the ngspice ``meas`` command. The
+study computes its delays in Python from its own waveform of X rather than
+with ``meas``, so its deck and judging code are rerun unchanged at both
+combinations. The Python figure must agree within 10 % with the study's figure
+and with the ``meas`` figure, and at the second combination also with the
+stored result.
+
+===================== ==== ========== =========== ========== ===========
+combination           edge study (ns) own deck,   own deck,  stored
+(VDD/VDDH)                            Python (ns) meas (ns)  result (ns)
+===================== ==== ========== =========== ========== ===========
+tt, 25 C, 1.2/3.3 V   rise 0.649      0.649       0.649      not run
+tt, 25 C, 1.2/3.3 V   fall 1.394      1.394       1.394      not run
+ss, 125 C, 1.08/3.6 V rise 1.499      1.499       1.499      1.499
+ss, 125 C, 1.08/3.6 V fall 2.097      2.097       2.097      2.097
+===================== ==== ========== =========== ========== ===========
+
+The figures agree to every printed digit, because both decks simulate the same
+netlist with the same models and time step. This comparison therefore checks
+the measuring code, the stimulus and the sense of the edges, not the simulator.
+
+For the static current, the reference inverter's VDDH current (input at VDD,
+output near VDDH) is worked out with the square law. Each device of the
+reference inverter is simulated alone in a DC sweep of its gate, at the same
+size, corner, temperature and supply. The NMOS has its drain at VDDH, and its
+threshold and gain factor come from the steepest tangent of the square root of
+its drain current against its gate voltage. The PMOS works in its linear region
+in the inverter, so it is swept with its drain 0.1 V below its source, and its
+threshold and gain factor come from the steepest tangent of its drain current.
+The output voltage at which the two square-law currents are equal is then found
+by bisection. The script requires the NMOS to be in saturation at that point,
+and in both combinations it is, with the PMOS in its linear region. The ratio of
+the hand current to the study's simulated current must lie between 0.6 and 1.6.
+The PMOS threshold is given as a magnitude.
+
+===================== ======= ========= ======= ========= ======== ======= ========= =====
+combination           NMOS Vt NMOS gain PMOS Vt PMOS gain hand out hand    simulated ratio
+(VDD/VDDH)            (V)     (uA/V2)   (V)     (uA/V2)   (V)      current current
+                                                                   (uA)    (uA)
+===================== ======= ========= ======= ========= ======== ======= ========= =====
+tt, 25 C, 1.2/3.3 V   0.528   549       0.651   358       3.04     123.9   113.7     1.09
+ss, 125 C, 1.08/3.6 V 0.520   325       0.597   258       3.49     51.0    49.9      1.02
+===================== ======= ========= ======= ========= ======== ======= ========= =====
+
+Every comparison passes at both combinations. The hand output voltages were not
+compared with the simulation. The cell's own static current, the numerator of
+the share, was not compared with a second method, and neither were the delays
+at any other combination or step.
+
+These figures were made by the run ``.venv/bin/python
+benches/lsdvf4_crosscheck.py`` from the repository's top folder. It prints each
+figure as ``name = number``, keeps its decks and logs under
+``build/lsdvf4_crosscheck/`` and exits with a non-zero status when a comparison
+fails or a measurement or waveform is missing. It takes about 2 s on two
+threads and needs the study's stored results. Its unit tests run without
+ngspice in well under a second:
+
+.. code-block:: sh
+
+   .venv/bin/python -m pytest tests/test_lsdvf4_crosscheck.py
+
+Layout
+------
+
+The generator ``malift/cells/ma_lsdvf4_1.py`` draws the cell in the
+double-height template (see the template page). It reads the kit's rules and
+layers from the PDKMaster technology of c4m-pdk-ihpsg13g2, takes each finger's
+gate and Activ overhangs from PDKMaster's own device layout, and composes the
+cell with klayout.db. c4m-flexcell was not used for this cell, because its
+canvas builds single-height cells with one supply and cannot hold a 3.3 V
+NWell island with its own ThickGateOx region and VDDH strap.
+
+The cell is 25 sites wide (12.00 by 7.56 um, 90.72 um\ :sup:`2`). The thin
+devices sit at the left: the input inverter and M2 in the lower half, M1 in
+the upper half. M2C (lower) and M1C (upper) follow under ThickGateOx, with
+their gates tied to the VDD rail through poly contacts in the gap between the
+1.2 V NWell and the 3.3 V island. The island holds M4 and MP1 below the VDD
+rail, M3 above it, and the VDDH tie, which reaches the Metal3 strap through a
+Via1 and Via2 stack. The thick NMOS fingers are 0.675 um (M1C, M2C) and
+0.60 um (MN1) wide rather than 0.90 um, the widest NMOS finger the study allowed, because the thick
+NMOS Activ must keep NW.d1 (0.62 um) from the island, and the island needs room
+for MP1's 1.40 um fingers below the VDD rail and M3 above it. MP1's fingers run
+under the VDD rail and are contacted below it only.
+
+``signoff run signoff/malift.toml`` passes the cell's drc, abutment, lvs, pex,
+lef, original and logic items, and the template check
+(``make templatecheck``) passes all its items. The extracted cell has not yet
+been simulated by any bench of the project.
+
 What was not run
 ----------------
 
 These are schematic runs. The following were not part of this study:
 
-* the extracted cell, which the margins bench judges once the layout exists,
+* the extracted cell, which the margins bench judges once that bench is built,
 * the drive of the output inverter into 50 fF and the input capacitance of A,
 * the voltages across each device, which the stress bench checks,
 * the fault that deletes M4.

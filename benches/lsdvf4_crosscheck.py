@@ -1,0 +1,433 @@
+"""ma_lsdvf4_1 sizing cross-check"""
+
+import argparse
+import bisect
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from malift import spice  # noqa: E402
+import lsdvf4_sizing as sizing  # noqa: E402
+
+RUN = ROOT / "build" / "lsdvf4_crosscheck"
+STUDY = sizing.RUN / "results.json"
+CHOSEN = f"step{sizing.CHOSEN_STEP}"
+
+NOMINAL = ("tt", 25, 1.2, 3.3)
+RISE_LEVEL = 0.9
+FALL_LEVEL = 0.1
+DELAY_TOLERANCE = 0.10
+RATIO_LOW = 0.6
+RATIO_HIGH = 1.6
+SWEEP_STEP = 0.01
+LINEAR_DRAIN = 0.1
+JOBS = 2
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# waveforms
+def read_wrdata(path, scale, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise CheckError(f"{path}: wrdata file missing")
+    lines = path.read_text().splitlines()
+    expected = [scale] + list(columns)
+    if not lines or [field.lower() for field in lines[0].split()] != expected:
+        raise CheckError(f"{path}: header is not {' '.join(expected)}")
+
+    table = [[] for _ in expected]
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise CheckError(f"{path}: cannot read {line!r}") from None
+        if len(row) != len(expected) or not all(map(math.isfinite, row)):
+            raise CheckError(f"{path}: cannot read {line!r}")
+        for column, value in zip(table, row):
+            column.append(value)
+    if len(table[0]) < 2:
+        raise CheckError(f"{path}: fewer than two rows")
+    if any(later < earlier for earlier, later in zip(table[0], table[0][1:])):
+        raise CheckError(f"{path}: {scale} goes backwards")
+    return table
+
+
+def value_at(times, values, time):
+    if len(times) != len(values) or len(times) < 2:
+        raise CheckError("waveform times and values do not match")
+    if not times[0] <= time <= times[-1]:
+        raise CheckError(f"{time:.4g} s is outside the waveform")
+    i = bisect.bisect_right(times, time)
+    if i == len(times):
+        return values[-1]
+    t0, t1, v0, v1 = times[i - 1], times[i], values[i - 1], values[i]
+    return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+
+def crossing(times, values, level, rising, start=0.0):
+    """First time after start when the waveform passes level, or None if it never does."""
+    sign = 1.0 if rising else -1.0
+    before = value_at(times, values, start)
+    if sign * (before - level) >= 0:
+        raise CheckError(f"waveform is already past {level:.4g} V at {start:.4g} s")
+    t0, v0 = start, before
+    for t1, v1 in zip(times, values):
+        if t1 <= start:
+            continue
+        if sign * (v1 - level) >= 0:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        t0, v0 = t1, v1
+    return None
+
+
+def edge(times, values, rail, rising, start=0.0):
+    """Start and end of a linear edge of A, extrapolated from its 10 % and 90 % crossings."""
+    near, far = (0.1 * rail, 0.9 * rail) if rising else (0.9 * rail, 0.1 * rail)
+    first = crossing(times, values, near, rising, start)
+    second = None if first is None else crossing(times, values, far, rising, first)
+    if second is None:
+        raise CheckError(f"A has no {'rising' if rising else 'falling'} edge after {start:.4g} s")
+    return first - (second - first) / 8, second + (second - first) / 8
+
+
+def delays(times, a, x, vdd, vddh):
+    """Delay from each edge of A to X within 10 % of the rail that A's edge points to."""
+    rise_edge, high = edge(times, a, vdd, True)
+    fall_edge, _ = edge(times, a, vdd, False, high)
+
+    # check that X follows A
+    if value_at(times, x, rise_edge) > FALL_LEVEL * vddh:
+        raise CheckError("X is not low when A rises, so X does not follow A")
+    rise_cross = crossing(times, x, RISE_LEVEL * vddh, True, rise_edge)
+    if rise_cross is None or rise_cross >= fall_edge:
+        raise CheckError("X does not rise to 90 % of VDDH before A falls")
+    if value_at(times, x, fall_edge) < RISE_LEVEL * vddh:
+        raise CheckError("X is not high when A falls, so X does not follow A")
+    fall_cross = crossing(times, x, FALL_LEVEL * vddh, False, fall_edge)
+    if fall_cross is None:
+        raise CheckError("X does not fall to 10 % of VDDH after A falls")
+
+    return {"rise": rise_cross - rise_edge, "fall": fall_cross - fall_edge}
+
+
+# comparisons
+def agrees(value, reference, tolerance=DELAY_TOLERANCE):
+    if value is None or reference is None:
+        return False
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference <= 0:
+        return False
+    return abs(value - reference) <= tolerance * reference
+
+
+def ratio_within(ratio, low=RATIO_LOW, high=RATIO_HIGH):
+    return ratio is not None and math.isfinite(ratio) and low <= ratio <= high
+
+
+# square law
+def square_law(gain, threshold, gate, drain):
+    """Drain current of a long-channel MOSFET with gate and drain voltages taken from its source."""
+    overdrive = gate - threshold
+    if overdrive <= 0 or drain <= 0:
+        return 0.0
+    if drain >= overdrive:
+        return gain / 2 * overdrive ** 2
+    return gain * (overdrive * drain - drain ** 2 / 2)
+
+
+def inverter_point(nmos, pmos, vin, vddh):
+    """Output voltage and supply current of an inverter whose devices follow the square law."""
+    (gain_n, threshold_n), (gain_p, threshold_p) = nmos, pmos
+    if vin <= threshold_n or vddh - vin <= threshold_p:
+        raise CheckError("the square law leaves one device of the inverter off")
+
+    # bisect the output where the two currents meet
+    low, high = 0.0, vddh
+    for _ in range(200):
+        out = (low + high) / 2
+        pull_down = square_law(gain_n, threshold_n, vin, out)
+        pull_up = square_law(gain_p, threshold_p, vddh - vin, vddh - out)
+        if pull_down > pull_up:
+            high = out
+        else:
+            low = out
+    out = (low + high) / 2
+    current = square_law(gain_n, threshold_n, vin, out)
+    return {
+        "out": out, "current": current,
+        "nmos_saturated": out >= vin - threshold_n,
+        "pmos_saturated": vddh - out >= vddh - vin - threshold_p,
+    }
+
+
+def fit_saturation(gates, currents):
+    """Threshold and gain factor from the steepest tangent of sqrt(Id) against Vgs."""
+    if len(gates) != len(currents) or len(gates) < 5:
+        raise CheckError("saturation sweep too short")
+    roots = [math.sqrt(max(current, 0.0)) for current in currents]
+    slopes = [(roots[i + 1] - roots[i - 1]) / (gates[i + 1] - gates[i - 1])
+              for i in range(1, len(gates) - 1)]
+    steepest = max(range(len(slopes)), key=slopes.__getitem__)
+    slope, i = slopes[steepest], steepest + 1
+    if slope <= 0:
+        raise CheckError("saturation sweep never turns on")
+    return {"threshold": gates[i] - roots[i] / slope, "gain": 2 * slope ** 2}
+
+
+def fit_linear(gates, currents, drain):
+    """Threshold and gain factor from the steepest tangent of Id against Vgs at a small Vds."""
+    if len(gates) != len(currents) or len(gates) < 5:
+        raise CheckError("linear sweep too short")
+    slopes = [(currents[i + 1] - currents[i - 1]) / (gates[i + 1] - gates[i - 1])
+              for i in range(1, len(gates) - 1)]
+    steepest = max(range(len(slopes)), key=slopes.__getitem__)
+    slope, i = slopes[steepest], steepest + 1
+    if slope <= 0:
+        raise CheckError("linear sweep never turns on")
+    return {"threshold": gates[i] - currents[i] / slope - drain / 2, "gain": slope / drain}
+
+
+# decks
+def cdl_devices(path=sizing.CDL):
+    """Device lines of the cell's CDL, keyed by instance name."""
+    devices = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("M"):
+            devices[line.split()[0]] = line
+    if "MN1" not in devices or "MP1" not in devices:
+        raise CheckError(f"{path}: output inverter MN1 and MP1 not found")
+    return devices
+
+
+def cell_netlist(path=sizing.CDL):
+    """The cell's CDL with each device called as the kit's MOS subcircuit."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        lines.append("X" + line if line.startswith("M") else line)
+    return "\n".join(lines) + "\n"
+
+
+def transient_deck(combo):
+    process, temperature, vdd, vddh = combo
+    width = sizing.EDGE_FALL - sizing.EDGE_RISE - sizing.EDGE_TIME
+    return f"""* ma_lsdvf4_1 cross-check transient, {process} {temperature} C VDD {vdd} V VDDH {vddh} V
+.lib cornerMOSlv.lib mos_{process}
+.lib cornerMOShv.lib mos_{process}
+.temp {temperature}
+.include ma_lsdvf4_1.sp
+
+* supplies and input
+Vss vss 0 0
+Vdd vdd 0 {vdd}
+Vddh vddh 0 {vddh}
+Vin a 0 pulse(0 {vdd} {sizing.EDGE_RISE} {sizing.EDGE_TIME} {sizing.EDGE_TIME} {width} 1)
+Xdut x a vdd vddh vss ma_lsdvf4_1
+Cx x 0 {sizing.LOAD}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p {sizing.STOP} 0 20p
+meas tran rise_meas trig at={sizing.EDGE_RISE} targ v(x) val={RISE_LEVEL * vddh} rise=1
+meas tran fall_meas trig at={sizing.EDGE_FALL} targ v(x) val={FALL_LEVEL * vddh} fall=1
+wrdata cell.txt v(a) v(x)
+.endc
+.end
+"""
+
+
+def device_deck(combo, devices):
+    process, temperature, vdd, vddh = combo
+    nmos = devices["MN1"].split()[5:]
+    pmos = devices["MP1"].split()[5:]
+    return f"""* ma_lsdvf4_1 cross-check reference devices, {process} {temperature} C VDDH {vddh} V
+.lib cornerMOShv.lib mos_{process}
+.temp {temperature}
+
+* NMOS with its drain at VDDH
+Vgn gn 0 0
+Vdn dn 0 {vddh}
+XMN1 dn gn 0 0 {' '.join(nmos)}
+
+* PMOS with its drain {LINEAR_DRAIN} V below its source
+Vsp sp 0 {vddh}
+Vgp sp gp 0
+Vdp dp 0 {vddh - LINEAR_DRAIN}
+XMP1 dp gp sp sp {' '.join(pmos)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vgn 0 {vddh} {SWEEP_STEP}
+wrdata nmos.txt i(Vdn)
+dc Vgp 0 {vddh} {SWEEP_STEP}
+wrdata pmos.txt i(Vdp)
+.endc
+.end
+"""
+
+
+def folder_name(combo):
+    process, temperature, vdd, vddh = combo
+    return f"{process}_{temperature}C_{vdd}V_{vddh}V"
+
+
+# simulations
+def run_study(combo):
+    """The sizing study's own deck and judge, run in this check's folder."""
+    devices = sizing.read_cdl()
+    sizing.check_chosen(devices)
+    folder = RUN / "study" / folder_name(combo)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    measured = spice.run(
+        sizing.deck(devices, combo, title="ma_lsdvf4_1 cross-check of the sizing deck"),
+        folder, ["i_high", "i_low", "i_ref", "out_high", "out_low"],
+        deck_name="lsdvf4.cir", timeout=300,
+    )
+    times, values = sizing.read_wave(folder / "wave.txt")
+    result = sizing.judge(measured, times, values, combo[3])
+    result["i_ref"] = measured["i_ref"]
+    return result
+
+
+def run_transient(combo):
+    process, temperature, vdd, vddh = combo
+    folder = RUN / "transient" / folder_name(combo)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.txt").unlink(missing_ok=True)
+    (folder / "ma_lsdvf4_1.sp").write_text(cell_netlist())
+    measured = spice.run(transient_deck(combo), folder, ["rise_meas", "fall_meas"],
+                         deck_name="transient.cir", timeout=300)
+    times, a, x = read_wrdata(folder / "cell.txt", "time", ["v(a)", "v(x)"])
+    result = delays(times, a, x, vdd, vddh)
+    result.update(rise_meas=measured["rise_meas"], fall_meas=measured["fall_meas"])
+    return result
+
+
+def run_devices(combo):
+    process, temperature, vdd, vddh = combo
+    folder = RUN / "devices" / folder_name(combo)
+    for name in ("nmos.txt", "pmos.txt"):
+        (folder / name).unlink(missing_ok=True)
+    spice.run(device_deck(combo, cdl_devices()), folder, [], deck_name="devices.cir", timeout=120)
+    gates_n, drain_n = read_wrdata(folder / "nmos.txt", "v-sweep", ["i(vdn)"])
+    gates_p, drain_p = read_wrdata(folder / "pmos.txt", "v-sweep", ["i(vdp)"])
+
+    # take currents into each drain, which must be positive once the device is on
+    nmos_current = [-current for current in drain_n]
+    pmos_current = list(drain_p)
+    if nmos_current[-1] <= 0 or pmos_current[-1] <= 0:
+        raise CheckError(f"{folder}: a device current has the wrong sign")
+    nmos = fit_saturation(gates_n, nmos_current)
+    pmos = fit_linear(gates_p, pmos_current, LINEAR_DRAIN)
+    point = inverter_point((nmos["gain"], nmos["threshold"]), (pmos["gain"], pmos["threshold"]), vdd, vddh)
+    return {"nmos": nmos, "pmos": pmos, "point": point}
+
+
+def stored_worst_rise(path=STUDY):
+    if not Path(path).exists():
+        raise CheckError(f"{path}: sizing results missing, run benches/lsdvf4_sizing.py first")
+    own = [result for result in json.loads(Path(path).read_text()) if result.get("case") == CHOSEN]
+    if not own:
+        raise CheckError(f"{path}: no results for {CHOSEN}")
+    return sizing.worst(own, "rise")
+
+
+# report
+def figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise CheckError(f"{name} missing")
+    print(f"{name} = {value:.5g}", flush=True)
+
+
+def compare(label, study, transient, devices, stored=None):
+    """Print one combination's figures and return the comparisons that fail."""
+    failures = []
+    for edge in ("rise", "fall"):
+        python, meas, own = transient[edge], transient[f"{edge}_meas"], study[edge]
+        figure(f"{label}_{edge}_study_ns", own * 1e9 if own is not None else None)
+        figure(f"{label}_{edge}_python_ns", python * 1e9)
+        figure(f"{label}_{edge}_meas_ns", meas * 1e9)
+        if stored is not None:
+            figure(f"{label}_{edge}_stored_ns", stored[edge] * 1e9 if stored[edge] is not None else None)
+        references = {"study": own, "meas": meas}
+        if stored is not None:
+            references["stored"] = stored[edge]
+        for name, reference in references.items():
+            if not agrees(python, reference):
+                failures.append(f"{label} {edge}: Python {python * 1e9:.3f} ns and {name} "
+                                f"differ by more than {DELAY_TOLERANCE:.0%}")
+
+    nmos, pmos, point = devices["nmos"], devices["pmos"], devices["point"]
+    figure(f"{label}_vtn_V", nmos["threshold"])
+    figure(f"{label}_kn_uA_per_V2", nmos["gain"] * 1e6)
+    figure(f"{label}_vtp_V", pmos["threshold"])
+    figure(f"{label}_kp_uA_per_V2", pmos["gain"] * 1e6)
+    figure(f"{label}_out_hand_V", point["out"])
+    figure(f"{label}_iref_hand_uA", point["current"] * 1e6)
+    figure(f"{label}_iref_sim_uA", -study["i_ref"] * 1e6)
+    if study["i_ref"] >= 0:
+        failures.append(f"{label}: the reference inverter's VDDH source sinks current")
+        return failures
+    ratio = point["current"] / -study["i_ref"]
+    figure(f"{label}_iref_ratio", ratio)
+    if not point["nmos_saturated"]:
+        failures.append(f"{label}: the square law does not put the NMOS in saturation")
+    if not ratio_within(ratio):
+        failures.append(f"{label}: hand and simulated reference current differ by a ratio of "
+                        f"{ratio:.3f}, outside {RATIO_LOW} to {RATIO_HIGH}")
+    return failures
+
+
+def crosscheck():
+    worst = stored_worst_rise()
+    points = {"nominal": NOMINAL, "worst_rise": tuple(worst["combo"])}
+    for label, combo in points.items():
+        print(f"{label}: {' '.join(map(str, combo))}", flush=True)
+
+    # run every deck
+    jobs = [(label, kind, combo) for label, combo in points.items()
+            for kind in ("study", "transient", "devices")]
+    runners = {"study": run_study, "transient": run_transient, "devices": run_devices}
+    print(f"running {len(jobs)} decks in {RUN} on {JOBS} threads", flush=True)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        done = list(pool.map(lambda job: runners[job[1]](job[2]), jobs))
+    results = {(label, kind): result for (label, kind, _), result in zip(jobs, done)}
+
+    # compare each combination
+    failures = []
+    for label in points:
+        stored = worst if label == "worst_rise" else None
+        failures += compare(label, results[label, "study"], results[label, "transient"],
+                            results[label, "devices"], stored)
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Second-method check of the ma_lsdvf4_1 sizing figures")
+    parser.parse_args()
+    try:
+        failures = crosscheck()
+    except (CheckError, sizing.JudgeError, spice.SpiceError) as error:
+        print(f"FAIL {error}", flush=True)
+        return 1
+    for failure in failures:
+        print(f"FAIL {failure}", flush=True)
+    if failures:
+        return 1
+    print("every comparison passes", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -170,30 +170,28 @@ def inverter_point(nmos, pmos, vin, vddh):
     }
 
 
-def fit_saturation(gates, currents):
-    """Threshold and gain factor from the steepest tangent of sqrt(Id) against Vgs."""
-    if len(gates) != len(currents) or len(gates) < 5:
-        raise CheckError("saturation sweep too short")
-    roots = [math.sqrt(max(current, 0.0)) for current in currents]
-    slopes = [(roots[i + 1] - roots[i - 1]) / (gates[i + 1] - gates[i - 1])
+def steepest_tangent(gates, values, sweep):
+    """Slope and index of the steepest central difference of values against the gate voltage."""
+    if len(gates) != len(values) or len(gates) < 5:
+        raise CheckError(f"{sweep} sweep too short")
+    slopes = [(values[i + 1] - values[i - 1]) / (gates[i + 1] - gates[i - 1])
               for i in range(1, len(gates) - 1)]
     steepest = max(range(len(slopes)), key=slopes.__getitem__)
-    slope, i = slopes[steepest], steepest + 1
-    if slope <= 0:
-        raise CheckError("saturation sweep never turns on")
+    if slopes[steepest] <= 0:
+        raise CheckError(f"{sweep} sweep never turns on")
+    return slopes[steepest], steepest + 1
+
+
+def fit_saturation(gates, currents):
+    """Threshold and gain factor from the steepest tangent of sqrt(Id) against Vgs."""
+    roots = [math.sqrt(max(current, 0.0)) for current in currents]
+    slope, i = steepest_tangent(gates, roots, "saturation")
     return {"threshold": gates[i] - roots[i] / slope, "gain": 2 * slope ** 2}
 
 
 def fit_linear(gates, currents, drain):
     """Threshold and gain factor from the steepest tangent of Id against Vgs at a small Vds."""
-    if len(gates) != len(currents) or len(gates) < 5:
-        raise CheckError("linear sweep too short")
-    slopes = [(currents[i + 1] - currents[i - 1]) / (gates[i + 1] - gates[i - 1])
-              for i in range(1, len(gates) - 1)]
-    steepest = max(range(len(slopes)), key=slopes.__getitem__)
-    slope, i = slopes[steepest], steepest + 1
-    if slope <= 0:
-        raise CheckError("linear sweep never turns on")
+    slope, i = steepest_tangent(gates, currents, "linear")
     return {"threshold": gates[i] - currents[i] / slope - drain / 2, "gain": slope / drain}
 
 

@@ -359,16 +359,18 @@ cell with klayout.db. c4m-flexcell was not used for this cell, because its
 canvas builds single-height cells with one supply and cannot hold a 3.3 V
 NWell island with its own ThickGateOx region and VDDH strap.
 
-The cell is 25 sites wide (12.00 by 7.56 um, 90.72 um\ :sup:`2`). The thin
+The cell is 25 sites wide (12.00 by 7.56 um, 90.72 um\ :sup:`2`, the figure
+``ma_lsdvf4_1.area_um2`` of ``signoff run signoff/malift.toml``). The thin
 devices sit at the left: the input inverter and M2 in the lower half, M1 in
 the upper half. M2C (lower) and M1C (upper) follow under ThickGateOx, with
 their gates tied to the VDD rail through poly contacts in the gap between the
 1.2 V NWell and the 3.3 V island. The island holds M4 and MP1 below the VDD
 rail, M3 above it, and the VDDH tie, which reaches the Metal3 strap through a
 Via1 and Via2 stack. The thick NMOS fingers are 0.675 um (M1C, M2C) and
-0.60 um (MN1) wide rather than 0.90 um, the widest NMOS finger the study allowed, because the thick
-NMOS Activ must keep NW.d1 (0.62 um) from the island, and the island needs room
-for MP1's 1.40 um fingers below the VDD rail and M3 above it. MP1's fingers run
+0.60 um (MN1) wide rather than 0.90 um, the widest NMOS finger the study
+allowed, because the thick NMOS Activ must keep NW.d1 (0.62 um) from the
+island, and the island needs room for MP1's 1.40 um fingers below the VDD rail
+and M3 above it. MP1's fingers run
 under the VDD rail and are contacted below it only.
 
 ``signoff run signoff/malift.toml`` passes the cell's drc, abutment, lvs, pex,

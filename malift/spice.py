@@ -6,14 +6,43 @@ import shutil
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path("/opt/pdk")
 PDK = "ihp-sg13g2"
-SPICEINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+# the forms in which ngspice reports a failure, on stdout or stderr
+ERROR_LINES = [re.compile(pattern, re.IGNORECASE) for pattern in (
+    r"^\s*error\b",
+    r"^\s*fatal\b",
+    r"^\s*expression err",
+    r"^\s*meas(ure)?\s.*\bfailed!\s*$",
+    r"\btimestep too small\b",
+    r"\bsimulation\(s\) aborted\b",
+    r"\bsimulation interrupted due to error\b",
+)]
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def kit():
+    """The kit's folder under the caller's PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SpiceError(f"PDK_ROOT is not set; it must name the folder that holds {PDK}")
+    folder = Path(root) / PDK
+    if not spiceinit_path(folder).is_file():
+        raise SpiceError(f"no {PDK} kit under PDK_ROOT={root}: {spiceinit_path(folder)} is missing")
+    return folder
+
+
+def spiceinit_path(folder):
+    return folder / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def models():
+    """The kit's ngspice model folder."""
+    return kit() / "libs.tech" / "ngspice" / "models"
 
 
 def parse(text, names, deck="deck"):
@@ -37,26 +66,37 @@ def parse(text, names, deck="deck"):
     return values
 
 
-def check(text, deck="deck"):
+def first_error(text):
+    """The first line of text in one of ngspice's error forms, or None."""
     for line in text.splitlines():
-        lowered = line.lower()
-        if "error" in lowered or "failed" in lowered:
-            raise SpiceError(f"{deck}: ngspice reported {line.strip()!r}")
+        if any(pattern.search(line) for pattern in ERROR_LINES):
+            return line.strip()
+    return None
+
+
+def check(text, deck="deck", log=None):
+    line = first_error(text)
+    if line is not None:
+        where = "" if log is None else f" (log {log})"
+        raise SpiceError(f"{deck}: ngspice reported {line!r}{where}")
 
 
 def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
     """Write and run one deck in folder, and return the named values."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / deck_name
     names = [name.lower() for name in names]
+    spiceinit = spiceinit_path(kit()).read_text()
 
     # write the deck and a one-thread copy of the kit's .spiceinit
-    deck.write_text(deck_text)
-    spiceinit = SPICEINIT.read_text()
-    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        deck.write_text(deck_text)
+        (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
+    except OSError as error:
+        raise SpiceError(f"{deck}: cannot write the run folder {folder}: {error.strerror or error}") from None
 
-    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT))
+    env = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
     if path is not None:
         env["PATH"] = path
     binary = shutil.which("ngspice", path=env.get("PATH", ""))
@@ -64,6 +104,7 @@ def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
         raise SpiceError(f"{deck}: ngspice not found on PATH")
 
     # run with a hang guard
+    log = folder / (deck.stem + ".log")
     try:
         result = subprocess.run(
             [binary, "-b", deck.name], cwd=folder, env=env,
@@ -72,9 +113,11 @@ def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{deck}: ngspice did not finish within {timeout} s") from None
     output = result.stdout + "\n" + result.stderr
-    (folder / (deck.stem + ".log")).write_text(output)
+    log.write_text(output)
 
     if result.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}")
-    check(output, deck)
+        line = first_error(output)
+        said = "no error line in its output" if line is None else repr(line)
+        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}, {said} (log {log})")
+    check(output, deck, log)
     return parse(output, names, deck)

@@ -36,15 +36,67 @@ def test_missing_measurement_in_real_run(tmp_path):
 
 
 def test_failed_meas_raises(tmp_path):
+    # match the runner's own words, since the test's folder name holds "failed" too
     deck = RC_DECK.replace("v(out)=0.5", "v(out)=2")
-    with pytest.raises(spice.SpiceError, match="failed"):
+    message = r"rc.cir: ngspice reported 'meas tran t_half when v\(out\)=2 rise=1 failed!' \(log .*rc.log\)"
+    with pytest.raises(spice.SpiceError, match=message):
         spice.run(deck, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
 
 
-def test_simulator_error_raises(tmp_path):
+def test_simulator_error_quotes_ngspice_and_log(tmp_path):
     deck = RC_DECK.replace("C1 out 0 1p", "X1 out 0 no_such_subckt")
-    with pytest.raises(spice.SpiceError, match="rc.cir: ngspice exited with 1"):
+    message = (r"rc.cir: ngspice exited with 1, 'Error: unknown subckt: x1 out 0 no_such_subckt' "
+               r"\(log .*rc.log\)")
+    with pytest.raises(spice.SpiceError, match=message):
         spice.run(deck, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
+    assert "unknown subckt" in (tmp_path / "rc.log").read_text()
+
+
+def test_error_words_in_names_and_title_pass(tmp_path):
+    print("running a deck whose title and measurement hold the words error and failed")
+    deck = RC_DECK.replace("RC step for the runner test", "RC step, failed and error in the title")
+    deck = deck.replace("v_end", "v_error")
+    values = spice.run(deck, tmp_path, ["v_error"], deck_name="rc.cir", timeout=60)
+    assert values["v_error"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_callers_pdk_root_is_used(tmp_path, monkeypatch):
+    print("running the RC deck on a copy of the kit's ngspice set-up under another PDK_ROOT")
+    real = spice.kit() / "libs.tech" / "ngspice"
+    copy = tmp_path / "kit" / spice.PDK / "libs.tech" / "ngspice"
+    copy.mkdir(parents=True)
+    for name in ("osdi", "models"):
+        (copy / name).symlink_to(real / name)
+    (copy / ".spiceinit").write_text((real / ".spiceinit").read_text() + "\n* copy for the runner test\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    # ngspice expands an environment variable only after "=" in an echo
+    deck = RC_DECK.replace(".endc", "echo pdk_root_seen=$PDK_ROOT\n.endc")
+    spice.run(deck, tmp_path / "run", ["v_end"], deck_name="rc.cir", timeout=60)
+    assert "* copy for the runner test" in (tmp_path / "run" / ".spiceinit").read_text()
+    assert f"pdk_root_seen={tmp_path / 'kit'}" in (tmp_path / "run" / "rc.log").read_text()
+
+
+@pytest.mark.parametrize("root", ["missing", "empty"])
+def test_pdk_root_without_the_kit_fails(tmp_path, monkeypatch, root):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
+    with pytest.raises(spice.SpiceError, match=f"no ihp-sg13g2 kit under PDK_ROOT={tmp_path / root}: .*spiceinit is missing"):
+        spice.run(RC_DECK, tmp_path / "run", ["v_end"], deck_name="rc.cir", timeout=60)
+    assert not (tmp_path / "run").exists()
+
+
+def test_pdk_root_unset_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+        spice.run(RC_DECK, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+        spice.models()
+
+
+def test_unwritable_run_folder_fails(tmp_path):
+    (tmp_path / "file").write_text("a file, not a folder\n")
+    with pytest.raises(spice.SpiceError, match=r"rc.cir: cannot write the run folder .*file/run"):
+        spice.run(RC_DECK, tmp_path / "file" / "run", ["v_end"], deck_name="rc.cir", timeout=60)
 
 
 def test_missing_ngspice_raises(tmp_path):
@@ -77,6 +129,33 @@ def test_parse_reads_meas_and_print_lines():
     assert spice.parse(text, ["t_half", "v_end"]) == {"t_half": 6.98e-10, "v_end": 0.998}
 
 
-def test_error_line_raises():
-    with pytest.raises(spice.SpiceError, match="Error: measure"):
-        spice.check("ok\nError: measure  t  when(WHEN) : out of interval\n", "bench.cir")
+@pytest.mark.parametrize("line", [
+    "Error: measure  t  when(WHEN) : out of interval",
+    "ERROR: fatal error in ngspice, exit(1)",
+    'Error opening osdi lib "/nokit/psp103.osdi": No such file or directory!',
+    " meas tran t_half when v(out)=2 rise=1 failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-25: trouble with node out",
+    "tran simulation(s) aborted",
+    "    Simulation interrupted due to error!",
+    " Expression err: }",
+])
+def test_error_forms_raise(line):
+    with pytest.raises(spice.SpiceError, match=r"bench.cir: ngspice reported '.+' \(log run/bench.log\)"):
+        spice.check(f"Circuit: * bench\n{line}\nv_end = 1\n", "bench.cir", "run/bench.log")
+
+
+@pytest.mark.parametrize("line", [
+    "Circuit: * failed and error in a title",
+    "v_error             =  9.815925e-01",
+    "t_failed = 1e-9",
+    "Warning from checkvalid: vector nosuch is not available or has zero length.",
+    "Note: Simulation executed from .control section",
+])
+def test_ordinary_lines_pass(line):
+    spice.check(f"{line}\n", "bench.cir")
+
+
+def test_first_error_line_is_quoted():
+    text = "ok\nError: first\nError: second\n"
+    with pytest.raises(spice.SpiceError, match="'Error: first'"):
+        spice.check(text, "bench.cir")

@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CELLS := ma_tapdh ma_lsdvf4_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ma_dh.lef
-SOURCES := $(wildcard malift/*.py)
+SOURCES := $(wildcard malift/*.py) malift/cells/__init__.py
 
 .SECONDEXPANSION:
 
@@ -32,16 +32,19 @@ views: lef
 
 lef: $(LEF)
 
-build/lef/ma_tapdh.lef: build/gds/ma_tapdh.gds cells/ma_tapdh/ma_tapdh.cdl malift/lef.py
+# a LEF view is written only for a layout that meets the template
+build/lef/ma_tapdh.lef: build/gds/ma_tapdh.gds cells/ma_tapdh/ma_tapdh.cdl malift/lef.py malift/cdl.py malift/templatecheck.py
 	@mkdir -p build/lef
+	$(PYTHON) -m malift.templatecheck $< ma_tapdh
 	$(PYTHON) -m malift.lef --gds $< --cell ma_tapdh --cdl cells/ma_tapdh/ma_tapdh.cdl --out $@ --class welltap
 
 build/lef/ma_dh.lef: malift/lef.py | $(PYTHON)
 	@mkdir -p build/lef
 	$(PYTHON) -m malift.lef --site --out $@
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl malift/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl malift/lef.py malift/cdl.py malift/templatecheck.py
 	@mkdir -p build/lef
+	$(PYTHON) -m malift.templatecheck $< $*
 	$(PYTHON) -m malift.lef --gds $< --cell $* --cdl cells/$*/$*.cdl --out $@
 
 templatecheck: $(GDS)
@@ -53,7 +56,7 @@ signoff: views
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: unit lef templatecheck
+test: unit lef
 	signoff run signoff/malift.toml
 
 clean:

@@ -1,10 +1,12 @@
-"""LEF writer."""
+"""LEF writer"""
 
 import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+from malift import cdl
 
 SITE = "ma_dh"
 SITE_WIDTH = 480
@@ -46,55 +48,10 @@ def rect_line(box, indent):
 
 
 def read_pininfo(cdl_path, cell_name):
-    path = Path(cdl_path)
-    if not path.is_file():
-        raise LefError(f"CDL file not found: {path}")
-    lines = path.read_text(errors="replace").splitlines()
-
-    # join continuation lines
-    joined = []
-    for line in lines:
-        stripped = line.strip()
-        if stripped.startswith("*+") and joined and joined[-1].startswith("*"):
-            joined[-1] += " " + stripped[2:]
-        elif stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-
-    # find the subcircuit and its PININFO
-    ports = None
-    pininfo = []
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].upper()
-        if ports is None:
-            if keyword == ".SUBCKT" and len(words) > 1 and words[1] == cell_name:
-                ports = [word for word in words[2:] if "=" not in word]
-            continue
-        if keyword == ".ENDS":
-            break
-        if keyword == "*.PININFO":
-            pininfo += words[1:]
-    if ports is None:
-        raise LefError(f"{path}: no .SUBCKT {cell_name}")
-    if not pininfo:
-        raise LefError(f"{path}: .SUBCKT {cell_name} has no *.PININFO line")
-
-    directions = {}
-    for entry in pininfo:
-        name, _, letter = entry.rpartition(":")
-        if not name or letter.upper() not in DIRECTIONS:
-            raise LefError(f"{path}: *.PININFO entry '{entry}' is not NAME:I, NAME:O or NAME:B")
-        if name in directions:
-            raise LefError(f"{path}: pin {name} appears twice in *.PININFO")
-        directions[name] = letter.upper()
-    if set(directions) != set(ports):
-        raise LefError(
-            f"{path}: *.PININFO pins {sorted(directions)} differ from the .SUBCKT ports {sorted(ports)}")
-    return directions
+    try:
+        return cdl.pininfo(cdl_path, cell_name)
+    except cdl.CdlError as error:
+        raise LefError(str(error)) from None
 
 
 def read_cell(gds_path, cell_name):
@@ -185,11 +142,21 @@ def read_pins(layout, cell):
     return pins, obstructions
 
 
-def pin_lines(name, direction, ports, width):
+def check_supply_reach(cell_name, name, ports, width):
+    """Every piece of a supply pin spans the boundary, so that it abuts its neighbours' rails."""
+    for index, boxes in ports:
+        if not any(box.left <= 0 and box.right >= width for box in boxes):
+            left = min(box.left for box in boxes)
+            right = max(box.right for box in boxes)
+            raise LefError(
+                f"{cell_name}: {METALS[index][0]} {name} pin shape spans x {um(left)} to {um(right)} um, "
+                f"not the boundary's 0 to {um(width)} um, so it would not abut")
+
+
+def pin_lines(name, direction, ports):
     use = SUPPLY_USES.get(name, "SIGNAL")
     lines = [f"  PIN {name}", f"    DIRECTION {DIRECTIONS[direction]} ;", f"    USE {use} ;"]
-    full_width = any(box.left <= 0 and box.right >= width for _, boxes in ports for box in boxes)
-    if use != "SIGNAL" and full_width:
+    if use != "SIGNAL":
         lines.append("    SHAPE ABUTMENT ;")
     for index, boxes in sorted(ports, key=lambda port: (port[0], port[1][0].left, port[1][0].bottom)):
         lines += ["    PORT", f"      LAYER {METALS[index][0]} ;"]
@@ -228,7 +195,9 @@ def macro_text(gds_path, cell_name, cdl_path, cell_class="core"):
         f"  SITE {SITE} ;",
     ]
     for name in sorted(pins):
-        lines += pin_lines(name, directions[name], pins[name], boundary.width())
+        if name in SUPPLY_USES:
+            check_supply_reach(cell_name, name, pins[name], boundary.width())
+        lines += pin_lines(name, directions[name], pins[name])
 
     # write what no pin covers
     if any(obstructions):

@@ -172,10 +172,27 @@ def test_continued_pininfo(tmp_path):
 
 
 @pytest.mark.parametrize("strap", [(0, 5510, 955, 6010), (5, 5510, 960, 6010)], ids=["right", "left"])
-def test_no_abutment_short_of_full_width(tmp_path, strap):
+def test_strap_short_of_full_width_fails(tmp_path, strap):
     shapes = [s for s in SHAPES if s[0] != 30] + [(30, 0, strap), (30, 2, strap)]
+    fails(tmp_path, rf"Metal3 VDDH pin shape spans x {lef.um(strap[0])} to {lef.um(strap[2])} um, "
+                    r"not the boundary's 0 to 0.96 um, so it would not abut", shapes=shapes)
+
+
+def test_one_rail_piece_short_fails(tmp_path):
+    shapes = [s for s in SHAPES if s[2] != (0, 7340, 960, 7780)] + [(8, 0, (0, 7340, 955, 7780)),
+                                                                   (8, 2, (0, 7340, 955, 7780))]
+    fails(tmp_path, "Metal1 VSS pin shape spans x 0 to 0.955 um", shapes=shapes)
+
+
+def test_boundary_one_site_wider_than_the_rails_fails(tmp_path):
+    fails(tmp_path, "VDD pin shape spans x 0 to 0.96 um, not the boundary's 0 to 1.44 um",
+          boundary=((0, 0, 1440, 7560),))
+
+
+def test_rails_past_the_boundary_abut(tmp_path):
+    shapes = [s for s in SHAPES if s[0] != 30] + [(30, 0, (-10, 5510, 970, 6010)), (30, 2, (-10, 5510, 970, 6010))]
     _, statements = parse(macro(tmp_path, shapes=shapes))
-    assert statements["VDDH"] == ["DIRECTION INOUT ;", "USE POWER ;"]
+    assert statements["VDDH"] == ["DIRECTION INOUT ;", "USE POWER ;", "SHAPE ABUTMENT ;"]
 
 
 def test_welltap_class(tmp_path):
@@ -267,9 +284,21 @@ def test_cdl_missing(tmp_path):
     (CDL.replace("X:O", "X:O A:I"), "pin A appears twice"),
     (CDL.replace("X:O", "Y:O"), "differ from the .SUBCKT ports"),
     (CDL.replace(".SUBCKT ma_t", ".SUBCKT ma_other"), "no .SUBCKT ma_t"),
-], ids=["no-pininfo", "bad-direction", "no-direction", "duplicate", "other-ports", "no-subckt"])
+    (CDL.replace(".ENDS\n", ""), "ma_t.cdl: .SUBCKT ma_t has no .ENDS"),
+    (CDL.replace(".ENDS\n", "MN0 X A VSS VSS sg13_lv_nmos w=740.00n l=13"), "ma_t.cdl: .SUBCKT ma_t has no .ENDS"),
+    (CDL.replace(".ENDS\n", "MN0 X A VSS VSS sg13_lv"), "ma_t.cdl:4: device MN0 has no w or l"),
+    (CDL.replace(".ENDS\n", "MN0 X A VSS\n.ENDS\n"), "ma_t.cdl:4: device MN0 needs four nets and a model"),
+    (CDL.replace(" VSS\n*.PININFO", " VSS VSS\n*.PININFO"), "ma_t.cdl:2: .SUBCKT ma_t lists the port VSS twice"),
+    (CDL.replace(".ENDS\n", ".ENDS\n.SUBCKT ma_t A X VDD VDDH VSS\n.ENDS\n"), "ma_t.cdl:5: .SUBCKT ma_t is defined twice"),
+], ids=["no-pininfo", "bad-direction", "no-direction", "duplicate", "other-ports", "no-subckt", "no-ends",
+        "cut-in-a-value", "cut-in-a-device", "short-device", "duplicate-port", "twice"])
 def test_cdl_garbled(tmp_path, cdl, pattern):
     fails(tmp_path, pattern, cdl=cdl)
+
+
+def test_lower_case_cdl_keywords(tmp_path):
+    cdl = CDL.replace(".SUBCKT", ".subckt").replace(".ENDS", ".ends")
+    assert macro(tmp_path, cdl=cdl) == macro(tmp_path)
 
 
 def test_gds_missing(tmp_path):

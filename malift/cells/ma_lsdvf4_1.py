@@ -1,9 +1,10 @@
 """ma_lsdvf4_1 generator"""
 
-import argparse
+import sys
 
 from malift import tech, template
 from malift.devices import draw_mos, column_x
+from malift.cells import main
 from malift.draw import Drawing, snap
 
 NAME = "ma_lsdvf4_1"
@@ -261,14 +262,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", required=True)
-    args = parser.parse_args()
-    drawing = build()
-    drawing.write(args.out)
-    print(f"{NAME}: wrote {args.out}")
-
-
 if __name__ == "__main__":
-    main()
+    sys.exit(main(NAME, build))

@@ -1,8 +1,9 @@
 """ma_tapdh generator"""
 
-import argparse
+import sys
 
 from malift import tech, template
+from malift.cells import main
 from malift.draw import Drawing
 
 NAME = "ma_tapdh"
@@ -64,14 +65,5 @@ def build():
     return drawing
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", required=True)
-    args = parser.parse_args()
-    drawing = build()
-    drawing.write(args.out)
-    print(f"{NAME}: wrote {args.out}")
-
-
 if __name__ == "__main__":
-    main()
+    sys.exit(main(NAME, build))

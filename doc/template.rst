@@ -172,25 +172,46 @@ item of the template. You run it on a generated cell as follows.
 
 ``make templatecheck`` runs it on every cell of the library. The check covers
 the outline, the three rails and their labels, the VDDH strap where the cell
-has a VDDH label, both substrate ties with their pSD, the ThickGateOx and thick
-N+Activ side margins, and the 3.3 V island's distances to the sides and to
-other NWell regions. The rails, the strap and the tie Activ must span exactly
-the template's y range across the full width, and the tie pSD must cover at
-least its range. A line that misses names the number found, the template's
-number and the row of the table above. The command exits with a non-zero
-status on any miss, and also when the file is missing, cannot be read or holds
-no cell of the given name.
+has a VDDH label, both substrate ties with their pSD, the tie contacts, the
+ThickGateOx and thick N+Activ side margins, the 1.2 V NWell, and the 3.3 V
+island's distances to the sides and to other NWell regions. The rails, the
+strap and the tie Activ must span exactly the template's y range across the
+full width, and the tie pSD must cover at least its range. A line that misses
+names the number found, the template's number and the row of the table above.
+The command exits with a non-zero status on any miss, and also when the file is
+missing, cannot be read or holds no cell of the given name.
+
+The item "tie contacts" judges every Cont shape whose centre lies within the y
+range of a substrate tie or of the 1.2 V NWell tie, at any x. The NWell tie's
+range is judged across the full width, including a 3.3 V island, because it
+lies under the VDD rail. Each such contact must be a rectangle centred on the
+centre line of its tie and on the grid of the row "tie contacts" inside the
+outline. Each substrate tie must hold at least one contact, and the 1.2 V NWell
+tie may hold none. The wide ties of ma_tapdh add a column of contacts at
+x = 0.48, and the nearest of its rows lies 0.19 um outside the tie ranges, so
+the item does not judge them.
+
+The item "1.2 V NWell" judges every NWell polygon that holds no ThickGateOx
+PMOS gate. Each must be a rectangle over the y range of the row "1.2 V NWell".
+A kit neighbour's NWell reaches 0.24 um into the cell, and NW.b (0.62 um, same
+net) applies between it and an NWell edge that stops inside the cell. A left or
+right edge must therefore either reach exactly 0.24 um past its side, or stop
+at least 0.86 um inside it. An edge anywhere in between counts as reaching the
+side and misses, and so does an edge more than 0.24 um past the side. A cell
+with no 1.2 V NWell passes this item.
 
 The following lines are part of the output of the command above for the
 current generator of ma_lsdvf4_1.
 
 .. code-block:: text
 
+   ma_lsdvf4_1: ok   tie contacts: 25 contacts in the bottom substrate tie, 25 in the top substrate tie and 2 in the 1.2 V NWell tie, all at x = 0.24 + k * 0.48 um inside the outline on the tie's centre line
    ma_lsdvf4_1: ok   ThickGateOx side margin: ThickGateOx lies 3.340 um from the left side and 0.430 um from the right side
    ma_lsdvf4_1: ok   thick N+Activ side margin: thick N+Activ in y 1.13 to 6.43 um lies 3.610 um from the left side and 1.770 um from the right side
+   ma_lsdvf4_1: ok   1.2 V NWell: NWell at x -0.240 to 1.340 um, y 1.750 to 5.810 um
    ma_lsdvf4_1: ok   3.3 V island to side: the 3.3 V NWell lies 3.140 um from the left side and 2.140 um from the right side
    ma_lsdvf4_1: ok   3.3 V island to NWell: nearest other NWell 1.800 um from an island
-   ma_lsdvf4_1: 11 items, 0 missed
+   ma_lsdvf4_1: 13 items, 0 missed
 
 The check covers only the project's own numbers, which the sign-off does not
 know. DRC, LVS, LEF and abutment with the kit's cells are judged by

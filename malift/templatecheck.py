@@ -11,6 +11,7 @@ import klayout.db as db
 from malift import tech, template
 
 DBU = tech.DBU
+NW_SPACE = tech.prims["NWell"].min_space
 
 
 class TemplateError(Exception):
@@ -64,6 +65,11 @@ class Layout:
             region = db.Region() if index is None else db.Region(self.cell.begin_shapes_rec(index))
             self.regions[name] = region.merged()
         return self.regions[name]
+
+    def polygons(self, name):
+        """The shapes of one layer as drawn, not merged."""
+        index = self.layout.find_layer(*tech.LAYERS[name])
+        return [] if index is None else list(db.Region(self.cell.begin_shapes_rec(index)).each())
 
     def texts(self, layer=None):
         """(layer, string, point) of every label, on one layer or on all."""
@@ -183,6 +189,117 @@ def check_tie(cell, name, width, tie, tie_psd):
     return Item(True, name, f"{item.text}, under {cover.text}")
 
 
+def half_um(doubled):
+    """A doubled coordinate in um, with the half database unit where there is one."""
+    if doubled % 2 == 0:
+        return um(doubled // 2)
+    return f"{doubled * DBU / 2:.4f}"
+
+
+def check_tie_contacts(cell, width):
+    """Contacts of both substrate ties and of the 1.2 V NWell tie.
+
+    Every Cont shape whose centre lies within the y range of a tie band, at any
+    x, must be a rectangle centred at x = 0.24 + k * 0.48 inside the outline
+    and on the band's centre line, and each substrate tie must hold at least
+    one. The NWell tie band is judged across the full width, 3.3 V island
+    included, because it lies under the VDD rail. Centres are compared doubled,
+    so that a contact with an odd size in database units cannot round onto the
+    grid."""
+    name = "tie contacts"
+    offset = to_dbu(template.TIE_CONT_OFFSET)
+    pitch = to_dbu(template.TIE_CONT_PITCH)
+    bands = [("bottom substrate tie", template.SUBSTRATE_TIES[0], True),
+             ("top substrate tie", template.SUBSTRATE_TIES[1], True),
+             ("1.2 V NWell tie", template.NWELL_TIE, False)]
+    counts = {label: 0 for label, band, needed in bands}
+    off = []
+
+    # sort the contacts into the bands
+    for polygon in cell.polygons("Cont"):
+        box = polygon.bbox()
+        x2 = box.left + box.right
+        y2 = box.bottom + box.top
+        for order, (label, (low, high), needed) in enumerate(bands):
+            y0, y1 = to_dbu(low), to_dbu(high)
+            if not 2 * y0 <= y2 <= 2 * y1:
+                continue
+            counts[label] += 1
+            on_grid = (x2 - 2 * offset) % (2 * pitch) == 0 and 0 < x2 < 2 * width
+            if not (polygon.is_box() and on_grid and y2 == y0 + y1):
+                shape = "contact" if polygon.is_box() else "Cont shape that is not a rectangle"
+                off.append((order, x2, y2, f"a {shape} at x {half_um(x2)}, y {half_um(y2)} um in the {label}"
+                                           f" (centre line y {half_um(y0 + y1)} um)"))
+
+    # judge them
+    grid = f"x = {template.TIE_CONT_OFFSET:.2f} + k * {template.TIE_CONT_PITCH:.2f} um inside the outline"
+    empty = [label for label, band, needed in bands if needed and counts[label] == 0]
+    wrong = []
+    if empty:
+        wrong.append(f"no contact in the {' or the '.join(empty)}, the template row \"tie contacts\" asks contacts at {grid}")
+    if off:
+        off.sort()
+        listed = "; ".join(text for order, x2, y2, text in off[:3])
+        more = f"; and {len(off) - 3} more" if len(off) > 3 else ""
+        wrong.append(f"{listed}{more}, the template row \"tie contacts\" asks centres at {grid} on the tie's centre line")
+    if wrong:
+        return Item(False, name, "; ".join(wrong))
+    bottom, top, nwell = (counts[label] for label, band, needed in bands)
+    return Item(True, name, f"{bottom} contacts in the bottom substrate tie, {top} in the top substrate tie and {nwell} in"
+                            f" the 1.2 V NWell tie, all at {grid} on the tie's centre line")
+
+
+def side_reach(inside, side):
+    """The miss of an NWell edge that lies inside database units into the cell, or None."""
+    past = to_dbu(template.NWELL_PAST_SIDE)
+    clear = past + to_dbu(NW_SPACE)
+    if inside == -past or inside >= clear:
+        return None
+    row = f"the template row \"1.2 V NWell\" asks {template.NWELL_PAST_SIDE:.2f} um past it"
+    if inside < 0:
+        return f"it reaches {um(-inside)} um past the {side} side, {row}"
+    return (f"it stops {um(inside)} um inside the {side} side, {row}, or an edge at least {clear * DBU:.2f} um inside it"
+            f" to keep NW.b ({NW_SPACE:.2f} um) from a neighbour's NWell")
+
+
+def check_nwell_1v2(held, nwells, width):
+    """Every NWell polygon that is not a 3.3 V island.
+
+    It must be a rectangle over exactly y = 1.75 to 5.81. Each of its left and
+    right edges must either reach exactly 0.24 um past the side of the cell, or
+    stop at least 0.24 + 0.62 = 0.86 um inside it. A kit neighbour's NWell
+    reaches 0.24 um into the cell, and NW.b (0.62 um, same net) then holds
+    between the two. An edge anywhere else, past the side or less than 0.86 um
+    inside it, counts as reaching the side, and it misses."""
+    name = "1.2 V NWell"
+    islands = {id(polygon) for polygon in held}
+    others = sorted((polygon for polygon in nwells if id(polygon) not in islands),
+                    key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    if not others:
+        return Item(True, name, "no 1.2 V NWell")
+    low, high = (to_dbu(y) for y in template.NWELL_1V2)
+    found = []
+    problems = []
+    for polygon in others:
+        box = polygon.bbox()
+        where = f"NWell at x {span(box.left, box.right)}, y {span(box.bottom, box.top)}"
+        found.append(where)
+        wrong = []
+        if not polygon.is_box():
+            wrong.append(f"it is not a rectangle, the template row \"1.2 V NWell\" asks y {span(low, high)}")
+        elif (box.bottom, box.top) != (low, high):
+            wrong.append(f"the template row \"1.2 V NWell\" asks y {span(low, high)}")
+        for inside, side in ((box.left, "left"), (width - box.right, "right")):
+            text = side_reach(inside, side)
+            if text is not None:
+                wrong.append(text)
+        if wrong:
+            problems.append(f"{where}: {', '.join(wrong)}")
+    if problems:
+        return Item(False, name, "; ".join(problems))
+    return Item(True, name, "; ".join(found))
+
+
 def side_margins(region, width):
     box = region.bbox()
     return box.left, width - box.right
@@ -285,6 +402,7 @@ def check(gds_path, cell_name):
     items.append(check_strap(cell, width))
     for name, tie, tie_psd in zip(("substrate tie (bottom)", "substrate tie (top)"), template.SUBSTRATE_TIES, template.TIE_PSD):
         items.append(check_tie(cell, name, width, tie, tie_psd))
+    items.append(check_tie_contacts(cell, width))
 
     # side margins of the thick-oxide section
     items.append(check_side_margin(cell.region("ThickGateOx"), "ThickGateOx side margin", "ThickGateOx side margin",
@@ -293,6 +411,7 @@ def check(gds_path, cell_name):
     items.append(check_side_margin(thick_nactiv(cell, width), "thick N+Activ side margin", "thick N+Activ side margin",
                                    f"thick N+Activ in {band}", width, template.THICK_NACT_SIDE_MARGIN))
     held, nwells = islands(cell)
+    items.append(check_nwell_1v2(held, nwells, width))
     items.append(check_island_sides(held, width))
     items.append(check_island_spacing(held, nwells))
     return items

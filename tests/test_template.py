@@ -14,7 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "ma_t"
 W = 9.60
 
-# a cell that meets every item, in um: a 1.2 V NWell at the left, a 3.3 V
+
+def cont(x, y, size=tech.CONT):
+    return ("Cont", (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+# a cell that meets every item, in um: tie contacts at the first and last
+# positions of the grid, a 1.2 V NWell 0.24 um past the left side, a 3.3 V
 # island 1.80 um from it and 2.04 um from the right side, ThickGateOx 0.43 um
 # from the right side and thick N+Activ 0.86 um from it inside the band
 BASE = {
@@ -28,6 +34,9 @@ BASE = {
     "tie_high": ("Activ", (0, 7.41, W, 7.71)),
     "tie_psd_low": ("pSD", (-0.07, -0.18, W + 0.07, 0.18)),
     "tie_psd_high": ("pSD", (-0.07, 7.38, W + 0.07, 7.74)),
+    "cont_low": cont(0.24, 0.0),
+    "cont_high": cont(W - 0.24, 7.56),
+    "cont_nwell": cont(0.72, 3.78),
     "nwell_1v2": ("NWell", (-0.24, 1.75, 2.00, 5.81)),
     "island": ("NWell", (3.80, 2.00, W - 2.04, 5.50)),
     "tgo": ("ThickGateOx", (3.00, 0.43, W - 0.43, 7.13)),
@@ -54,7 +63,11 @@ def write_gds(path, shapes, labels, reverse=False):
     top = layout.create_cell(CELL)
     step = -1 if reverse else 1
     for layer, box in list(shapes.values())[::step]:
-        top.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.Box(*(dbu(v) for v in box)))
+        if len(box) == 4:
+            shape = db.Box(*(dbu(v) for v in box))
+        else:
+            shape = db.Polygon([db.Point(dbu(x), dbu(y)) for x, y in box])
+        top.shapes(layout.layer(*tech.LAYERS[layer])).insert(shape)
     for layer, text, x, y in list(labels.values())[::step]:
         top.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
     layout.write(str(path))
@@ -92,7 +105,7 @@ def test_base_cell_passes(tmp_path, reverse):
     print("checking the cell at every limit")
     items = run(tmp_path, reverse=reverse)
     assert misses(items) == []
-    assert len(items) == 11
+    assert len(items) == 13
 
 
 # outline
@@ -101,6 +114,12 @@ def test_outline_height_just_short_fails(tmp_path):
     items = run(tmp_path, change={"outline": ("prBoundary", (0, 0, W, 7.555))})
     assert misses(items) == ["outline"]
     assert "7.555" in items["outline"].text and "7.56" in items["outline"].text
+
+
+def test_outline_height_just_tall_fails(tmp_path):
+    items = run(tmp_path, change={"outline": ("prBoundary", (0, 0, W, 7.565))})
+    assert misses(items) == ["outline"]
+    assert "7.565" in items["outline"].text and "7.56" in items["outline"].text
 
 
 @pytest.mark.parametrize("width", [W + 0.005, W - 0.005])
@@ -118,6 +137,13 @@ def test_missing_outline_fails(tmp_path):
 def test_outline_off_the_origin_fails(tmp_path):
     items = run(tmp_path, change={"outline": ("prBoundary", (0.005, 0, W + 0.005, 7.56))})
     assert misses(items) == ["other items", "outline"]
+
+
+@pytest.mark.parametrize("dx, dy", [(-0.005, 0), (0, 0.005), (0, -0.005)])
+def test_outline_off_the_origin_either_way_fails(tmp_path, dx, dy):
+    items = run(tmp_path, change={"outline": ("prBoundary", (dx, dy, W + dx, 7.56 + dy))})
+    assert misses(items) == ["other items", "outline"]
+    assert f"{dx:.3f}, {dy:.3f} um, not at the origin" in items["outline"].text
 
 
 # rails and labels
@@ -219,6 +245,175 @@ def test_tie_psd_past_the_limit_passes(tmp_path):
     assert misses(items) == []
 
 
+# tie contacts
+
+@pytest.mark.parametrize("key, x, y", [
+    ("cont_low", 0.245, 0.0), ("cont_low", 0.235, 0.0), ("cont_low", 0.48, 0.0),
+    ("cont_high", W - 0.235, 7.56), ("cont_high", W - 0.245, 7.56),
+    ("cont_nwell", 0.725, 3.78), ("cont_nwell", 0.715, 3.78), ("cont_nwell", 0.96, 3.78),
+])
+def test_tie_contact_off_the_grid_fails(tmp_path, key, x, y):
+    items = run(tmp_path, change={key: cont(x, y)})
+    only_miss(items, "tie contacts", f"x {x:.3f}", "\"tie contacts\" asks", "0.24 + k * 0.48")
+
+
+@pytest.mark.parametrize("key, x, y", [
+    ("cont_low", 0.24, 0.005), ("cont_low", 0.24, -0.005),
+    ("cont_high", W - 0.24, 7.565), ("cont_high", W - 0.24, 7.555),
+    ("cont_nwell", 0.72, 3.785), ("cont_nwell", 0.72, 3.775),
+])
+def test_tie_contact_off_the_centre_line_fails(tmp_path, key, x, y):
+    items = run(tmp_path, change={key: cont(x, y)})
+    only_miss(items, "tie contacts", f"y {y:.3f}", "\"tie contacts\" asks")
+
+
+@pytest.mark.parametrize("y, judged", [
+    (0.15, True), (0.155, False), (-0.15, True), (-0.155, False),
+    (7.41, True), (7.405, False), (7.71, True), (7.715, False),
+    (3.63, True), (3.625, False), (3.93, True), (3.935, False),
+])
+def test_contact_at_the_band_edge(tmp_path, y, judged):
+    # an off-grid contact is judged only while its centre lies in a band
+    items = run(tmp_path, add={"cont_extra": cont(0.48, y)})
+    if judged:
+        only_miss(items, "tie contacts", f"x 0.480, y {y:.3f}")
+    else:
+        assert misses(items) == []
+
+
+def test_wide_tie_columns_of_ma_tapdh_are_outside_the_bands(tmp_path):
+    # ma_tapdh's wide ties add contacts at x 0.48 on rows 0.34 um from the rail centres
+    rows = [0.34, 0.68, 7.22, 6.88, 3.44, 4.12, 3.10, 4.46]
+    items = run(tmp_path, add={f"cont_{k}": cont(0.48, y) for k, y in enumerate(rows)})
+    assert misses(items) == []
+
+
+@pytest.mark.parametrize("key", ["cont_low", "cont_high"])
+def test_substrate_tie_without_contact_fails(tmp_path, key):
+    items = run(tmp_path, drop=[key])
+    label = "bottom" if key == "cont_low" else "top"
+    only_miss(items, "tie contacts", f"no contact in the {label} substrate tie")
+
+
+def test_nwell_tie_may_have_no_contact(tmp_path):
+    items = run(tmp_path, drop=["cont_nwell"])
+    assert misses(items) == []
+    assert "0 in the 1.2 V NWell tie" in items["tie contacts"].text
+
+
+@pytest.mark.parametrize("x", [-0.24, W + 0.24])
+def test_tie_contact_outside_the_outline_fails(tmp_path, x):
+    items = run(tmp_path, add={"cont_out": cont(x, 0.0)})
+    only_miss(items, "tie contacts", f"x {x:.3f}", "inside the outline")
+
+
+def test_tie_contact_pair_centred_on_the_grid_fails(tmp_path):
+    # two overlapping contacts whose union is centred on the grid are judged one by one
+    items = run(tmp_path, add={"cont_left": cont(0.68, 0.0), "cont_right": cont(0.76, 0.0)})
+    only_miss(items, "tie contacts", "x 0.680", "x 0.760")
+
+
+def test_odd_sized_tie_contact_fails(tmp_path):
+    # 0.161 um wide, centred at x 0.2405: the centre must not round onto the grid
+    items = run(tmp_path, change={"cont_low": ("Cont", (0.16, -0.08, 0.321, 0.08))})
+    only_miss(items, "tie contacts", "x 0.2405")
+
+
+def test_tie_contact_not_a_rectangle_fails(tmp_path):
+    shape = ("Cont", [(0.16, -0.08), (0.32, -0.08), (0.32, 0.08), (0.24, 0.08), (0.24, 0.0), (0.16, 0.0)])
+    items = run(tmp_path, change={"cont_low": shape})
+    only_miss(items, "tie contacts", "not a rectangle")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_every_off_contact_is_reported(tmp_path, reverse):
+    items = run(tmp_path, add={"cont_a": cont(1.21, 0.0), "cont_b": cont(2.16, 7.57), "cont_c": cont(3.12, 3.78),
+                               "cont_d": cont(4.09, 0.0)}, reverse=reverse)
+    only_miss(items, "tie contacts", "x 1.210, y 0.000", "x 4.090, y 0.000", "x 2.160, y 7.570")
+    assert "and 1 more" not in items["tie contacts"].text
+
+
+def test_many_off_contacts_are_counted(tmp_path):
+    items = run(tmp_path, add={f"cont_{k}": cont(0.48 + k * 0.48, 0.0) for k in range(5)})
+    only_miss(items, "tie contacts", "x 0.480", "x 0.960", "x 1.440", "and 2 more")
+
+
+def test_empty_tie_and_off_contact_are_both_reported(tmp_path):
+    items = run(tmp_path, drop=["cont_low"], change={"cont_high": cont(W - 0.235, 7.56)})
+    only_miss(items, "tie contacts", "no contact in the bottom substrate tie", "x 9.365, y 7.560")
+
+
+def test_no_contact_layer_fails(tmp_path):
+    items = run(tmp_path, drop=["cont_low", "cont_high", "cont_nwell"])
+    only_miss(items, "tie contacts", "no contact in the bottom substrate tie or the top substrate tie")
+
+
+# 1.2 V NWell
+
+@pytest.mark.parametrize("bottom, top", [(1.745, 5.81), (1.755, 5.81), (1.75, 5.805), (1.75, 5.815)])
+def test_nwell_1v2_off_in_y_fails(tmp_path, bottom, top):
+    items = run(tmp_path, change={"nwell_1v2": ("NWell", (-0.24, bottom, 2.00, top))})
+    only_miss(items, "1.2 V NWell", f"y {bottom:.3f} to {top:.3f}", "\"1.2 V NWell\" asks y 1.750 to 5.810")
+
+
+@pytest.mark.parametrize("left, passed", [
+    (-0.245, False), (-0.24, True), (-0.235, False), (0.0, False), (0.855, False), (0.86, True), (0.10, False),
+])
+def test_nwell_1v2_left_edge(tmp_path, left, passed):
+    items = run(tmp_path, change={"nwell_1v2": ("NWell", (left, 1.75, 2.00, 5.81))})
+    if passed:
+        assert misses(items) == []
+    else:
+        only_miss(items, "1.2 V NWell", "left side", "\"1.2 V NWell\" asks 0.24 um past it")
+
+
+@pytest.mark.parametrize("right, passed", [
+    (W + 0.245, False), (W + 0.24, True), (W + 0.235, False), (W, False), (W - 0.855, False), (W - 0.86, True),
+])
+def test_nwell_1v2_right_edge(tmp_path, right, passed):
+    items = run(tmp_path, drop=["island"], change={"nwell_1v2": ("NWell", (W - 2.50, 1.75, right, 5.81))})
+    if passed:
+        assert misses(items) == []
+    else:
+        only_miss(items, "1.2 V NWell", "right side", "\"1.2 V NWell\" asks 0.24 um past it")
+
+
+@pytest.mark.parametrize("box, found", [((-0.34, 1.75, 1.90, 5.81), "0.340 um past the left side"),
+                                        ((-0.24, 1.85, 2.00, 5.91), "y 1.850 to 5.910")])
+def test_nwell_1v2_moved_by_a_tenth_fails(tmp_path, box, found):
+    items = run(tmp_path, change={"nwell_1v2": ("NWell", box)})
+    only_miss(items, "1.2 V NWell", found)
+
+
+def test_nwell_1v2_past_both_sides_passes(tmp_path):
+    items = run(tmp_path, drop=["island", "tgo", "thick_n"], change={"nwell_1v2": ("NWell", (-0.24, 1.75, W + 0.24, 5.81))})
+    assert misses(items) == []
+    assert items["1.2 V NWell"].text == "NWell at x -0.240 to 9.840 um, y 1.750 to 5.810 um"
+
+
+def test_nwell_1v2_not_a_rectangle_fails(tmp_path):
+    items = run(tmp_path, add={"nwell_step": ("NWell", (0.50, 5.00, 1.00, 6.00))})
+    only_miss(items, "1.2 V NWell", "not a rectangle")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("left_bottom, right_bottom", [(1.75, 1.745), (1.745, 1.75)])
+def test_every_1v2_nwell_is_judged(tmp_path, left_bottom, right_bottom, reverse):
+    # a narrower island leaves room for a second 1.2 V NWell 1.80 um to its right
+    items = run(tmp_path, change={"nwell_1v2": ("NWell", (-0.24, left_bottom, 2.00, 5.81)),
+                                  "island": ("NWell", (3.80, 2.00, 5.00, 5.50))},
+                add={"nwell_right": ("NWell", (6.80, right_bottom, W + 0.24, 5.81))}, reverse=reverse)
+    wrong = "x -0.240 to 2.000" if left_bottom != 1.75 else "x 6.800 to 9.840"
+    only_miss(items, "1.2 V NWell", f"{wrong} um, y 1.745")
+    assert items["1.2 V NWell"].text.count("NWell at") == 1
+
+
+def test_cell_without_1v2_nwell_passes(tmp_path):
+    items = run(tmp_path, drop=["nwell_1v2"])
+    assert misses(items) == []
+    assert items["1.2 V NWell"].text == "no 1.2 V NWell"
+
+
 # ThickGateOx side margin
 
 @pytest.mark.parametrize("box", [(3.00, 0.43, W - 0.425, 7.13), (0.425, 0.43, 2.0, 7.13)])
@@ -305,7 +500,7 @@ def test_island_nearest_nwell_is_judged(tmp_path, left, right, reverse):
     island_right = 5.60
     items = run(tmp_path, change={"nwell_1v2": ("NWell", (-0.24, 1.75, 3.80 - left, 5.81)),
                                   "island": ("NWell", (3.80, 2.00, island_right, 5.50))},
-                add={"nwell_right": ("NWell", (island_right + right, 1.75, W - 0.30, 5.81))}, reverse=reverse)
+                add={"nwell_right": ("NWell", (island_right + right, 1.75, W + 0.24, 5.81))}, reverse=reverse)
     only_miss(items, "3.3 V island to NWell", f"{min(left, right):.3f}")
 
 
@@ -326,9 +521,10 @@ def test_two_islands_just_close_fail(tmp_path):
 
 
 def test_nwell_without_thick_pmos_is_no_island(tmp_path):
+    # without ThickGateOx the former island is judged as a 1.2 V NWell
     items = run(tmp_path, drop=["tgo", "thick_n"])
     assert items["3.3 V island to side"].text == "no NWell holds a ThickGateOx PMOS"
-    assert misses(items) == []
+    only_miss(items, "1.2 V NWell", "x 3.800 to 7.560 um, y 2.000 to 5.500 um")
 
 
 # unreadable input
@@ -362,7 +558,8 @@ def test_missing_cell_fails(tmp_path):
 def test_empty_layers_fail(tmp_path):
     items = run(tmp_path, drop=[key for key in BASE if key != "outline"], labels={})
     assert misses(items) == sorted(["VSS rail (bottom)", "VSS rail (top)", "VDD rail",
-                                    "substrate tie (bottom)", "substrate tie (top)"])
+                                    "substrate tie (bottom)", "substrate tie (top)", "tie contacts"])
+    assert items["1.2 V NWell"].text == "no 1.2 V NWell"
 
 
 # command line
@@ -378,7 +575,7 @@ def test_command_exit_codes(tmp_path):
         results[name] = subprocess.run([sys.executable, "-m", "malift.templatecheck", str(path), CELL],
                                        cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert results["good"].returncode == 0
-    assert results["good"].stdout.count(f"{CELL}: ok ") == 11
+    assert results["good"].stdout.count(f"{CELL}: ok ") == 13
     assert results["bad"].returncode == 1
     assert "MISS ThickGateOx side margin" in results["bad"].stdout
     assert "\"ThickGateOx side margin\" asks 0.43 um" in results["bad"].stdout
@@ -397,6 +594,32 @@ def test_generated_cell_passes(tmp_path, module):
     for item in items:
         print(item.line(module.NAME))
     assert [item.name for item in items if not item.passed] == []
+
+
+def in_bands(box, bands):
+    return any(low <= box.center().y <= high for low, high in bands)
+
+
+@pytest.mark.parametrize("module", [ma_tapdh, ma_lsdvf4_1])
+@pytest.mark.parametrize("layer, dx, dy, name", [("Cont", 0.24, 0, "tie contacts"), ("NWell", -0.10, 0, "1.2 V NWell"),
+                                                 ("NWell", 0, 0.10, "1.2 V NWell")])
+def test_generated_cell_with_a_moved_layer_fails(tmp_path, module, layer, dx, dy, name):
+    # tie contacts at 0.48 + k * 0.48 instead of 0.24 + k * 0.48, or the 1.2 V NWell moved by 0.10 um
+    print(f"generating {module.NAME} and moving its {layer} by {dx}, {dy} um")
+    drawing = module.build()
+    bands = template.SUBSTRATE_TIES + (template.NWELL_TIE,)
+    shapes = drawing.cell.shapes(drawing.layers[layer])
+    picked = [shape for shape in shapes.each()
+              if (in_bands(shape.dbbox(), bands) if layer == "Cont" else shape.dbbox().left < 0)]
+    assert picked
+    for shape in picked:
+        shape.transform(db.DTrans(db.DVector(dx, dy)))
+    path = tmp_path / f"{module.NAME}.gds"
+    drawing.write(path)
+    items = {item.name: item for item in templatecheck.check(path, module.NAME)}
+    for item in items.values():
+        print(item.line(module.NAME))
+    assert misses(items) == [name]
 
 
 # width

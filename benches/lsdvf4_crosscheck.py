@@ -172,8 +172,15 @@ def inverter_point(nmos, pmos, vin, vddh):
 
 def steepest_tangent(gates, values, sweep):
     """Slope and index of the steepest central difference of values against the gate voltage."""
-    if len(gates) != len(values) or len(gates) < 5:
+    if len(gates) != len(values):
+        raise CheckError(f"{sweep} sweep has {len(gates)} gate voltages and {len(values)} values")
+    if len(gates) < 5:
         raise CheckError(f"{sweep} sweep too short")
+    if not all(map(math.isfinite, [*gates, *values])):
+        raise CheckError(f"{sweep} sweep holds a value that is not finite")
+    if any(later <= earlier for earlier, later in zip(gates, gates[1:])):
+        raise CheckError(f"{sweep} sweep gate voltages do not rise")
+
     slopes = [(values[i + 1] - values[i - 1]) / (gates[i + 1] - gates[i - 1])
               for i in range(1, len(gates) - 1)]
     steepest = max(range(len(slopes)), key=slopes.__getitem__)
@@ -196,22 +203,32 @@ def fit_linear(gates, currents, drain):
 
 
 # decks
-def cdl_devices(path=sizing.CDL):
+def cdl_lines(path=None):
+    """The lines of the cell's CDL as written, once the sizing study's reader has accepted the file."""
+    path = path or sizing.CDL
+    try:
+        sizing.read_cdl(path)
+    except sizing.JudgeError as error:
+        raise CheckError(str(error)) from None
+    return Path(path).read_text().splitlines()
+
+
+def cdl_devices(path=None):
     """Device lines of the cell's CDL, keyed by instance name."""
     devices = {}
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("M"):
+    for line in cdl_lines(path):
+        if line[:1].upper() == "M":
             devices[line.split()[0]] = line
     if "MN1" not in devices or "MP1" not in devices:
-        raise CheckError(f"{path}: output inverter MN1 and MP1 not found")
+        raise CheckError(f"{path or sizing.CDL}: output inverter MN1 and MP1 not found")
     return devices
 
 
-def cell_netlist(path=sizing.CDL):
+def cell_netlist(path=None):
     """The cell's CDL with each device called as the kit's MOS subcircuit."""
     lines = []
-    for line in Path(path).read_text().splitlines():
-        lines.append("X" + line if line.startswith("M") else line)
+    for line in cdl_lines(path):
+        lines.append("X" + line if line[:1].upper() == "M" else line)
     return "\n".join(lines) + "\n"
 
 
@@ -333,11 +350,32 @@ def run_devices(combo):
 
 
 def stored_worst_rise(path=STUDY):
-    if not Path(path).exists():
+    path = Path(path)
+    if not path.exists():
         raise CheckError(f"{path}: sizing results missing, run benches/lsdvf4_sizing.py first")
-    own = [result for result in json.loads(Path(path).read_text()) if result.get("case") == CHOSEN]
+    try:
+        results = json.loads(path.read_text())
+    except ValueError:
+        raise CheckError(f"{path}: sizing results are not JSON") from None
+    if not isinstance(results, list) or not all(isinstance(result, dict) for result in results):
+        raise CheckError(f"{path}: sizing results are not a list of results")
+    own = [result for result in results if result.get("case") == CHOSEN]
     if not own:
         raise CheckError(f"{path}: no results for {CHOSEN}")
+
+    # check the fields that the comparison reads
+    for result in own:
+        combo = result.get("combo")
+        if not isinstance(combo, list) or len(combo) != 4:
+            raise CheckError(f"{path}: a {CHOSEN} result has no combination of four fields")
+        for edge in ("rise", "fall"):
+            if edge not in result:
+                raise CheckError(f"{path}: a {CHOSEN} result has no {edge} delay")
+            delay = result[edge]
+            if delay is None:
+                continue
+            if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not math.isfinite(delay):
+                raise CheckError(f"{path}: a {CHOSEN} result has a garbled {edge} delay {delay!r}")
     return sizing.worst(own, "rise")
 
 

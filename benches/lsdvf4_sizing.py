@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from malift import spice  # noqa: E402
+from malift import cdl, spice  # noqa: E402
 
 CDL = ROOT / "cells" / "ma_lsdvf4_1" / "ma_lsdvf4_1.cdl"
 RUN = ROOT / "build" / "lsdvf4_sizing"
@@ -59,13 +59,8 @@ MISMATCH_FILES = {
     "sg13_hv_nmos": "sg13g2_moshv_mismatch.lib",
     "sg13_hv_pmos": "sg13g2_moshv_mismatch.lib",
 }
-MODELS = spice.PDK_ROOT / spice.PDK / "libs.tech" / "ngspice" / "models"
-
-DEVICE_LINE = re.compile(
-    r"^(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)"
-    r"\s+w=(\S+)\s+l=(\S+)\s+ng=1\s*$"
-)
-SUFFIX = {"u": 1e-6, "n": 1e-9}
+PORTS = ["X", "A", "VDD", "VDDH", "VSS"]
+PARAMETERS = {"w", "l", "ng"}
 FINGER_LIMIT = {"nmos": 0.90, "pmos": 1.40}
 
 
@@ -73,32 +68,30 @@ class JudgeError(RuntimeError):
     pass
 
 
-def length(text):
-    match = re.fullmatch(r"([0-9.]+)([un])", text)
-    if not match:
-        raise JudgeError(f"cannot read length {text!r}")
-    return round(float(match.group(1)) * SUFFIX[match.group(2)] * 1e6, 4)
-
-
-def read_cdl(path=CDL):
-    devices = {}
-    inside = False
-    for line in Path(path).read_text().splitlines():
-        if line.startswith(".SUBCKT ma_lsdvf4_1 "):
-            inside = True
-        elif line.startswith(".ENDS"):
-            inside = False
-        elif inside and line and not line.startswith("*"):
-            match = DEVICE_LINE.match(line)
-            if not match:
-                raise JudgeError(f"{path}: cannot read device line {line!r}")
-            name, drain, gate, source, bulk, model, width, gate_length = match.groups()
-            devices[name] = {
-                "nets": (drain, gate, source, bulk), "model": model,
-                "w": length(width), "l": length(gate_length),
-            }
-    if not devices:
+def read_cdl(path=None):
+    """The cell's devices from its CDL, whose ports must be those of the deck's instance."""
+    path = path or CDL
+    try:
+        subckt = cdl.read(path, "ma_lsdvf4_1")
+    except cdl.CdlError as error:
+        raise JudgeError(str(error)) from None
+    if subckt.ports != PORTS:
+        raise JudgeError(f"{path}: .SUBCKT ma_lsdvf4_1 has the ports {' '.join(subckt.ports)}, "
+                         f"the sizing deck connects {' '.join(PORTS)}")
+    if not subckt.devices:
         raise JudgeError(f"{path}: no devices in ma_lsdvf4_1")
+    devices = {}
+    for device in subckt.devices:
+        where = f"{path}:{device.line}: device {device.name}"
+        if device.model not in MISMATCH_FILES:
+            raise JudgeError(f"{where} is a {device.model}, not one of the kit's MOS devices")
+        extra = sorted(set(device.params) - PARAMETERS)
+        if extra or device.params.get("ng", 1) != 1:
+            raise JudgeError(f"{where} has the parameters {', '.join(extra) or 'ng'}; the deck takes w, l and ng=1 only")
+        devices[device.name] = {
+            "nets": device.nets, "model": device.model,
+            "w": round(device.params["w"] * 1e6, 4), "l": round(device.params["l"] * 1e6, 4),
+        }
     return devices
 
 
@@ -121,7 +114,7 @@ def resize(devices, sizes):
 
 def mismatch_sigma(model, width, gate_length):
     """One-sigma threshold shift in volts, as the kit's mismatch models scale it."""
-    text = (MODELS / MISMATCH_FILES[model]).read_text()
+    text = (spice.models() / MISMATCH_FILES[model]).read_text()
     key = model.replace("sg13_", "sg13g2_") + "_delvto_mm"
     match = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.MULTILINE)
     if not match:
@@ -143,7 +136,7 @@ def gate_offsets(devices, edge, sigmas):
 
 def subckt(devices, offsets=None):
     offsets = offsets or {}
-    lines = [".subckt ma_lsdvf4_1 X A VDD VDDH VSS"]
+    lines = [f".subckt ma_lsdvf4_1 {' '.join(PORTS)}"]
     for name, device in devices.items():
         drain, gate, source, bulk = device["nets"]
         if name in offsets:
@@ -234,9 +227,27 @@ def crossing(times, values, start, level, rising):
     return None
 
 
+def value_at(times, values, time):
+    """The waveform at time, interpolated between its points."""
+    if len(times) != len(values) or len(times) < 2:
+        raise JudgeError("waveform times and values do not match")
+    if not times[0] <= time <= times[-1]:
+        raise JudgeError(f"{time:.4g} s is outside the waveform")
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise JudgeError("waveform times go backwards")
+
+
 def switch_delay(times, values, edge, rail, rising):
-    """Delay from edge to X within 10 % of its rail, or None if it never gets there."""
+    """Delay from edge to X within 10 % of its rail, or None if it never gets there.
+
+    A level that X has already passed at the edge is refused, because it would
+    read as a delay of about zero."""
     level = 0.9 * rail if rising else 0.1 * rail
+    start = value_at(times, values, edge)
+    if (start >= level) if rising else (start <= level):
+        raise JudgeError(f"X is at {start:.3f} V at the edge, already past its level of {level:.3f} V")
     time = crossing(times, values, edge, level, rising)
     return None if time is None else time - edge
 
@@ -258,14 +269,22 @@ def judge(measured, times, values, vddh):
     missing = {"i_high", "i_low", "i_ref", "out_high", "out_low"} - set(measured)
     if missing:
         raise JudgeError(f"measurement missing: {', '.join(sorted(missing))}")
-    initial = crossing(times, values, 0.0, 0.1 * vddh, False)
-    rise = switch_delay(times, values, EDGE_RISE, vddh, True)
-    fall = switch_delay(times, values, EDGE_FALL, vddh, False)
+
+    # time each edge only from the state that X must hold before it
+    notes = []
+    delays = {}
+    for name, edge, rising in (("rise", EDGE_RISE, True), ("fall", EDGE_FALL, False)):
+        before = value_at(times, values, edge)
+        if (before <= 0.1 * vddh) if rising else (before >= 0.9 * vddh):
+            delays[name] = switch_delay(times, values, edge, vddh, rising)
+        else:
+            delays[name] = None
+            notes.append(f"X {'not low' if rising else 'not high'} before the {name} ({before:.2f} V)")
+
     share = static_share(measured["i_high"], measured["i_low"], measured["i_ref"])
-    passed = initial is not None and initial < EDGE_RISE and in_time(rise) \
-        and in_time(fall) and share < STATIC_LIMIT
+    passed = not notes and in_time(delays["rise"]) and in_time(delays["fall"]) and share < STATIC_LIMIT
     return {
-        "rise": rise, "fall": fall, "share": share, "passed": passed,
+        "rise": delays["rise"], "fall": delays["fall"], "share": share, "passed": passed, "notes": notes,
         "out_high": measured["out_high"], "out_low": measured["out_low"],
     }
 
@@ -312,10 +331,15 @@ def cases():
     return table
 
 
-def check_chosen(devices):
+def check_chosen(devices, path=None):
+    path = path or CDL
     for name, (width, gate_length) in LADDER[CHOSEN_STEP].items():
-        if (devices[name]["w"], devices[name]["l"]) != (width, gate_length):
-            raise JudgeError(f"CDL {name} differs from ladder step {CHOSEN_STEP}")
+        if name not in devices:
+            raise JudgeError(f"{path}: no device {name}, which ladder step {CHOSEN_STEP} sizes")
+        drawn = (devices[name]["w"], devices[name]["l"])
+        if drawn != (width, gate_length):
+            raise JudgeError(f"{path}: {name} is {drawn[0]:.2f}/{drawn[1]:.2f} um, ladder step {CHOSEN_STEP} "
+                             f"has {width:.2f}/{gate_length:.2f} um, and the study runs only on the chosen size")
 
 
 def delay_text(delay):
@@ -332,6 +356,7 @@ def describe(result):
         f"rise {delay_text(result['rise']):>10} ns  fall {delay_text(result['fall']):>10} ns  "
         f"static {result['share'] * 100:8.4f} %  out {result['out_high']:.2f}/"
         f"{result['out_low']:.2f} V  {verdict}"
+        + "".join(f", {note}" for note in result.get("notes", []))
     )
 
 
@@ -359,13 +384,21 @@ def table_rst(results, names, key="rise"):
     return "\n".join(lines)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", action="append", help="case to run (default all)")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--mismatch", action="store_true", help="add 3, 6 and 12 sigma mismatch at the worst combinations")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
+    try:
+        sweep(args)
+    except (JudgeError, spice.SpiceError) as error:
+        print(f"FAIL {error}", flush=True)
+        return 1
+    return 0
 
+
+def sweep(args):
     devices = read_cdl()
     check_chosen(devices)
     for name, device in devices.items():
@@ -373,6 +406,9 @@ def main():
         print(f"{name:<4} {device['model']}  {count} x {width:.2f} um / {device['l']:.2f} um", flush=True)
     sized = cases()
     names = args.case or list(sized)
+    unknown = [name for name in names if name not in sized]
+    if unknown:
+        raise JudgeError(f"unknown case {', '.join(unknown)}; the cases are {', '.join(sized)}")
     combos = list(itertools.product(PROCESSES, TEMPERATURES, VDDS, VDDHS))
     jobs = [(name, sized[name], combo, None) for name in names for combo in combos]
 
@@ -430,4 +466,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

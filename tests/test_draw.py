@@ -51,7 +51,9 @@ def test_close_notches_keeps_shapes_rectilinear():
     drawing.rect("Metal1", 0, 0, 0.16, 1.0)
     drawing.rect("Metal1", 0.0, 1.1, 0.3, 1.4)
     drawing.close_notches("Metal1", tech.M1_SPACE)
-    for polygon in drawing.region("Metal1").each():
+    region = drawing.region("Metal1")
+    assert region.count() == 1
+    for polygon in region.each():
         assert polygon.is_box() or all(edge.dx() == 0 or edge.dy() == 0 for edge in polygon.each_edge())
 
 

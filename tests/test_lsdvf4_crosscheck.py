@@ -1,5 +1,6 @@
 """ma_lsdvf4_1 sizing cross-check tests"""
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -129,6 +130,61 @@ def test_fits_recover_square_law_devices():
     assert fit["gain"] == pytest.approx(300e-6, rel=1e-6)
 
 
+# steepest tangent
+GATES = [0.5 * i for i in range(9)]
+EARLY = [0, 0, 1, 4, 6, 7, 8, 9, 10]
+LATE = [0, 1, 2, 3, 4, 6, 9, 10, 10]
+
+
+@pytest.mark.parametrize("values, index", [(EARLY, 3), (LATE, 5)])
+def test_steepest_tangent_early_and_late_in_the_sweep(values, index):
+    print(f"steepest tangent at point {index}")
+    assert check.steepest_tangent(GATES, values, "test") == (5.0, index)
+
+
+# slope 5 through 4 at 1.5 V (EARLY) or through 6 at 2.5 V (LATE)
+@pytest.mark.parametrize("values, crossing", [(EARLY, 0.7), (LATE, 1.3)])
+def test_fits_take_the_steepest_tangent(values, crossing):
+    fit = check.fit_saturation(GATES, [(1e-3 * value) ** 2 for value in values])
+    assert fit["threshold"] == pytest.approx(crossing, abs=1e-9)
+    assert fit["gain"] == pytest.approx(2 * 5e-3 ** 2, rel=1e-9)
+    fit = check.fit_linear(GATES, [1e-5 * value for value in values], 0.1)
+    assert fit["threshold"] == pytest.approx(crossing - 0.05, abs=1e-9)
+    assert fit["gain"] == pytest.approx(5e-4, rel=1e-9)
+
+
+def test_steepest_tangent_of_five_points_and_of_four():
+    assert check.steepest_tangent(GATES[:5], EARLY[:5], "test") == (5.0, 3)
+    with pytest.raises(check.CheckError, match="too short"):
+        check.steepest_tangent(GATES[:4], EARLY[:4], "test")
+
+
+@pytest.mark.parametrize("values", [[0.0] * 9, [10 - value for value in EARLY]])
+def test_sweep_that_never_rises_fails(values):
+    with pytest.raises(check.CheckError, match="never turns on"):
+        check.steepest_tangent(GATES, values, "test")
+    with pytest.raises(check.CheckError, match="never turns on"):
+        check.fit_linear(GATES, values, 0.1)
+
+
+def test_sweep_without_current_fails_the_saturation_fit():
+    with pytest.raises(check.CheckError, match="never turns on"):
+        check.fit_saturation(GATES, [-1e-12] * 9)
+
+
+@pytest.mark.parametrize("gates, values, message", [
+    (GATES, EARLY[:-1], "8 values"),
+    (GATES, [math.nan] + EARLY[1:], "finite"),
+    (GATES, EARLY[:-1] + [math.inf], "finite"),
+    (GATES[:-1] + [math.nan], EARLY, "finite"),
+    ([0.0, 0.5, 1.0, 1.0, 1.0, 1.5, 2.0, 2.5, 3.0], EARLY, "do not rise"),
+    (GATES[::-1], EARLY, "do not rise"),
+], ids=["unequal", "nan", "inf", "nan gate", "equal gates", "falling gates"])
+def test_garbled_sweep_fails(gates, values, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.steepest_tangent(gates, values, "test")
+
+
 def test_ratio_just_inside_and_past_bounds():
     assert check.ratio_within(0.601) and check.ratio_within(1.599)
     assert not check.ratio_within(0.599) and not check.ratio_within(1.601)
@@ -136,14 +192,18 @@ def test_ratio_just_inside_and_past_bounds():
 
 
 # comparison report
-def figures(rise=0.65e-9, i_ref=-12.5e-6):
+def figures(rise=0.65e-9, i_ref=-12.5e-6, nmos=(100e-6, 0.7), pmos=(200e-6, 0.7)):
     study = {"rise": rise, "fall": 1.39e-9, "i_ref": i_ref}
     transient = {"rise": 0.65e-9, "fall": 1.39e-9, "rise_meas": 0.65e-9, "fall_meas": 1.39e-9}
     devices = {
-        "nmos": {"threshold": 0.7, "gain": 100e-6}, "pmos": {"threshold": 0.7, "gain": 200e-6},
-        "point": check.inverter_point((100e-6, 0.7), (200e-6, 0.7), 1.2, 3.3),
+        "nmos": {"gain": nmos[0], "threshold": nmos[1]}, "pmos": {"gain": pmos[0], "threshold": pmos[1]},
+        "point": check.inverter_point(nmos, pmos, VDD, VDDH),
     }
     return study, transient, devices
+
+
+def stored(rise=0.65e-9, fall=1.39e-9, combo=("ss", 125, 1.08, 3.6), case=check.CHOSEN):
+    return {"case": case, "combo": list(combo), "rise": rise, "fall": fall}
 
 
 def test_compare_passes_matching_figures():
@@ -159,6 +219,101 @@ def test_compare_fails_factor_of_two_and_swapped_sign():
 def test_compare_with_missing_study_delay_fails():
     with pytest.raises(check.CheckError, match="missing"):
         check.compare("case", *figures(rise=None))
+
+
+def test_compare_passes_matching_stored_result(capsys):
+    assert check.compare("case", *figures(), stored()) == []
+    printed = capsys.readouterr().out
+    assert "case_rise_stored_ns = 0.65\n" in printed and "case_fall_stored_ns = 1.39\n" in printed
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("factor, passes", [(1.099, True), (0.901, True), (1.101, False), (0.899, False)])
+def test_compare_stored_just_inside_and_past_tolerance(edge, factor, passes):
+    study, transient, devices = figures()
+    result = stored()
+    result[edge] = transient[edge] / factor
+    failures = check.compare("case", study, transient, devices, result)
+    if passes:
+        assert failures == []
+    else:
+        assert len(failures) == 1
+        assert failures[0].startswith(f"case {edge}: ") and "and stored differ" in failures[0]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_compare_with_missing_stored_delay_fails(edge):
+    result = stored()
+    result[edge] = None
+    with pytest.raises(check.CheckError, match=f"case_{edge}_stored_ns missing"):
+        check.compare("case", *figures(), result)
+
+
+@pytest.mark.parametrize("share, saturated", [(0.99, True), (1.01, False)])
+def test_compare_nmos_just_in_and_out_of_saturation(share, saturated):
+    # the NMOS leaves saturation once its gain passes four times the PMOS's
+    nmos, pmos = (4 * share * 100e-6, 0.5), (100e-6, 0.7)
+    study, transient, devices = figures(i_ref=-98e-6, nmos=nmos, pmos=pmos)
+    assert devices["point"]["nmos_saturated"] == saturated
+    failures = check.compare("case", study, transient, devices)
+    assert failures == ([] if saturated else ["case: the square law does not put the NMOS in saturation"])
+
+
+# stored results
+def write_results(tmp_path, results):
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(results))
+    return path
+
+
+FAST = stored(rise=0.65e-9, combo=("tt", 25, 1.2, 3.3))
+SLOW = stored(rise=1.5e-9, combo=("ss", 125, 1.08, 3.6))
+STUCK = stored(rise=None, combo=("ss", -40, 1.08, 3.0))
+OTHER = stored(rise=3e-9, combo=("ss", 125, 1.08, 3.6), case="step1")
+
+
+@pytest.mark.parametrize("results, picked", [
+    ([OTHER, FAST, SLOW], SLOW),
+    ([OTHER, SLOW, FAST], SLOW),
+    ([OTHER, STUCK, SLOW], STUCK),
+    ([OTHER, SLOW, STUCK], STUCK),
+])
+def test_stored_worst_rise_in_both_orders(tmp_path, results, picked):
+    print(f"picking the slowest rise of {len(results)} stored results")
+    assert check.stored_worst_rise(write_results(tmp_path, results)) == picked
+
+
+def test_stored_results_missing_fail(tmp_path):
+    with pytest.raises(check.CheckError, match="sizing results missing"):
+        check.stored_worst_rise(tmp_path / "results.json")
+
+
+@pytest.mark.parametrize("results", [[], [OTHER]])
+def test_stored_results_without_chosen_step_fail(tmp_path, results):
+    with pytest.raises(check.CheckError, match=f"no results for {check.CHOSEN}"):
+        check.stored_worst_rise(write_results(tmp_path, results))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not JSON"),
+    ("results", "not JSON"),
+    (json.dumps([SLOW])[:-2], "not JSON"),
+    (json.dumps(SLOW), "not a list"),
+    (json.dumps([SLOW, 3]), "not a list"),
+    (json.dumps([SLOW, {**FAST, "rise": "slow"}]), "garbled rise"),
+    (json.dumps([SLOW, {**FAST, "rise": math.nan}]), "garbled rise"),
+    (json.dumps([SLOW, {**FAST, "rise": True}]), "garbled rise"),
+    (json.dumps([SLOW, {key: FAST[key] for key in ("case", "combo", "fall")}]), "no rise delay"),
+    (json.dumps([SLOW, {key: FAST[key] for key in ("case", "combo", "rise")}]), "no fall delay"),
+    (json.dumps([SLOW, {**FAST, "combo": ["tt", 25, 1.2]}]), "combination"),
+    (json.dumps([SLOW, {key: FAST[key] for key in ("case", "rise", "fall")}]), "combination"),
+], ids=["empty", "text", "cut short", "one result", "number", "rise text", "rise nan", "rise true",
+        "rise absent", "fall absent", "short combination", "combination absent"])
+def test_garbled_stored_results_fail(tmp_path, text, message):
+    path = tmp_path / "results.json"
+    path.write_text(text)
+    with pytest.raises(check.CheckError, match=message):
+        check.stored_worst_rise(path)
 
 
 # missing or garbled wrdata
@@ -196,3 +351,15 @@ def test_decks_carry_the_cdl_devices():
     deck = check.device_deck(check.NOMINAL, check.cdl_devices())
     assert "XMN1 dn gn 0 0 sg13_hv_nmos w=1.80u l=450.00n ng=1" in deck
     assert "XMP1 dp gp sp sp sg13_hv_pmos w=2.80u l=400.00n ng=1" in deck
+
+
+@pytest.mark.parametrize("old, new, pattern", [
+    ("X A VDD VDDH VSS\n", "X A VDD VSS\n", "has the ports X A VDD VSS"),
+    (".ENDS", "", "has no .ENDS"),
+])
+def test_decks_refuse_a_malformed_cdl(tmp_path, old, new, pattern):
+    path = tmp_path / "ma_lsdvf4_1.cdl"
+    path.write_text(check.sizing.CDL.read_text().replace(old, new))
+    for build in (check.cell_netlist, check.cdl_devices):
+        with pytest.raises(check.CheckError, match=pattern):
+            build(path)

@@ -63,6 +63,42 @@ def test_judge_fails_late_rise_and_passes_in_time():
     assert not sizing.judge(MEASURED, *switching_wave(1e-9, 10.1e-9), RAIL)["passed"]
 
 
+# X that is stuck or inverted
+def test_switch_delay_refuses_a_level_already_passed():
+    high = [0.0, 60e-9], [RAIL, RAIL]
+    low = [0.0, 60e-9], [0.0, 0.0]
+    with pytest.raises(sizing.JudgeError, match="already past its level of 3.240 V"):
+        sizing.switch_delay(*high, EDGE, RAIL, True)
+    with pytest.raises(sizing.JudgeError, match="already past its level of 0.360 V"):
+        sizing.switch_delay(*low, sizing.EDGE_FALL, RAIL, False)
+
+
+def test_switch_delay_just_short_of_a_passed_level():
+    times, values = [0.0, EDGE, EDGE + 1e-9, 60e-9], [0.899 * RAIL, 0.899 * RAIL, RAIL, RAIL]
+    assert sizing.switch_delay(times, values, EDGE, RAIL, True) == pytest.approx(1e-9 / 101 * 1, rel=1e-3)
+
+
+@pytest.mark.parametrize("wave, notes", [
+    (([0.0, 60e-9], [RAIL, RAIL]), ["X not low before the rise (3.60 V)"]),
+    (([0.0, 60e-9], [0.0, 0.0]), ["X not high before the fall (0.00 V)"]),
+    (([0.0, EDGE, EDGE + 1e-9, sizing.EDGE_FALL, sizing.EDGE_FALL + 1e-9, 60e-9],
+      [RAIL, RAIL, 0.0, 0.0, RAIL, RAIL]),
+     ["X not low before the rise (3.60 V)", "X not high before the fall (0.00 V)"]),
+], ids=["stuck-high", "stuck-low", "inverted"])
+def test_stuck_or_inverted_x_fails(wave, notes):
+    print("judging an X that does not follow A")
+    result = sizing.judge(MEASURED, *wave, RAIL)
+    assert not result["passed"]
+    assert result["notes"] == notes
+    assert "pass" not in sizing.describe(dict(result, case="stuck", combo=["ss", -40, 1.08, 3.6]))
+
+
+def test_late_start_is_not_low_before_the_rise():
+    times, values = [0.0, EDGE - 1e-12, EDGE + 1e-9, 60e-9], [RAIL, 0.11 * RAIL, 0.11 * RAIL, 0.11 * RAIL]
+    result = sizing.judge(MEASURED, times, values, RAIL)
+    assert result["notes"][0].startswith("X not low before the rise")
+
+
 # static current
 def test_static_share_just_below_and_above_limit():
     wave = switching_wave(1e-9, 1e-9)
@@ -141,8 +177,74 @@ def test_nan_in_waveform_fails():
 def test_garbled_cdl_fails(tmp_path):
     path = tmp_path / "bad.cdl"
     path.write_text(".SUBCKT ma_lsdvf4_1 X A VDD VDDH VSS\nM1 p VDD an VSS sg13_lv_nmos m=2 w=1u l=130n ng=1\n.ENDS\n")
-    with pytest.raises(sizing.JudgeError, match="cannot read device line"):
+    with pytest.raises(sizing.JudgeError, match="bad.cdl:2: device M1 has the parameters m; the deck takes w, l and ng=1 only"):
         sizing.read_cdl(path)
+
+
+# the CDL's ports against the deck's instance
+def cdl_text(old, new):
+    text = sizing.CDL.read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("old, new, pattern", [
+    ("X A VDD VDDH VSS\n", "X A VDD VSS\n", "has the ports X A VDD VSS, the sizing deck connects X A VDD VDDH VSS"),
+    ("X A VDD VDDH VSS\n", "A X VDD VDDH VSS\n", "has the ports A X VDD VDDH VSS"),
+    ("X A VDD VDDH VSS\n", "X A VDD VDDH VSS VSS\n", "lists the port VSS twice"),
+    (".ENDS", "", "has no .ENDS"),
+    ("MN1 X out VSS VSS sg13_hv_nmos", "MN1 X out VSS VSS sg13_hv_nmosx", "device MN1 is a sg13_hv_nmosx"),
+], ids=["no-vddh", "swapped", "duplicated", "no-ends", "other-model"])
+def test_malformed_cdl_is_refused(tmp_path, old, new, pattern):
+    path = tmp_path / "ma_lsdvf4_1.cdl"
+    path.write_text(cdl_text(old, new))
+    with pytest.raises(sizing.JudgeError, match=pattern):
+        sizing.read_cdl(path)
+
+
+@pytest.mark.parametrize("cut, pattern", [("sg13_hv_pm", "device M4 has no w or l"), ("l=2.0", "has no .ENDS")])
+def test_cdl_cut_off_in_a_device_line_is_refused(tmp_path, cut, pattern):
+    text = sizing.CDL.read_text()
+    line = text.index("M4 xi out VDDH VDDH")
+    path = tmp_path / "ma_lsdvf4_1.cdl"
+    path.write_text(text[: text.index(cut, line) + len(cut)])
+    with pytest.raises(sizing.JudgeError, match=pattern):
+        sizing.read_cdl(path)
+
+
+def test_lower_case_keywords_are_read(tmp_path):
+    path = tmp_path / "ma_lsdvf4_1.cdl"
+    path.write_text(cdl_text(".SUBCKT", ".subckt").replace(".ENDS", ".ends"))
+    assert sizing.read_cdl(path) == sizing.read_cdl()
+
+
+def test_deck_subckt_carries_the_cdl_ports():
+    assert sizing.subckt(sizing.read_cdl()).splitlines()[0] == ".subckt ma_lsdvf4_1 X A VDD VDDH VSS"
+    assert "\nXdut x a vdd vddh vss ma_lsdvf4_1\n" in sizing.deck(sizing.read_cdl(), ("tt", 25, 1.2, 3.3))
+
+
+# the chosen step
+def test_check_chosen_refuses_another_step(tmp_path):
+    path = tmp_path / "ma_lsdvf4_1.cdl"
+    path.write_text(cdl_text("M1C out VDD p VSS sg13_hv_nmos w=2.70u", "M1C out VDD p VSS sg13_hv_nmos w=1.80u"))
+    devices = sizing.read_cdl(path)
+    with pytest.raises(sizing.JudgeError, match="M1C is 1.80/0.45 um, ladder step 2 has 2.70/0.45 um"):
+        sizing.check_chosen(devices, path)
+    devices = sizing.read_cdl()
+    del devices["M3"]
+    with pytest.raises(sizing.JudgeError, match="no device M3"):
+        sizing.check_chosen(devices)
+
+
+def test_script_refuses_to_run_off_the_chosen_step(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "ma_lsdvf4_1.cdl"
+    path.write_text(cdl_text("M3 out xi VDDH VDDH sg13_hv_pmos w=300.00n l=1.50u",
+                             "M3 out xi VDDH VDDH sg13_hv_pmos w=300.00n l=0.75u"))
+    monkeypatch.setattr(sizing, "CDL", path)
+    monkeypatch.setattr(sizing, "RUN", tmp_path / "run")
+    assert sizing.main(["--case", "step2"]) == 1
+    assert "FAIL" in capsys.readouterr().out
+    assert not (tmp_path / "run").exists()
 
 
 # cell view and mismatch

@@ -230,10 +230,22 @@ Cases of the second review
 What was run
 ------------
 
-Every figure on this page comes from the schematic sizing run of ma_lsdvf4_1
-(``.venv/bin/python benches/lsdvf4_sizing.py --mismatch``), as given in
-ma_lsdvf4_1 schematic sizing. The falling delays of case 3 at the cold point
-were read from that run's results (``build/lsdvf4_sizing/results.json``),
-because the sizing study prints only the slowest fall. The symmetry of the site
-and the cells was read from their LEF. No simulation, extraction or ``signoff
-run`` was made for this page.
+The figures on this page come from two sources.
+
+* The failing cases of DR-1 to DR-9 and their numbers are those of the design
+  review of the architecture (sections "Serious" and "Minor"). This includes
+  the sizes of DR-1 and DR-2, 482 ns and 74 uA in DR-3, 130 to 187 % in DR-4,
+  0.28 to 0.65 s, 42 to 107 minutes and 9 ps in DR-6, the spacings of DR-7,
+  the factors of DR-8 and the pitches of DR-9. That review worked them out by
+  reading, hand calculation and small schematic runs, and none of them was run
+  again for this page.
+* The figures in the column "test or run" of DR-1 and DR-2, and those of
+  cases 3 and 4 of the second review, come from the schematic sizing run of
+  ma_lsdvf4_1 (``.venv/bin/python benches/lsdvf4_sizing.py --mismatch``), as
+  given in ma_lsdvf4_1 schematic sizing. The falling delays of case 3 at the
+  cold point were read from that run's results
+  (``build/lsdvf4_sizing/results.json``), because the sizing study prints only
+  the slowest fall.
+
+The symmetry of the site and the cells was read from their LEF. No simulation,
+extraction or ``signoff run`` was made for this page.

@@ -80,7 +80,8 @@ both MOS libraries and one thread. Each deck does the following:
 
 A combination passes when all of the following hold:
 
-* X is within 10 % of VSS before the first edge,
+* X is within 10 % of VSS at the rising edge of A and within 10 % of VDDH at
+  its falling edge, so an X that is stuck or inverted fails and is not timed,
 * X comes within 10 % of VDDH within 10 ns of the rising edge of A, and within
   10 % of VSS within 10 ns of the falling edge,
 * the cell's VDDH current, averaged from 20 ns to 21 ns after each edge, is
@@ -119,7 +120,7 @@ the rising edge, and its longer M3 slows the falling edge to 4.29 ns.
 
 The table below gives, for every combination, the verdict and the delay from
 the rising edge of A to X at 90 % of VDDH in ns ("never" where X did not get
-there within the run). It also holds two fixed cases:
+there within the run, or was not low at the edge). It also holds two fixed cases:
 
 * ``undersized`` is the starting size of DR-1 (M1, M1C, M2 and M2C at 1.00 um,
   M3 at 0.50/0.40 um),
@@ -174,7 +175,9 @@ ff      125   1.32    3.6      FAIL 17.50 pass 0.79  pass 0.56 pass 0.51 FAIL ne
 This table and the counts above were made by the run
 ``.venv/bin/python benches/lsdvf4_sizing.py --mismatch`` from the repository's
 top folder, which prints every row and writes the table to
-``build/lsdvf4_sizing/table.rst``. It takes about 40 s on four cores.
+``build/lsdvf4_sizing/table.rst``. With its default of four worker threads
+the run took 35 s on an 8-core machine. A rerun with the script's CDL port
+check and start-state check gave every table on this page unchanged.
 
 Failing cases
 -------------
@@ -340,8 +343,8 @@ These figures were made by the run ``.venv/bin/python
 benches/lsdvf4_crosscheck.py`` from the repository's top folder. It prints each
 figure as ``name = number``, keeps its decks and logs under
 ``build/lsdvf4_crosscheck/`` and exits with a non-zero status when a comparison
-fails or a measurement or waveform is missing. It takes about 2 s on two
-threads and needs the study's stored results. Its unit tests run without
+fails or a measurement or waveform is missing. It took about 1 s on two
+threads on the same 8-core machine, and it needs the study's stored results. Its unit tests run without
 ngspice in well under a second:
 
 .. code-block:: sh
@@ -397,11 +400,16 @@ From the repository's top folder, run the sweep with:
 
    .venv/bin/python benches/lsdvf4_sizing.py --mismatch
 
-The script refuses to run when the CDL no longer holds step 2 of the ladder, and
-it raises on any ngspice error, failed measurement, missing waveform or
-unreadable value. Every deck and its log stay in its own folder under
-``build/lsdvf4_sizing/``. The unit tests of the judging code and the runner run
-in about a second:
+The script refuses to run when the CDL no longer holds step 2 of the ladder,
+when its port list is not ``X A VDD VDDH VSS`` (the order in which the deck
+connects the cell), and when the file is malformed (a repeated port, a missing
+``.ENDS``, a device line that is cut off or carries a parameter other than
+``w``, ``l`` and ``ng=1``). It stops with ``FAIL`` and a non-zero status on any
+ngspice error, failed measurement, missing waveform or unreadable value.
+Every deck and its log stay in its own folder under ``build/lsdvf4_sizing/``.
+The ngspice runner takes the kit from ``$PDK_ROOT`` and stops when the kit is
+not there. The unit tests of the judging code and the runner run in about a
+second:
 
 .. code-block:: sh
 

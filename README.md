@@ -20,16 +20,17 @@ stands in `signoff/pending`.
 On a fresh machine two commands do all the set-up and the work:
 
 - `make` installs the pinned Python packages into `.venv`, generates every
-  cell's layout (`build/gds/`), writes its LEF and runs `signoff`.
-- `make test` runs the unit tests, rebuilds the views, checks each layout
-  against the double-height template and runs the whole `signoff run`.
+  cell's layout (`build/gds/`), checks it against the double-height template,
+  writes its LEF and runs `signoff`.
+- `make test` runs the unit tests, rebuilds the layouts and their LEF views
+  (each after the template check) and runs the whole `signoff run`.
 
 `make test` is the test command of CI (`.ci/run`).
 
 ## What you need
 
-- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice, Magic, Netgen and
-  KLayout.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set in the
+  environment, ngspice, Magic, Netgen and KLayout.
 - `signoff`, the sign-off command of the machine. The project needs it and
   never changes it. Only a run whose last line is `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -38,13 +39,14 @@ On a fresh machine two commands do all the set-up and the work:
   (`malift/`). c4m-flexcell is installed with them.
 
 ngspice needs `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck.
-`malift/spice.py` sets both up for every run.
+`malift/spice.py` sets both up for every run, from the kit under your
+`PDK_ROOT`, and stops with an error when the kit is not there.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
-| `malift/` | technology handle, template, device drawing, cell generators, LEF writer, template check, ngspice runner |
+| `malift/` | technology handle, template, device drawing, cell generators, CDL reader, LEF writer, template check, ngspice runner |
 | `cells/NAME/` | the views of one cell: hand-written CDL, generated LEF, Verilog |
 | `cells/ma_dh.lef` | the site `ma_dh`, 0.48 by 7.56 um |
 | `benches/` | the sizing study of ma_lsdvf4_1 |

@@ -48,14 +48,14 @@ def number(text):
 def logical_lines(path):
     """(first line number, text) of each line with its continuations joined."""
     joined = []
-    for number_, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+    for line_number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         stripped = raw.strip()
         if stripped.startswith("*+") and joined and joined[-1][1].startswith("*"):
             joined[-1][1] += " " + stripped[2:]
         elif stripped.startswith("+") and joined:
             joined[-1][1] += " " + stripped[1:]
         else:
-            joined.append([number_, stripped])
+            joined.append([line_number, stripped])
     return joined
 
 

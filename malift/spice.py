@@ -11,13 +11,13 @@ VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 # the forms in which ngspice reports a failure, on stdout or stderr
 ERROR_LINES = [re.compile(pattern, re.IGNORECASE) for pattern in (
-    r"^\s*error\b",
-    r"^\s*fatal\b",
+    r"^\s*error\b(?!\s*=)",
+    r"^\s*fatal\b(?!\s*=)",
     r"^\s*expression err",
-    r"^\s*meas(ure)?\s.*\bfailed!\s*$",
-    r"\btimestep too small\b",
-    r"\bsimulation\(s\) aborted\b",
-    r"\bsimulation interrupted due to error\b",
+    r"^\s*\.?meas(ure)?\s.*\bfailed!\s*$",
+    r"^\s*(doanalyses:.*)?timestep too small\b",
+    r"^\s*(\w+\s+)?simulation\(s\) aborted\b",
+    r"^\s*simulation interrupted due to error\b",
 )]
 
 

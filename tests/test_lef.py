@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from malift import lef
+from malift.cells import ma_lsdvf4_1
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ma_t"
@@ -372,3 +373,15 @@ def test_module_runs(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert "lef: error: GDS file not found" in run.stderr
+
+
+def test_real_cell_one_site_wider_fails(tmp_path):
+    print("writing ma_lsdvf4_1 with its outline one site wider than its rails")
+    drawing = ma_lsdvf4_1.build()
+    boundary = drawing.cell.shapes(drawing.layers["prBoundary"])
+    boundary.clear()
+    boundary.insert(db.Box(0, 0, 12480, 7560))
+    gds = tmp_path / "ma_lsdvf4_1.gds"
+    drawing.write(gds)
+    with pytest.raises(lef.LefError, match="spans x 0 to 12 um, not the boundary's 0 to 12.48 um"):
+        lef.macro_text(gds, "ma_lsdvf4_1", ROOT / "cells" / "ma_lsdvf4_1" / "ma_lsdvf4_1.cdl")

@@ -30,6 +30,14 @@ def test_real_rc_run(tmp_path):
     assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
 
 
+def test_one_thread(tmp_path, monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    # ngspice expands an environment variable only after "=" in an echo
+    deck = RC_DECK.replace(".endc", "echo omp_threads=$OMP_NUM_THREADS\n.endc")
+    spice.run(deck, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
+    assert "omp_threads=1\n" in (tmp_path / "rc.log").read_text()
+
+
 def test_missing_measurement_in_real_run(tmp_path):
     with pytest.raises(spice.SpiceError, match="rc.cir: measurement not found: t_full"):
         spice.run(RC_DECK, tmp_path, ["t_half", "t_full"], deck_name="rc.cir", timeout=60)
@@ -69,7 +77,6 @@ def test_callers_pdk_root_is_used(tmp_path, monkeypatch):
         (copy / name).symlink_to(real / name)
     (copy / ".spiceinit").write_text((real / ".spiceinit").read_text() + "\n* copy for the runner test\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    # ngspice expands an environment variable only after "=" in an echo
     deck = RC_DECK.replace(".endc", "echo pdk_root_seen=$PDK_ROOT\n.endc")
     spice.run(deck, tmp_path / "run", ["v_end"], deck_name="rc.cir", timeout=60)
     assert "* copy for the runner test" in (tmp_path / "run" / ".spiceinit").read_text()
@@ -134,8 +141,10 @@ def test_parse_reads_meas_and_print_lines():
     "ERROR: fatal error in ngspice, exit(1)",
     'Error opening osdi lib "/nokit/psp103.osdi": No such file or directory!',
     " meas tran t_half when v(out)=2 rise=1 failed!",
+    " .meas tran t_half when v(out)=2 rise=1 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-25: trouble with node out",
     "tran simulation(s) aborted",
+    "Timestep too small",
     "    Simulation interrupted due to error!",
     " Expression err: }",
 ])
@@ -146,8 +155,11 @@ def test_error_forms_raise(line):
 
 @pytest.mark.parametrize("line", [
     "Circuit: * failed and error in a title",
+    "Circuit: * timestep too small, simulation(s) aborted and simulation interrupted due to error in a title",
     "v_error             =  9.815925e-01",
     "t_failed = 1e-9",
+    "error               =  1.5e-03",
+    "fatal = 0",
     "Warning from checkvalid: vector nosuch is not available or has zero length.",
     "Note: Simulation executed from .control section",
 ])

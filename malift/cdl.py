@@ -20,6 +20,7 @@ class Device:
     model: str
     params: dict
     line: int
+    text: str
 
 
 @dataclass
@@ -81,7 +82,7 @@ def read_mos(path, line_number, words):
         raise CdlError(f"{where}: device {words[0]} has no {' or '.join(missing)}")
     if values["w"] <= 0 or values["l"] <= 0:
         raise CdlError(f"{where}: device {words[0]} has a width or length that is not positive")
-    return Device(words[0], tuple(nets[:4]), nets[4], values, line_number)
+    return Device(words[0], tuple(nets[:4]), nets[4], values, line_number, " ".join(words))
 
 
 def read(cdl_path, cell_name):

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from malift import spice  # noqa: E402
+from malift import cdl, spice  # noqa: E402
 import lsdvf4_sizing as sizing  # noqa: E402
 
 RUN = ROOT / "build" / "lsdvf4_crosscheck"
@@ -214,13 +214,16 @@ def cdl_lines(path=None):
 
 
 def cdl_devices(path=None):
-    """Device lines of the cell's CDL, keyed by instance name."""
-    devices = {}
-    for line in cdl_lines(path):
-        if line[:1].upper() == "M":
-            devices[line.split()[0]] = line
+    """Device lines of the cell's own subcircuit, continuations joined, keyed by instance name."""
+    path = path or sizing.CDL
+    try:
+        sizing.read_cdl(path)
+        subckt = cdl.read(path, "ma_lsdvf4_1")
+    except (sizing.JudgeError, cdl.CdlError) as error:
+        raise CheckError(str(error)) from None
+    devices = {device.name: device.text for device in subckt.devices}
     if "MN1" not in devices or "MP1" not in devices:
-        raise CheckError(f"{path or sizing.CDL}: output inverter MN1 and MP1 not found")
+        raise CheckError(f"{path}: output inverter MN1 and MP1 not found")
     return devices
 
 
@@ -228,6 +231,8 @@ def cell_netlist(path=None):
     """The cell's CDL with each device called as the kit's MOS subcircuit."""
     lines = []
     for line in cdl_lines(path):
+        # strip the indent, so that the X lands on the device letter
+        line = line.lstrip()
         lines.append("X" + line if line[:1].upper() == "M" else line)
     return "\n".join(lines) + "\n"
 
@@ -349,14 +354,29 @@ def run_devices(combo):
     return {"nmos": nmos, "pmos": pmos, "point": point}
 
 
+def combination_valid(combo):
+    """Whether four fields are a process name, a temperature, VDD and VDDH, as the sizing study stores them."""
+    process, *numbers = combo
+    if not isinstance(process, str) or process not in sizing.PROCESSES:
+        return False
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+           for value in numbers):
+        return False
+    return numbers[1] > 0 and numbers[2] > 0
+
+
 def stored_worst_rise(path=STUDY):
     path = Path(path)
     if not path.exists():
         raise CheckError(f"{path}: sizing results missing, run benches/lsdvf4_sizing.py first")
+    if not path.is_file():
+        raise CheckError(f"{path}: sizing results are not a file")
     try:
         results = json.loads(path.read_text())
     except ValueError:
         raise CheckError(f"{path}: sizing results are not JSON") from None
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read sizing results ({error.strerror})") from None
     if not isinstance(results, list) or not all(isinstance(result, dict) for result in results):
         raise CheckError(f"{path}: sizing results are not a list of results")
     own = [result for result in results if result.get("case") == CHOSEN]
@@ -364,10 +384,17 @@ def stored_worst_rise(path=STUDY):
         raise CheckError(f"{path}: no results for {CHOSEN}")
 
     # check the fields that the comparison reads
+    seen = set()
     for result in own:
         combo = result.get("combo")
         if not isinstance(combo, list) or len(combo) != 4:
             raise CheckError(f"{path}: a {CHOSEN} result has no combination of four fields")
+        if not combination_valid(combo):
+            raise CheckError(f"{path}: a {CHOSEN} result has the combination {combo!r}, "
+                             f"not a process, temperature, VDD and VDDH")
+        if tuple(combo) in seen:
+            raise CheckError(f"{path}: {CHOSEN} has two results for {' '.join(map(str, combo))}")
+        seen.add(tuple(combo))
         for edge in ("rise", "fall"):
             if edge not in result:
                 raise CheckError(f"{path}: a {CHOSEN} result has no {edge} delay")
@@ -376,7 +403,15 @@ def stored_worst_rise(path=STUDY):
                 continue
             if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not math.isfinite(delay):
                 raise CheckError(f"{path}: a {CHOSEN} result has a garbled {edge} delay {delay!r}")
-    return sizing.worst(own, "rise")
+            if delay <= 0:
+                raise CheckError(f"{path}: a {CHOSEN} result has a {edge} delay {delay!r} that is not positive")
+
+    # a missing rise ranks worst, as in the study
+    worst = sizing.worst(own, "rise")
+    if worst["rise"] is None:
+        raise CheckError(f"{path}: X never rose in the {CHOSEN} result at {' '.join(map(str, worst['combo']))}, "
+                         f"the study's worst rise, so there is no stored rise to compare with")
+    return worst
 
 
 # report

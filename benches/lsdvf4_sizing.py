@@ -61,6 +61,7 @@ MISMATCH_FILES = {
 }
 PORTS = ["X", "A", "VDD", "VDDH", "VSS"]
 PARAMETERS = {"w", "l", "ng"}
+REQUIRED = {"M1", "M1C", "M2", "M2C", "M3", "M4", "MN1", "MP1"}
 FINGER_LIMIT = {"nmos": 0.90, "pmos": 1.40}
 
 
@@ -92,6 +93,13 @@ def read_cdl(path=None):
             "nets": device.nets, "model": device.model,
             "w": round(device.params["w"] * 1e6, 4), "l": round(device.params["l"] * 1e6, 4),
         }
+    try:
+        cdl.pininfo(path, "ma_lsdvf4_1")
+    except cdl.CdlError as error:
+        raise JudgeError(str(error)) from None
+    absent = sorted(REQUIRED - {device.name for device in subckt.devices})
+    if absent:
+        raise JudgeError(f"{path}: no device {', '.join(absent)}, which the sizing deck sizes or measures")
     return devices
 
 
@@ -202,6 +210,8 @@ def read_wave(path):
             time, value = (float(field) for field in fields)
         except ValueError:
             raise JudgeError(f"{path}: cannot read {line!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise JudgeError(f"{path}: {line.strip()!r} is not finite")
         times.append(time)
         values.append(value)
     if len(times) < 2:
@@ -265,10 +275,20 @@ def static_share(i_high, i_low, i_ref):
     return max(abs(i_high), abs(i_low)) / abs(i_ref)
 
 
+def leaves(times, values, start, stop, level, above):
+    """First (time, value) within start..stop where X is no longer above (or below) level, or None."""
+    for time, value in zip(times, values):
+        if start <= time <= stop and ((value < level) if above else (value > level)):
+            return time, value
+    return None
+
+
 def judge(measured, times, values, vddh):
     missing = {"i_high", "i_low", "i_ref", "out_high", "out_low"} - set(measured)
     if missing:
         raise JudgeError(f"measurement missing: {', '.join(sorted(missing))}")
+    if not all(map(math.isfinite, [*times, *values])):
+        raise JudgeError("waveform holds a value that is not finite")
 
     # time each edge only from the state that X must hold before it
     notes = []
@@ -280,6 +300,17 @@ def judge(measured, times, values, vddh):
         else:
             delays[name] = None
             notes.append(f"X {'not low' if rising else 'not high'} before the {name} ({before:.2f} V)")
+
+    # X must hold each state from its start, or its crossing, to the next edge or the end
+    states = [("low", 0.0, EDGE_RISE, False)]
+    if delays["rise"] is not None:
+        states.append(("high", EDGE_RISE + delays["rise"], EDGE_FALL, True))
+    if delays["fall"] is not None:
+        states.append(("low", EDGE_FALL + delays["fall"], times[-1], False))
+    for state, start, stop, above in states:
+        left = leaves(times, values, start, stop, (0.9 if above else 0.1) * vddh, above)
+        if left is not None:
+            notes.append(f"X leaves its {state} level at {left[0] * 1e9:.2f} ns ({left[1]:.2f} V)")
 
     share = static_share(measured["i_high"], measured["i_low"], measured["i_ref"])
     passed = not notes and in_time(delays["rise"]) and in_time(delays["fall"]) and share < STATIC_LIMIT

@@ -84,6 +84,9 @@ A combination passes when all of the following hold:
   its falling edge, so an X that is stuck or inverted fails and is not timed,
 * X comes within 10 % of VDDH within 10 ns of the rising edge of A, and within
   10 % of VSS within 10 ns of the falling edge,
+* X stays within 10 % of VSS from the start of the run to the rising edge, and
+  within 10 % of its new rail from each crossing to the next edge or the end
+  of the run,
 * the cell's VDDH current, averaged from 20 ns to 21 ns after each edge, is
   below 1 % of the reference inverter's VDDH current in both input states
   (the specification's row ``lsdvf4_static``).
@@ -176,8 +179,8 @@ This table and the counts above were made by the run
 ``.venv/bin/python benches/lsdvf4_sizing.py --mismatch`` from the repository's
 top folder, which prints every row and writes the table to
 ``build/lsdvf4_sizing/table.rst``. With its default of four worker threads
-the run took 35 s on an 8-core machine. A rerun with the script's CDL port
-check and start-state check gave every table on this page unchanged.
+the run took 35 s on an 8-core machine. A rerun with the script's CDL checks
+and its start-state and hold checks gave every table on this page unchanged.
 
 Failing cases
 -------------
@@ -402,9 +405,10 @@ From the repository's top folder, run the sweep with:
 
 The script refuses to run when the CDL no longer holds step 2 of the ladder,
 when its port list is not ``X A VDD VDDH VSS`` (the order in which the deck
-connects the cell), and when the file is malformed (a repeated port, a missing
-``.ENDS``, a device line that is cut off or carries a parameter other than
-``w``, ``l`` and ``ng=1``). It stops with ``FAIL`` and a non-zero status on any
+connects the cell), when a device that the deck sizes or measures is missing,
+and when the file is malformed (a repeated port, a missing ``.ENDS``, a
+``*.PININFO`` line that does not match the ports, a device line that is cut off
+or carries a parameter other than ``w``, ``l`` and ``ng=1``). It stops with ``FAIL`` and a non-zero status on any
 ngspice error, failed measurement, missing waveform or unreadable value.
 Every deck and its log stay in its own folder under ``build/lsdvf4_sizing/``.
 The ngspice runner takes the kit from ``$PDK_ROOT`` and stops when the kit is

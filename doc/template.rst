@@ -197,8 +197,10 @@ A kit neighbour's NWell reaches 0.24 um into the cell, and NW.b (0.62 um, same
 net) applies between it and an NWell edge that stops inside the cell. A left or
 right edge must therefore either reach exactly 0.24 um past its side, or stop
 at least 0.86 um inside it. An edge anywhere in between counts as reaching the
-side and misses, and so does an edge more than 0.24 um past the side. A cell
-with no 1.2 V NWell passes this item.
+side and misses, and so does an edge more than 0.24 um past the side. N+
+Activ in the y range of the 1.2 V NWell tie, outside the 3.3 V islands, must
+lie under a 1.2 V NWell. A cell with neither a 1.2 V NWell nor such a tie
+passes this item.
 
 The following lines are part of the output of the command above for the
 current generator of ma_lsdvf4_1.

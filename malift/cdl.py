@@ -47,16 +47,24 @@ def number(text):
 
 
 def logical_lines(path):
-    """(first line number, text) of each line with its continuations joined."""
+    """(first line number, text) of each line with its continuations joined.
+
+    A "+" line continues the last line that is not a comment, as in ngspice,
+    and a "*+" line continues the comment above it (a *.PININFO line)."""
     joined = []
+    statement = None
     for line_number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         stripped = raw.strip()
         if stripped.startswith("*+") and joined and joined[-1][1].startswith("*"):
             joined[-1][1] += " " + stripped[2:]
-        elif stripped.startswith("+") and joined:
-            joined[-1][1] += " " + stripped[1:]
+        elif stripped.startswith("+"):
+            if statement is None:
+                raise CdlError(f"{path}:{line_number}: continuation line with no line to continue")
+            statement[1] += " " + stripped[1:]
         else:
             joined.append([line_number, stripped])
+            if stripped and not stripped.startswith("*"):
+                statement = joined[-1]
     return joined
 
 
@@ -82,6 +90,8 @@ def read_mos(path, line_number, words):
         raise CdlError(f"{where}: device {words[0]} has no {' or '.join(missing)}")
     if values["w"] <= 0 or values["l"] <= 0:
         raise CdlError(f"{where}: device {words[0]} has a width or length that is not positive")
+    if "ng" in values and (values["ng"] < 1 or values["ng"] != int(values["ng"])):
+        raise CdlError(f"{where}: device {words[0]} has ng={values['ng']:g}, not a whole number of fingers")
     return Device(words[0], tuple(nets[:4]), nets[4], values, line_number, " ".join(words))
 
 
@@ -110,7 +120,8 @@ def read(cdl_path, cell_name):
                 if found is not None:
                     raise CdlError(f"{path}:{line_number}: .SUBCKT {cell_name} is defined twice")
                 found = inside
-                repeated = sorted({port for port in inside.ports if inside.ports.count(port) > 1})
+                folded = [port.upper() for port in inside.ports]
+                repeated = sorted({port for port in inside.ports if folded.count(port.upper()) > 1})
                 if repeated:
                     raise CdlError(f"{path}:{line_number}: .SUBCKT {cell_name} lists the port "
                                    f"{', '.join(repeated)} twice")
@@ -118,6 +129,8 @@ def read(cdl_path, cell_name):
         if keyword == ".ENDS":
             if inside is None:
                 raise CdlError(f"{path}:{line_number}: .ENDS without .SUBCKT")
+            if len(words) > 1 and words[1] != inside.name:
+                raise CdlError(f"{path}:{line_number}: .ENDS {words[1]} closes .SUBCKT {inside.name}")
             inside = None
             continue
 

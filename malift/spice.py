@@ -1,5 +1,6 @@
 """Shared ngspice runner"""
 
+import math
 import os
 import re
 import shutil
@@ -18,6 +19,12 @@ ERROR_LINES = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"^\s*(doanalyses:.*)?timestep too small\b",
     r"^\s*(\w+\s+)?simulation\(s\) aborted\b",
     r"^\s*simulation interrupted due to error\b",
+    r"^\s*undefined parameter\b",
+    r"^\s*cannot compute substitute\b",
+    r"^\s*could not find a valid modelname\b",
+    r"^\s*warning, can't find model\b",
+    r"^\s*warning:.*\bignored!?\s*$",
+    r"^\s*\S+: no such command available in ngspice\b",
 )]
 
 
@@ -26,11 +33,11 @@ class SpiceError(RuntimeError):
 
 
 def kit():
-    """The kit's folder under the caller's PDK_ROOT."""
+    """The kit's folder under the caller's PDK_ROOT, as an absolute path."""
     root = os.environ.get("PDK_ROOT", "")
     if not root:
         raise SpiceError(f"PDK_ROOT is not set; it must name the folder that holds {PDK}")
-    folder = Path(root) / PDK
+    folder = Path(root).absolute() / PDK
     if not spiceinit_path(folder).is_file():
         raise SpiceError(f"no {PDK} kit under PDK_ROOT={root}: {spiceinit_path(folder)} is missing")
     return folder
@@ -56,6 +63,8 @@ def parse(text, names, deck="deck"):
             value = float(match.group(2))
         except ValueError:
             raise SpiceError(f"{deck}: cannot parse {name} from {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{deck}: {name} is not a finite number in {line.strip()!r}")
         if name in values and values[name] != value:
             raise SpiceError(f"{deck}: {name} printed twice with different values")
         values[name] = value
@@ -84,9 +93,12 @@ def check(text, deck="deck", log=None):
 def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
     """Write and run one deck in folder, and return the named values."""
     folder = Path(folder)
+    if not deck_name or Path(deck_name).name != deck_name or deck_name in (".", ".."):
+        raise SpiceError(f"deck name {deck_name!r} is not a plain file name in the run folder {folder}")
     deck = folder / deck_name
     names = [name.lower() for name in names]
-    spiceinit = spiceinit_path(kit()).read_text()
+    root = kit()
+    spiceinit = spiceinit_path(root).read_text()
 
     # write the deck and a one-thread copy of the kit's .spiceinit
     try:
@@ -96,7 +108,7 @@ def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
     except OSError as error:
         raise SpiceError(f"{deck}: cannot write the run folder {folder}: {error.strerror or error}") from None
 
-    env = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
     if path is not None:
         env["PATH"] = path
     binary = shutil.which("ngspice", path=env.get("PATH", ""))
@@ -113,11 +125,17 @@ def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{deck}: ngspice did not finish within {timeout} s") from None
     output = result.stdout + "\n" + result.stderr
-    log.write_text(output)
+    try:
+        log.write_text(output)
+    except OSError as error:
+        raise SpiceError(f"{deck}: cannot write the log {log}: {error.strerror or error}") from None
 
+    # quote stderr first, where ngspice puts the cause
     if result.returncode != 0:
-        line = first_error(output)
+        line = first_error(result.stderr) or first_error(result.stdout)
         said = "no error line in its output" if line is None else repr(line)
-        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}, {said} (log {log})")
-    check(output, deck, log)
+        how = (f"was stopped by signal {-result.returncode}" if result.returncode < 0
+               else f"exited with {result.returncode}")
+        raise SpiceError(f"{deck}: ngspice {how}, {said} (log {log})")
+    check(result.stderr + "\n" + result.stdout, deck, log)
     return parse(output, names, deck)

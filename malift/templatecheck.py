@@ -262,7 +262,17 @@ def side_reach(inside, side):
             f" to keep NW.b ({NW_SPACE:.2f} um) from a neighbour's NWell")
 
 
-def check_nwell_1v2(held, nwells, width):
+def bare_nwell_tie(cell, held, others, width):
+    """N+ Activ in the 1.2 V NWell tie's band that no 1.2 V NWell covers, outside the 3.3 V islands."""
+    low, high = (to_dbu(y) for y in template.NWELL_TIE)
+    reach = width + to_dbu(template.HEIGHT)
+    tie = (cell.region("Activ") & db.Region(db.Box(-reach, low, 2 * reach, high))) - cell.region("pSD")
+    for polygon in held + others:
+        tie -= db.Region(polygon)
+    return tie
+
+
+def check_nwell_1v2(cell, held, nwells, width):
     """Every NWell polygon that is not a 3.3 V island.
 
     It must be a rectangle over exactly y = 1.75 to 5.81. Each of its left and
@@ -275,6 +285,11 @@ def check_nwell_1v2(held, nwells, width):
     islands = {id(polygon) for polygon in held}
     others = sorted((polygon for polygon in nwells if id(polygon) not in islands),
                     key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    bare = bare_nwell_tie(cell, held, others, width)
+    if not bare.is_empty():
+        box = bare.bbox()
+        return Item(False, name, f"N+ Activ of the NWell tie at x {span(box.left, box.right)} has no 1.2 V NWell "
+                                     f"over it, the template row \"1.2 V NWell\" asks y {span(*(to_dbu(y) for y in template.NWELL_1V2))}")
     if not others:
         return Item(True, name, "no 1.2 V NWell")
     low, high = (to_dbu(y) for y in template.NWELL_1V2)
@@ -411,7 +426,7 @@ def check(gds_path, cell_name):
     items.append(check_side_margin(thick_nactiv(cell, width), "thick N+Activ side margin", "thick N+Activ side margin",
                                    f"thick N+Activ in {band}", width, template.THICK_NACT_SIDE_MARGIN))
     held, nwells = islands(cell)
-    items.append(check_nwell_1v2(held, nwells, width))
+    items.append(check_nwell_1v2(cell, held, nwells, width))
     items.append(check_island_sides(held, width))
     items.append(check_island_spacing(held, nwells))
     return items

@@ -53,6 +53,20 @@ def test_good_cell(tmp_path):
     assert device.line == 5
 
 
+def test_ends_with_its_own_name(tmp_path):
+    assert len(read(tmp_path, GOOD.replace(".ENDS", ".ENDS ma_t")).devices) == 2
+
+
+def test_continuation_after_a_comment_continues_the_device(tmp_path):
+    subckt = read(tmp_path, GOOD.replace("+ l=130.00n ng=1\n", "* fingers\n+ l=130.00n ng=2\n"))
+    assert subckt.device("MP0").params["ng"] == 2
+    assert subckt.device("MP0").text == "MP0 an A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=2"
+
+
+def test_continuation_with_nothing_to_continue_fails(tmp_path):
+    fails(tmp_path, "+ w=1u\n" + GOOD, "ma_t.cdl:1: continuation line with no line to continue")
+
+
 def test_lower_case_keywords(tmp_path):
     subckt = read(tmp_path, GOOD.replace(".SUBCKT", ".subckt").replace(".ENDS", ".ends"))
     assert len(subckt.devices) == 2
@@ -83,10 +97,15 @@ def test_other_cells_are_skipped(tmp_path):
     (GOOD.replace("A:I", "A:Q"), "entry 'A:Q' is not NAME:I"),
     (GOOD.replace("VSS:B", "VSS:B A:I"), "pin A appears twice in"),
     (".SUBCKT\n", ".SUBCKT without a name"),
+    (GOOD.replace(".ENDS", ".ENDS ma_other"), "ma_t.cdl:7: .ENDS ma_other closes .SUBCKT ma_t"),
+    (GOOD.replace("VDDH VSS\n", "VDDH VSS vss\n"), "ma_t.cdl:2: .SUBCKT ma_t lists the port VSS, vss twice"),
+    (GOOD.replace("l=130.00n ng=1\nMP0", "l=130.00n ng=0\nMP0"), "ma_t.cdl:4: device MN0 has ng=0, not a whole"),
+    (GOOD.replace("l=130.00n ng=1\nMP0", "l=130.00n ng=1.5\nMP0"), "ma_t.cdl:4: device MN0 has ng=1.5"),
     ("", "no .SUBCKT ma_t"),
 ], ids=["no-ends", "cut-continuation", "device-twice", "port-twice", "few-nets", "many-nets", "garbled-value",
         "zero-width", "repeated-parameter", "resistor", "nested", "stray-ends", "stray-device", "cell-twice",
-        "no-cell", "bad-direction", "pin-twice", "no-name", "empty"])
+        "no-cell", "bad-direction", "pin-twice", "no-name", "ends-other", "port-in-two-cases", "ng-zero", "ng-half",
+        "empty"])
 def test_garbled_cdl_fails(tmp_path, text, pattern):
     fails(tmp_path, text, pattern)
 

@@ -190,10 +190,25 @@ def test_boundary_one_site_wider_than_the_rails_fails(tmp_path):
           boundary=((0, 0, 1440, 7560),))
 
 
-def test_rails_past_the_boundary_abut(tmp_path):
-    shapes = [s for s in SHAPES if s[0] != 30] + [(30, 0, (-10, 5510, 970, 6010)), (30, 2, (-10, 5510, 970, 6010))]
-    _, statements = parse(macro(tmp_path, shapes=shapes))
-    assert statements["VDDH"] == ["DIRECTION INOUT ;", "USE POWER ;", "SHAPE ABUTMENT ;"]
+@pytest.mark.parametrize("strap, pattern", [
+    ((-5, 5510, 960, 6010), "Metal3 of the VDDH pin spans x -0.005 to 0.96 um, past the boundary's 0 to 0.96 um"),
+    ((0, 5510, 965, 6010), "Metal3 of the VDDH pin spans x 0 to 0.965 um"),
+], ids=["left", "right"])
+def test_rails_past_the_boundary_fail(tmp_path, strap, pattern):
+    shapes = [s for s in SHAPES if s[0] != 30] + [(30, 0, strap), (30, 2, strap)]
+    fails(tmp_path, pattern, shapes=shapes)
+
+
+@pytest.mark.parametrize("box", [(-5, 6200, 100, 6300), (900, 6200, 965, 6300)], ids=["left", "right"])
+def test_obstruction_past_the_boundary_fails(tmp_path, box):
+    fails(tmp_path, f"Metal1 of an obstruction spans x {lef.um(box[0])} to {lef.um(box[2])} um, past the boundary",
+          shapes=SHAPES + [(8, 0, box)])
+
+
+@pytest.mark.parametrize("direction", ["I", "O"])
+def test_supply_pin_that_is_not_inout_fails(tmp_path, direction):
+    fails(tmp_path, f"supply pin VDD is VDD:{direction} in \\*.PININFO, a supply pin is VDD:B",
+          cdl=CDL.replace("VDD:B", f"VDD:{direction}"))
 
 
 def test_welltap_class(tmp_path):

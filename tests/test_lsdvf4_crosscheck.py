@@ -272,20 +272,85 @@ STUCK = stored(rise=None, combo=("ss", -40, 1.08, 3.0))
 OTHER = stored(rise=3e-9, combo=("ss", 125, 1.08, 3.6), case="step1")
 
 
+STUCK_LATER = stored(rise=None, combo=("ss", -40, 1.32, 3.0))
+
+
+def refused(path, message):
+    """The CheckError of stored_worst_rise, which must name the file and hold message."""
+    with pytest.raises(check.CheckError, match=message) as error:
+        check.stored_worst_rise(path)
+    assert str(path) in str(error.value)
+    return str(error.value)
+
+
 @pytest.mark.parametrize("results, picked", [
     ([OTHER, FAST, SLOW], SLOW),
     ([OTHER, SLOW, FAST], SLOW),
-    ([OTHER, STUCK, SLOW], STUCK),
-    ([OTHER, SLOW, STUCK], STUCK),
 ])
 def test_stored_worst_rise_in_both_orders(tmp_path, results, picked):
     print(f"picking the slowest rise of {len(results)} stored results")
     assert check.stored_worst_rise(write_results(tmp_path, results)) == picked
 
 
+# a rise that never happened ranks worst, and there is nothing to compare it with
+@pytest.mark.parametrize("results", [
+    [OTHER, STUCK, SLOW],
+    [OTHER, SLOW, STUCK],
+    [STUCK, STUCK_LATER],
+    [STUCK_LATER, STUCK],
+], ids=["stuck first", "stuck last", "all stuck", "all stuck reversed"])
+def test_stored_worst_rise_that_never_happened_fails(tmp_path, results):
+    message = refused(write_results(tmp_path, results), "no stored rise to compare")
+    assert "ss -40 " in message and "ss 125" not in message
+
+
 def test_stored_results_missing_fail(tmp_path):
     with pytest.raises(check.CheckError, match="sizing results missing"):
         check.stored_worst_rise(tmp_path / "results.json")
+
+
+def test_stored_results_folder_fails(tmp_path):
+    refused(tmp_path, "not a file")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("delay", [0.0, -1e-12, -0.65e-9])
+def test_stored_delay_not_positive_fails(tmp_path, edge, delay):
+    refused(write_results(tmp_path, [SLOW, {**FAST, edge: delay}]), f"{edge} delay .* not positive")
+
+
+@pytest.mark.parametrize("combo", [
+    ["tt", "25", 1.2, 3.3],
+    [25, "tt", 1.2, 3.3],
+    ["xx", 25, 1.2, 3.3],
+    ["", 25, 1.2, 3.3],
+    [["tt"], 25, 1.2, 3.3],
+    ["tt", True, 1.2, 3.3],
+    ["tt", None, 1.2, 3.3],
+    ["tt", 25, "1.2", 3.3],
+    ["tt", 25, 1.2, None],
+    ["tt", 25, 1.2, math.inf],
+    ["tt", math.nan, 1.2, 3.3],
+    ["tt", 25, 0.0, 3.3],
+    ["tt", 25, 1.2, -3.3],
+], ids=["temperature text", "swapped", "unknown process", "empty process", "process list",
+        "temperature true", "temperature null", "vdd text", "vddh null", "vddh inf", "temperature nan",
+        "vdd zero", "vddh negative"])
+def test_stored_garbled_combination_fails(tmp_path, combo):
+    refused(write_results(tmp_path, [SLOW, {**FAST, "combo": combo}]), "combination")
+
+
+@pytest.mark.parametrize("results", [
+    [SLOW, {**SLOW, "rise": 1.2e-9}],
+    [{**SLOW, "rise": 1.2e-9}, SLOW],
+    [FAST, SLOW, {**FAST, "combo": ["tt", 25.0, 1.2, 3.3]}],
+], ids=["slower first", "slower last", "integer and real"])
+def test_stored_repeated_combination_fails(tmp_path, results):
+    refused(write_results(tmp_path, results), "two results for")
+
+
+def test_stored_combination_repeated_across_steps_passes(tmp_path):
+    assert check.stored_worst_rise(write_results(tmp_path, [OTHER, SLOW, {**SLOW, "case": "step3"}])) == SLOW
 
 
 @pytest.mark.parametrize("results", [[], [OTHER]])
@@ -351,6 +416,63 @@ def test_decks_carry_the_cdl_devices():
     deck = check.device_deck(check.NOMINAL, check.cdl_devices())
     assert "XMN1 dn gn 0 0 sg13_hv_nmos w=1.80u l=450.00n ng=1" in deck
     assert "XMP1 dp gp sp sp sg13_hv_pmos w=2.80u l=400.00n ng=1" in deck
+
+
+NMOS_LINE = "MN1 X out VSS VSS sg13_hv_nmos w=1.80u l=450.00n ng=1"
+PMOS_LINE = "MP1 X out VDDH VDDH sg13_hv_pmos w=2.80u l=400.00n ng=1"
+OTHER_CELL = """.SUBCKT other X A VSS
+MN1 X A VSS VSS sg13_hv_nmos w=9.00u l=9.00u ng=1
+MP1 X A VSS VSS sg13_hv_pmos w=9.00u l=9.00u ng=1
+.ENDS
+"""
+
+
+def edited_cdl(tmp_path, old, new):
+    path = tmp_path / "ma_lsdvf4_1.cdl"
+    text = check.sizing.CDL.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_device_deck_keeps_continued_parameters(tmp_path):
+    print("device deck from a CDL whose output devices continue on a second line")
+    path = edited_cdl(tmp_path, NMOS_LINE, "MN1 X out VSS VSS sg13_hv_nmos\n+ w=1.80u\n+ l=450.00n ng=1")
+    deck = check.device_deck(check.NOMINAL, check.cdl_devices(path))
+    assert "XMN1 dn gn 0 0 sg13_hv_nmos w=1.80u l=450.00n ng=1\n" in deck
+
+
+@pytest.mark.parametrize("place", ["before", "after"])
+def test_device_deck_takes_the_cells_own_devices(tmp_path, place):
+    path = tmp_path / "ma_lsdvf4_1.cdl"
+    cell = check.sizing.CDL.read_text()
+    path.write_text(OTHER_CELL + cell if place == "before" else cell + OTHER_CELL)
+    devices = check.cdl_devices(path)
+    assert devices["MN1"] == NMOS_LINE and devices["MP1"] == PMOS_LINE
+
+
+def test_device_deck_finds_indented_devices(tmp_path):
+    path = edited_cdl(tmp_path, f"{NMOS_LINE}\n{PMOS_LINE}\n", f"  {NMOS_LINE}\n\t{PMOS_LINE}\n")
+    devices = check.cdl_devices(path)
+    assert devices["MN1"] == NMOS_LINE and devices["MP1"] == PMOS_LINE
+
+
+def test_continuation_after_a_comment_reaches_the_device(tmp_path):
+    path = edited_cdl(tmp_path, NMOS_LINE, f"{NMOS_LINE[:-5]}\n* fingers\n+ ng=2")
+    with pytest.raises(check.CheckError, match=str(path)):
+        check.cdl_devices(path)
+
+
+def test_cell_netlist_calls_indented_and_continued_devices(tmp_path):
+    print("cell netlist from a CDL with indented and continued device lines")
+    path = edited_cdl(tmp_path, f"{NMOS_LINE}\n{PMOS_LINE}\n",
+                      "  MN1 X out VSS VSS sg13_hv_nmos\n  + w=1.80u l=450.00n ng=1\n"
+                      f"\t{PMOS_LINE}\n")
+    netlist = check.cell_netlist(path)
+    assert ("\nXMN1 X out VSS VSS sg13_hv_nmos\n+ w=1.80u l=450.00n ng=1\n"
+            f"X{PMOS_LINE}\n.ENDS\n") in netlist
+    assert netlist.count("\nXM") == 10
+    assert not any(line[:1].isspace() for line in netlist.splitlines())
 
 
 @pytest.mark.parametrize("old, new, pattern", [

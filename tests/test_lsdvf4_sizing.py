@@ -79,11 +79,12 @@ def test_switch_delay_just_short_of_a_passed_level():
 
 
 @pytest.mark.parametrize("wave, notes", [
-    (([0.0, 60e-9], [RAIL, RAIL]), ["X not low before the rise (3.60 V)"]),
+    (([0.0, 60e-9], [RAIL, RAIL]), ["X not low before the rise (3.60 V)", "X leaves its low level at 0.00 ns (3.60 V)"]),
     (([0.0, 60e-9], [0.0, 0.0]), ["X not high before the fall (0.00 V)"]),
     (([0.0, EDGE, EDGE + 1e-9, sizing.EDGE_FALL, sizing.EDGE_FALL + 1e-9, 60e-9],
       [RAIL, RAIL, 0.0, 0.0, RAIL, RAIL]),
-     ["X not low before the rise (3.60 V)", "X not high before the fall (0.00 V)"]),
+     ["X not low before the rise (3.60 V)", "X not high before the fall (0.00 V)",
+      "X leaves its low level at 0.00 ns (3.60 V)"]),
 ], ids=["stuck-high", "stuck-low", "inverted"])
 def test_stuck_or_inverted_x_fails(wave, notes):
     print("judging an X that does not follow A")
@@ -97,6 +98,48 @@ def test_late_start_is_not_low_before_the_rise():
     times, values = [0.0, EDGE - 1e-12, EDGE + 1e-9, 60e-9], [RAIL, 0.11 * RAIL, 0.11 * RAIL, 0.11 * RAIL]
     result = sizing.judge(MEASURED, times, values, RAIL)
     assert result["notes"][0].startswith("X not low before the rise")
+
+
+# X that does not hold its level
+def held_wave(change_at, value):
+    """The in-time switching wave with one extra point of value at change_at."""
+    times, values = switching_wave(1e-9, 1e-9)
+    index = next(i for i, time in enumerate(times) if time > change_at)
+    return times[:index] + [change_at] + times[index:], values[:index] + [value] + values[index:]
+
+
+@pytest.mark.parametrize("change_at, value, passed", [
+    (20e-9, 0.899 * RAIL, False), (20e-9, 0.901 * RAIL, True),
+    (45e-9, 0.101 * RAIL, False), (45e-9, 0.099 * RAIL, True),
+    (1e-9, 0.101 * RAIL, False), (1e-9, 0.099 * RAIL, True),
+], ids=["high-sags", "high-holds", "low-rises", "low-holds", "start-rises", "start-holds"])
+def test_x_must_hold_each_level(change_at, value, passed):
+    result = sizing.judge(MEASURED, *held_wave(change_at, value), RAIL)
+    assert result["passed"] is passed
+    if not passed:
+        assert result["notes"] == [f"X leaves its {'high' if change_at == 20e-9 else 'low'} level at "
+                                   f"{change_at * 1e9:.2f} ns ({value:.2f} V)"]
+
+
+def test_x_that_returns_high_after_the_fall_fails():
+    times, values = switching_wave(1e-9, 1e-9)
+    result = sizing.judge(MEASURED, times[:-1] + [40e-9, 60e-9], values[:-1] + [RAIL, RAIL], RAIL)
+    assert not result["passed"]
+    assert result["notes"][0].startswith("X leaves its low level at")
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_value_that_is_not_finite_anywhere_fails(bad):
+    times, values = switching_wave(1e-9, 1e-9)
+    with pytest.raises(sizing.JudgeError, match="not finite"):
+        sizing.judge(MEASURED, times, values[:-1] + [bad], RAIL)
+
+
+def test_waveform_file_with_nan_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(x)\n 0.0 0.0\n 5e-8 nan\n")
+    with pytest.raises(sizing.JudgeError, match="is not finite"):
+        sizing.read_wave(path)
 
 
 # static current
@@ -194,7 +237,12 @@ def cdl_text(old, new):
     ("X A VDD VDDH VSS\n", "X A VDD VDDH VSS VSS\n", "lists the port VSS twice"),
     (".ENDS", "", "has no .ENDS"),
     ("MN1 X out VSS VSS sg13_hv_nmos", "MN1 X out VSS VSS sg13_hv_nmosx", "device MN1 is a sg13_hv_nmosx"),
-], ids=["no-vddh", "swapped", "duplicated", "no-ends", "other-model"])
+    ("*.PININFO A:I X:O VDD:B VDDH:B VSS:B\n", "", r"has no \*.PININFO line"),
+    ("VDDH:B ", "", "PININFO pins .* differ from the .SUBCKT ports"),
+    ("MN1 X out", "MN9 X out", "no device MN1, which the sizing deck sizes or measures"),
+    ("M4 xi out", "M5 xi out", "no device M4"),
+], ids=["no-vddh", "swapped", "duplicated", "no-ends", "other-model", "no-pininfo", "short-pininfo", "no-mn1",
+        "no-m4"])
 def test_malformed_cdl_is_refused(tmp_path, old, new, pattern):
     path = tmp_path / "ma_lsdvf4_1.cdl"
     path.write_text(cdl_text(old, new))

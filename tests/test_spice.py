@@ -1,5 +1,7 @@
 """ngspice runner tests"""
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -46,7 +48,7 @@ def test_missing_measurement_in_real_run(tmp_path):
 def test_failed_meas_raises(tmp_path):
     # match the runner's own words, since the test's folder name holds "failed" too
     deck = RC_DECK.replace("v(out)=0.5", "v(out)=2")
-    message = r"rc.cir: ngspice reported 'meas tran t_half when v\(out\)=2 rise=1 failed!' \(log .*rc.log\)"
+    message = r"rc.cir: ngspice reported 'Error: measure  t_half  when\(WHEN\) : out of interval' \(log .*rc.log\)"
     with pytest.raises(spice.SpiceError, match=message):
         spice.run(deck, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
 
@@ -58,6 +60,45 @@ def test_simulator_error_quotes_ngspice_and_log(tmp_path):
     with pytest.raises(spice.SpiceError, match=message):
         spice.run(deck, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
     assert "unknown subckt" in (tmp_path / "rc.log").read_text()
+
+
+@pytest.mark.parametrize("change, quoted", [
+    (("C1 out 0 1p", "C1 out 0 1p\nR2 out"), "Warning: 'r2 out' is not a valid resistor instance line, ignored!"),
+    (("tran 1p 5n", "tran 1p 5n\nnosuchcommand"), "nosuchcommand: no such command available in ngspice"),
+    (("R1 in out 1k", "R1 in out {rundefined}"), "Undefined parameter [rundefined]"),
+    (("C1 out 0 1p", "C1 out 0 1p\nM1 out in 0 0 nosuchmodel w=1u l=1u"), "warning, can't find model 'nosuchmodel' from line"),
+], ids=["dropped-element", "unknown-command", "undefined-parameter", "unknown-model"])
+def test_real_failures_quote_their_cause(tmp_path, change, quoted):
+    print(f"running a deck that ngspice reports as {quoted!r}")
+    deck = RC_DECK.replace(*change)
+    with pytest.raises(spice.SpiceError, match=re.escape(repr(quoted))):
+        spice.run(deck, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
+
+
+def test_relative_pdk_root_is_made_absolute(tmp_path, monkeypatch):
+    kit = spice.kit()
+    monkeypatch.chdir(kit.parent.parent)
+    monkeypatch.setenv("PDK_ROOT", kit.parent.name)
+    assert spice.run(RC_DECK, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)["v_end"] == pytest.approx(1.0, abs=0.03)
+
+
+@pytest.mark.parametrize("name", ["sub/rc.cir", "/tmp/rc.cir", "", ".."])
+def test_deck_name_must_be_a_plain_file_name(tmp_path, name):
+    with pytest.raises(spice.SpiceError, match="is not a plain file name in the run folder"):
+        spice.run(RC_DECK, tmp_path, ["v_end"], deck_name=name, timeout=60)
+
+
+def test_unwritable_log_fails(tmp_path):
+    (tmp_path / "rc.log").mkdir()
+    with pytest.raises(spice.SpiceError, match=r"rc.cir: cannot write the log .*rc.log"):
+        spice.run(RC_DECK, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
+
+
+def test_signal_is_named(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, -11, "", ""))
+    with pytest.raises(spice.SpiceError, match="ngspice was stopped by signal 11, no error line in its output"):
+        spice.run(RC_DECK, tmp_path, ["v_end"], deck_name="rc.cir", timeout=60)
 
 
 def test_error_words_in_names_and_title_pass(tmp_path):
@@ -124,6 +165,12 @@ def test_garbled_value_raises():
 def test_missing_value_raises():
     with pytest.raises(spice.SpiceError, match="measurement not found: i_low"):
         spice.parse("i_high = 1e-9\n", ["i_high", "i_low"], "bench.cir")
+
+
+@pytest.mark.parametrize("text", ["inf", "-inf", "nan"])
+def test_values_that_are_not_finite_raise(text):
+    with pytest.raises(spice.SpiceError, match=f"v_end is not a finite number in 'v_end = {text}'"):
+        spice.parse(f"v_end = {text}\n", ["v_end"], "bench.cir")
 
 
 def test_conflicting_values_raise():

@@ -622,6 +622,37 @@ def test_generated_cell_with_a_moved_layer_fails(tmp_path, module, layer, dx, dy
     assert misses(items) == [name]
 
 
+@pytest.mark.parametrize("module", [ma_tapdh, ma_lsdvf4_1])
+def test_generated_cell_without_its_1v2_nwell_fails(tmp_path, module):
+    print(f"generating {module.NAME} and deleting its 1.2 V NWell")
+    drawing = module.build()
+    shapes = drawing.cell.shapes(drawing.layers["NWell"])
+    picked = [shape for shape in shapes.each() if shape.dbbox().left < 0]
+    assert picked
+    for shape in picked:
+        shapes.erase(shape)
+    path = tmp_path / f"{module.NAME}.gds"
+    drawing.write(path)
+    items = {item.name: item for item in templatecheck.check(path, module.NAME)}
+    assert misses(items) == ["1.2 V NWell"]
+    assert "N+ Activ of the NWell tie at x 0.000 to" in items["1.2 V NWell"].text
+
+
+@pytest.mark.parametrize("tie, passed", [
+    ((0.10, 3.63, 1.90, 3.93), True), ((0.10, 3.63, 2.05, 3.93), False), ((6.0, 3.63, 6.5, 3.93), True),
+    ((2.5, 3.63, 3.0, 3.93), False),
+], ids=["inside", "just-past-the-nwell", "in-the-island", "between"])
+def test_nwell_tie_needs_a_1v2_nwell(tmp_path, tie, passed):
+    items = run(tmp_path, add={"nwell_tie": ("Activ", tie)})
+    assert items["1.2 V NWell"].passed is passed
+    assert misses(items) == ([] if passed else ["1.2 V NWell"])
+
+
+def test_p_activ_in_the_tie_band_is_no_nwell_tie(tmp_path):
+    items = run(tmp_path, add={"p_activ": ("Activ", (2.5, 3.63, 3.0, 3.93)), "p_psd": ("pSD", (2.4, 3.55, 3.1, 4.0))})
+    assert misses(items) == []
+
+
 # width
 
 @pytest.mark.parametrize("sites", [1, 2, 25])

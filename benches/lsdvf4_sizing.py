@@ -122,12 +122,20 @@ def resize(devices, sizes):
 
 def mismatch_sigma(model, width, gate_length):
     """One-sigma threshold shift in volts, as the kit's mismatch models scale it."""
-    text = (spice.models() / MISMATCH_FILES[model]).read_text()
+    path = spice.models() / MISMATCH_FILES[model]
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise JudgeError(f"cannot read the kit's mismatch library {path}: {error.strerror or error}") from None
     key = model.replace("sg13_", "sg13g2_") + "_delvto_mm"
     match = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.MULTILINE)
     if not match:
-        raise JudgeError(f"{key} not found in {MISMATCH_FILES[model]}")
-    return float(match.group(1)) / math.sqrt(width * gate_length)
+        raise JudgeError(f"{key} not found in {path}")
+    try:
+        sigma = float(match.group(1))
+    except ValueError:
+        raise JudgeError(f"{key} in {path} is not a number: {match.group(1)!r}") from None
+    return sigma / math.sqrt(width * gate_length)
 
 
 def gate_offsets(devices, edge, sigmas):

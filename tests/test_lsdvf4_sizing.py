@@ -318,6 +318,30 @@ def test_mismatch_sigma_follows_kit_scaling():
     assert sigma == pytest.approx(0.007 / math.sqrt(2.70 * 0.45))
 
 
+def fake_models(tmp_path, monkeypatch, text=None):
+    models = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    if text is not None:
+        (models / "sg13g2_moshv_mismatch.lib").write_text(text)
+    monkeypatch.setattr(sizing.spice, "models", lambda: models)
+
+
+def test_mismatch_library_missing_fails(tmp_path, monkeypatch):
+    fake_models(tmp_path, monkeypatch)
+    with pytest.raises(sizing.JudgeError, match="cannot read the kit's mismatch library .*sg13g2_moshv_mismatch.lib"):
+        sizing.mismatch_sigma("sg13_hv_nmos", 2.70, 0.45)
+
+
+@pytest.mark.parametrize("text, pattern", [
+    (".param other = 1\n", "sg13g2_hv_nmos_delvto_mm not found in"),
+    (".param sg13g2_hv_nmos_delvto_mm = 7m{x}\n", "is not a number"),
+], ids=["absent", "garbled"])
+def test_mismatch_constant_missing_or_garbled_fails(tmp_path, monkeypatch, text, pattern):
+    fake_models(tmp_path, monkeypatch, text)
+    with pytest.raises(sizing.JudgeError, match=pattern):
+        sizing.mismatch_sigma("sg13_hv_nmos", 2.70, 0.45)
+
+
 def test_gate_offsets_cover_the_fight():
     devices = sizing.read_cdl()
     offsets = sizing.gate_offsets(devices, "rise", 3.0)

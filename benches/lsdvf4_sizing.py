@@ -94,7 +94,7 @@ def read_cdl(path=None):
             "w": round(device.params["w"] * 1e6, 4), "l": round(device.params["l"] * 1e6, 4),
         }
     try:
-        cdl.pininfo(path, "ma_lsdvf4_1")
+        cdl.check_pininfo(subckt, path)
     except cdl.CdlError as error:
         raise JudgeError(str(error)) from None
     absent = sorted(REQUIRED - {device.name for device in subckt.devices})

@@ -168,12 +168,16 @@ def read_pininfo(path, line_number, entries, subckt):
         subckt.directions[name] = letter.upper()
 
 
-def pininfo(cdl_path, cell_name):
-    """{port: direction letter} of the cell, with the *.PININFO line matching the ports."""
-    subckt = read(cdl_path, cell_name)
+def check_pininfo(subckt, cdl_path):
+    """{port: direction letter} of a subcircuit already read, with its *.PININFO line matching its ports."""
     if not subckt.directions:
-        raise CdlError(f"{cdl_path}: .SUBCKT {cell_name} has no *.PININFO line")
+        raise CdlError(f"{cdl_path}: .SUBCKT {subckt.name} has no *.PININFO line")
     if set(subckt.directions) != set(subckt.ports):
         raise CdlError(f"{cdl_path}: *.PININFO pins {sorted(subckt.directions)} differ from the "
                        f".SUBCKT ports {sorted(subckt.ports)}")
     return subckt.directions
+
+
+def pininfo(cdl_path, cell_name):
+    """{port: direction letter} of the cell, with the *.PININFO line matching the ports."""
+    return check_pininfo(read(cdl_path, cell_name), cdl_path)

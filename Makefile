@@ -2,13 +2,19 @@
 
 PYTHON := .venv/bin/python
 CELLS := ma_tapdh ma_lsdvf4_1
+LOGIC := ma_lsdvf4_1
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ma_dh.lef
+LIBS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/lib/$(cell)__$(corner).lib))
+VERILOG := $(LOGIC:%=build/verilog/%.v)
 SOURCES := $(wildcard malift/*.py) malift/cells/__init__.py
+CHAR_SOURCES := $(wildcard malift/char/*.py) malift/spice.py malift/cdl.py signoff/malift.limits.toml signoff/malift.toml
+JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: all venv gds views lef templatecheck signoff test unit clean
+.PHONY: all venv gds views lef libs verilog crosscheck templatecheck signoff test unit clean
 
 all: views signoff
 
@@ -25,10 +31,12 @@ build/gds/%.gds: malift/cells/%.py $(SOURCES) | $(PYTHON)
 	@mkdir -p build/gds
 	$(PYTHON) -m malift.cells.$* --out $@
 
-# the LEF files are built in build/lef; views copies them to cells/, where they are committed
-views: lef
+# the views are built in build/; views copies them to cells/, where they are committed
+views: lef libs verilog
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	cp build/lef/ma_dh.lef cells/ma_dh.lef
+	for lib in $(LIBS); do name=$$(basename $$lib .lib); cp $$lib cells/$${name%%__*}/; done
+	for model in $(VERILOG); do name=$$(basename $$model .v); cp $$model cells/$$name/; done
 
 lef: $(LEF)
 
@@ -47,6 +55,31 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl malift/lef.py malift/cdl.py m
 	$(PYTHON) -m malift.templatecheck $< $*
 	$(PYTHON) -m malift.lef --gds $< --cell $* --cdl cells/$*/$*.cdl --out $@
 
+# the netlist that signoff simulates, and the characterisation on it
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/malift.toml $*
+
+libs: $(LIBS)
+
+define characterise
+build/lib/$(1)__$(2).lib: build/extracted/$(1).spice build/lef/$(1).lef cells/$(1)/$(1).cdl $(CHAR_SOURCES)
+	@mkdir -p build/lib
+	$(PYTHON) -m malift.char liberty --cell $(1) --corner $(2) --netlist build/extracted/$(1).spice \
+		--cdl cells/$(1)/$(1).cdl --lef build/lef/$(1).lef --run build/char/$(1)/$(2) --jobs $(JOBS) --out $$@
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
+
+verilog: $(VERILOG)
+
+# specify delays come from the typical corner
+build/verilog/%.v: build/lib/%__typ_1p20V_3p30V_25C.lib $(CHAR_SOURCES)
+	@mkdir -p build/verilog
+	$(PYTHON) -m malift.char verilog --cell $* --lib $< --out $@
+
+# the supply split of the committed Liberty against a second simulation
+crosscheck: build/extracted/ma_lsdvf4_1.spice | $(PYTHON)
+	$(PYTHON) benches/char_crosscheck.py
+
 templatecheck: $(GDS)
 	for cell in $(CELLS); do $(PYTHON) -m malift.templatecheck build/gds/$$cell.gds $$cell || exit 1; done
 
@@ -56,7 +89,7 @@ signoff: views
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: unit lef
+test: unit lef libs verilog crosscheck
 	signoff run signoff/malift.toml
 
 clean:

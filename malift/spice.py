@@ -90,13 +90,35 @@ def check(text, deck="deck", log=None):
         raise SpiceError(f"{deck}: ngspice reported {line!r}{where}")
 
 
-def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
-    """Write and run one deck in folder, and return the named values."""
+class Output:
+    """What one ngspice run printed."""
+
+    def __init__(self, deck, log, stdout, stderr):
+        self.deck = deck
+        self.log = log
+        self.stdout = stdout
+        self.stderr = stderr
+
+    @property
+    def text(self):
+        return self.stdout + "\n" + self.stderr
+
+    def check(self):
+        # quote stderr first, where ngspice puts the cause
+        check(self.stderr + "\n" + self.stdout, self.deck, self.log)
+
+
+def execute(deck_text, folder, deck_name="deck.cir", timeout=600, path=None):
+    """Write and run one deck in folder, and return its output unjudged.
+
+    A missing ngspice, a run that is stopped or exits non-zero, and a folder or
+    log that cannot be written raise SpiceError. Error lines in the output are
+    left to Output.check, so that a caller can first name the point that failed.
+    """
     folder = Path(folder)
     if not deck_name or Path(deck_name).name != deck_name or deck_name in (".", ".."):
         raise SpiceError(f"deck name {deck_name!r} is not a plain file name in the run folder {folder}")
     deck = folder / deck_name
-    names = [name.lower() for name in names]
     root = kit()
     spiceinit = spiceinit_path(root).read_text()
 
@@ -124,18 +146,24 @@ def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
         )
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{deck}: ngspice did not finish within {timeout} s") from None
-    output = result.stdout + "\n" + result.stderr
+    output = Output(deck, log, result.stdout, result.stderr)
     try:
-        log.write_text(output)
+        log.write_text(output.text)
     except OSError as error:
         raise SpiceError(f"{deck}: cannot write the log {log}: {error.strerror or error}") from None
 
-    # quote stderr first, where ngspice puts the cause
     if result.returncode != 0:
         line = first_error(result.stderr) or first_error(result.stdout)
         said = "no error line in its output" if line is None else repr(line)
         how = (f"was stopped by signal {-result.returncode}" if result.returncode < 0
                else f"exited with {result.returncode}")
         raise SpiceError(f"{deck}: ngspice {how}, {said} (log {log})")
-    check(result.stderr + "\n" + result.stdout, deck, log)
-    return parse(output, names, deck)
+    return output
+
+
+def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
+    """Write and run one deck in folder, and return the named values."""
+    names = [name.lower() for name in names]
+    output = execute(deck_text, folder, deck_name, timeout, path)
+    output.check()
+    return parse(output.text, names, output.deck)

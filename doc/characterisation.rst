@@ -1,0 +1,193 @@
+Characterisation
+================
+
+The timing and power views of malift come from the project's characteriser
+(``malift/char/``). It simulates the netlist that ``signoff extract`` writes
+for each cell (``build/extracted/CELL.spice``, Magic's extraction with wiring
+capacitance), which is the same netlist that ``signoff`` simulates again in its
+``arcs`` check. The characteriser writes one Liberty file per cell and corner,
+``cells/NAME/NAME__CORNER.lib``, and the Verilog model takes its specify delays
+from the typical corner's file.
+
+You run it through the Makefile. ``make libs`` characterises every cell at every
+corner into ``build/lib/``, ``make verilog`` writes the Verilog models into
+``build/verilog/``, and ``make views`` copies both into ``cells/``, where they
+are committed. ``signoff run`` compares the committed files with the ones just
+built (its ``rebuilt`` check). One cell at one corner is run as follows::
+
+   .venv/bin/python -m malift.char liberty --cell ma_lsdvf4_1 \
+       --corner typ_1p20V_3p30V_25C --netlist build/extracted/ma_lsdvf4_1.spice \
+       --cdl cells/ma_lsdvf4_1/ma_lsdvf4_1.cdl --lef build/lef/ma_lsdvf4_1.lef \
+       --run build/char/ma_lsdvf4_1/typ_1p20V_3p30V_25C \
+       --out build/lib/ma_lsdvf4_1__typ_1p20V_3p30V_25C.lib
+
+Corners
+-------
+
+The characteriser reads the corners from the signoff configuration
+(``signoff/malift.toml``) and the specification's limits file that it
+includes, so their supplies and temperatures are given once. The first two
+corners are the specification's. The third is the project's own, where the
+ratioed fights of the converters and flip-flops are slowest.
+
+======================== ======= ======= ======== ===========
+corner                   process VDD     VDDH     temperature
+======================== ======= ======= ======== ===========
+typ_1p20V_3p30V_25C      tt      1.20 V  3.30 V   25 C
+slow_1p08V_3p00V_125C    ss      1.08 V  3.00 V   125 C
+cold_1p08V_3p60V_m40C    ss      1.08 V  3.60 V   -40 C
+======================== ======= ======= ======== ===========
+
+The cold corner could take its process from ss or sf. Both were characterised
+for ma_lsdvf4_1 at -40 C, 1.08 V and 3.6 V on 2026-12-22, in trial runs outside
+the Makefile. At an input slew of 0.0966 ns and a load of 64.8 fF, X rose after
+1537 ps at ss and 1299 ps at sf, and fell after 1440 ps at ss and 1260 ps at sf.
+ss is slower on both edges, so the corner uses ss. The fast corner
+(``fast_1p32V_3p60V_m40C``) is not characterised yet and stands in
+``signoff/pending``.
+
+Method
+------
+
+The thresholds and index grids are the kit's (``sg13g2_stdcell``): delays at
+50 % of each pin's own supply, slews from 20 to 80 %, seven input slews from
+0.0186 ns to 2.5074 ns and seven loads from 1 fF to 300 fF. The input of each
+run is a straight ramp whose 20 to 80 % time is the index slew, so the full
+swing takes the slew divided by 0.6. The ramp starts 1 ns after the operating
+point, and the run ends 5 ns plus 30 ns per pF of load after the ramp. The
+largest time step is 5 ps over the whole run.
+
+=================== ==========================================================
+figure              how it is measured
+=================== ==========================================================
+delay               input at 50 % of VDD to output at 50 % of VDDH
+transition          output from 20 to 80 % of VDDH (rise) or 80 to 20 % (fall)
+internal energy     per supply, the supply's charge from the start of the ramp
+                    to the end of the run times its voltage, less the leakage
+                    of the state after the edge over that window, and less
+                    C times VDDH squared of the load on a rising output
+input capacitance   charge that the input source delivers from the start of
+                    the ramp to the end of the run, over the input's swing
+leakage             power from each supply at the operating point of each input
+                    state
+=================== ==========================================================
+
+Each arc has one table deck per input edge and side state. One ngspice process
+runs the deck's 49 points in a ``foreach`` loop and prints every raw figure of
+every point. The decks run in parallel, one thread and one run folder each, on a
+pool no larger than the machine's cores (``JOBS`` in the Makefile). Where a
+function lets an arc through in more than one side state, each point takes the
+slowest state's delay and transition and the greatest energy. ma_lsdvf4_1 has
+one input, so it has one side state.
+
+The characteriser fails, and writes no file, when a measurement fails, a figure
+is missing or is not a number, the run ends early, ngspice is missing or stops,
+the output is more than 10 % of its swing away from its rail at the start or at
+the end of a run, the output crosses 50 % before the input, or the input takes
+no charge. The message names the cell, the corner and the point (slew and load).
+It never writes a default value.
+
+The Liberty files carry the items that the sky130 level shifters carry.
+``pg_pin`` groups give VDD, VDDH and VSS with their ``voltage_name`` and
+``pg_type``, every signal pin names its ``related_power_pin`` and
+``related_ground_pin`` (VDD for A, VDDH for X), and ma_lsdvf4_1 has
+``is_level_shifter``, ``level_shifter_type : LH``, ``input_voltage_range (1.08,
+1.32)`` and ``output_voltage_range (3, 3.6)``. Leakage and internal energy are
+split by supply with ``related_pg_pin``. The input's rise and fall capacitance
+is the mean over the 49 points, and its range is the least and greatest of
+them. ``cell_leakage_power`` is the mean of the input states' totals.
+
+ma_tapdh has no device, so its Liberty file holds its area, its supply pins and
+``dont_touch`` and ``dont_use``. Its Verilog model stays a supply-only module.
+
+The Verilog model of a cell with logic takes each arc's delays from the middle
+point of its ``cell_rise`` and ``cell_fall`` tables at the typical corner (input
+slew 0.3294 ns, load 0.0648 pF).
+
+Results of ma_lsdvf4_1
+----------------------
+
+The figures below are read from the committed Liberty files, which
+``make libs`` wrote on 2026-12-22. The point is an input slew of 0.0966 ns and
+a load of 64.8 fF.
+
+============================= ============= ============= ==============
+figure                        typ           slow          cold
+============================= ============= ============= ==============
+delay, X rising               707 ps        1312 ps       1537 ps
+delay, X falling              1419 ps       2412 ps       1440 ps
+transition, X rising          287 ps        508 ps        487 ps
+transition, X falling         447 ps        690 ps        384 ps
+energy from VDD, rise / fall  5.2 / 26.2 fJ 4.1 / 20.0 fJ 5.1 / 18.6 fJ
+energy from VDDH, rise / fall 281 / 399 fJ  246 / 310 fJ  705 / 426 fJ
+input capacitance             3.15 fF       3.03 fF       3.04 fF
+leakage, mean of both states  213 pW        962 pW        8.1 pW
+============================= ============= ============= ==============
+
+At the typical and slow corners the fall is the slower edge, because M3
+(0.3 um by 1.5 um) pulls ``out`` up alone once M2 and M2C have pulled ``xi``
+down against M4. At the cold corner the rise is slower, because M1C's pull-down
+of ``out`` fights a stronger M3 at 3.6 V. Most of the energy from VDDH is spent
+in these ratioed fights, not in the load, and at the cold corner the rise
+spends 2.5 times as much as at the typical corner.
+
+In the same run the characterisation took 0.45 min at tt and 0.41 min at ss for
+ma_lsdvf4_1 (two tables on two workers each), and one transient deck of one
+point took 1.07 s at tt and 0.56 s at ss, ngspice's start-up included. CI prints
+these lines on every run.
+
+What signoff compared
+---------------------
+
+``signoff run`` on 2026-12-22 passed the ``logic``, ``liberty``, ``arcs`` and
+``rebuilt`` checks at all three corners. Its arcs check simulates one grid point of
+each delay and slew table again. The largest difference was in the rising slew
+at ss (381.1 ps in the table, 383.9 ps in its run, 0.7 %), and the largest in
+time was in the falling slew at tt (556.5 ps against 559.6 ps). Its leakage
+check counts every source, the input's driver too, while the Liberty file counts
+only VDD and VDDH. In state A at tt the Liberty file gives 295.5 pW and its run
+320 pW, which is within its factor of 1.35.
+
+Cross-check of the supply split
+-------------------------------
+
+``signoff`` compares only the sum of the supplies' leakage and energy, so the
+split between VDD and VDDH is compared once with a second simulation.
+``benches/char_crosscheck.py`` (``make crosscheck``) writes its own decks for
+ma_lsdvf4_1 at tt. Each deck holds the input for 20 ns in one state, takes the
+mean power of each supply over the last 5 ns as that state's leakage, switches
+the input at the point above, and integrates v times i of each supply over
+25 ns. It then compares each supply's figures with the committed Liberty file
+and fails on a difference of more than 5 % (leakage: 5 % or 1 pW).
+
+========================= ============ ==============
+figure                    Liberty      second method
+========================= ============ ==============
+leakage, !A, VDD          128.5 pW     128.5 pW
+leakage, !A, VDDH         1.435 pW     1.435 pW
+leakage, A, VDD           145.1 pW     145.1 pW
+leakage, A, VDDH          150.4 pW     150.4 pW
+energy, rise, VDD         5.171 fJ     5.146 fJ
+energy, rise, VDDH        281.1 fJ     281.5 fJ
+energy, fall, VDD         26.17 fJ     26.19 fJ
+energy, fall, VDDH        398.5 fJ     398.4 fJ
+========================= ============ ==============
+
+The figures come from ``benches/char_crosscheck.py`` on 2026-12-22. Its
+leakage is a transient mean, where the characteriser takes an operating point,
+so the two agree because the state has settled after 20 ns. Note that the cell
+had not settled 25 ns after A rose. In a trial deck run while this page was
+written, VDDH still delivered 12.9 nW between 25 and 30 ns after the edge,
+against 150 pW at the operating point, because M4 raises ``xi`` slowly and M3
+turns off late. That tail holds less than 1 fJ and so does not move the energy
+above, but the margins bench, which counts static current 20 ns after an edge,
+must judge it.
+
+Not done yet
+------------
+
+The characteriser handles combinational cells with unate arcs. Constraint
+tables, minimum pulse widths and sequential arcs come with the flip-flops. The
+fast corner is not characterised, and the converter comparison with
+``sg13g2_LevelUp`` is not built. Each of these stands in ``signoff/pending``.
+The supply split is cross-checked at the typical corner only.

@@ -9,8 +9,8 @@ upsets.
 
 | cell | function | state |
 |---|---|---|
-| `ma_lsdvf4_1` | X = A, DVF4 up-converter from VDD (1.2 V) to VDDH (3.3 V) | layout, CDL, LEF, functional Verilog |
-| `ma_tapdh` | double-height well tap and row end | layout, CDL, LEF, Verilog |
+| `ma_lsdvf4_1` | X = A, DVF4 up-converter from VDD (1.2 V) to VDDH (3.3 V) | layout, CDL, LEF, Liberty at three corners, Verilog with specify delays |
+| `ma_tapdh` | double-height well tap and row end | layout, CDL, LEF, Liberty at three corners, Verilog |
 
 Every other cell of the plan, and every view, bench and fault not built yet,
 stands in `signoff/pending`.
@@ -21,9 +21,17 @@ On a fresh machine two commands do all the set-up and the work:
 
 - `make` installs the pinned Python packages into `.venv`, generates every
   cell's layout (`build/gds/`), checks it against the double-height template,
-  writes its LEF and runs `signoff`.
-- `make test` runs the unit tests, rebuilds the layouts and their LEF views
-  (each after the template check) and runs the whole `signoff run`.
+  writes its LEF, characterises it on the netlist that `signoff extract`
+  writes (`build/lib/`), writes its Verilog, copies these views into `cells/`
+  and runs `signoff`.
+- `make test` runs the unit tests, rebuilds the layouts, their LEF views (each
+  after the template check), the Liberty files and the Verilog models, runs the
+  cross-check of the Liberty files' supply split and runs the whole
+  `signoff run`, which compares the committed views with the rebuilt ones.
+
+The characteriser uses as many workers as the machine has cores. Set `JOBS`
+to use fewer (`make test JOBS=2`). How it measures is described in
+`doc/characterisation.rst`.
 
 `make test` is the test command of CI (`.ci/run`).
 
@@ -47,11 +55,12 @@ ngspice needs `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck.
 | path | content |
 |---|---|
 | `malift/` | technology handle, template, device drawing, cell generators, CDL reader, LEF writer, template check, ngspice runner |
-| `cells/NAME/` | the views of one cell: hand-written CDL, generated LEF, Verilog |
+| `malift/char/` | characteriser, Liberty writer and Verilog writer |
+| `cells/NAME/` | the views of one cell: hand-written CDL, generated LEF, Liberty per corner (`NAME__CORNER.lib`) and Verilog |
 | `cells/ma_dh.lef` | the site `ma_dh`, 0.48 by 7.56 um |
-| `benches/` | the sizing study of ma_lsdvf4_1 |
+| `benches/` | the sizing study of ma_lsdvf4_1 and its cross-check, and the cross-check of the Liberty supply split |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | template, sizing study, design review |
+| `doc/` | template, sizing study, characterisation, design review |
 | `tests/` | unit tests, own inputs (`cases/`), deliberate-bug patches (`faults/`) |
 
 GDS, extraction output and waveforms stay in `build/` and are never committed.

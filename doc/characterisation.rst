@@ -131,10 +131,11 @@ of ``out`` fights a stronger M3 at 3.6 V. Most of the energy from VDDH is spent
 in these ratioed fights, not in the load, and at the cold corner the rise
 spends 2.5 times as much as at the typical corner.
 
-In the same run the characterisation took 0.45 min at tt and 0.41 min at ss for
-ma_lsdvf4_1 (two tables on two workers each), and one transient deck of one
-point took 1.07 s at tt and 0.56 s at ss, ngspice's start-up included. CI prints
-these lines on every run.
+In a run of ``.ci/run`` on a clean clone on 2026-12-22, pinned to two cores of
+this machine with ``taskset -c 0,1``, the characterisation of ma_lsdvf4_1 took
+0.40 min at typ, 0.43 min at slow and 0.41 min at cold (two tables on two
+workers each). One transient deck of one point took 0.65 s, 0.59 s and 0.62 s,
+ngspice's start-up included. CI prints these lines on every run.
 
 What signoff compared
 ---------------------
@@ -173,7 +174,13 @@ energy, fall, VDD         26.17 fJ     26.19 fJ
 energy, fall, VDDH        398.5 fJ     398.4 fJ
 ========================= ============ ==============
 
-The figures come from ``benches/char_crosscheck.py`` on 2026-12-22. Its
+The figures come from ``benches/char_crosscheck.py`` on 2026-12-22. The
+signoff fault ``liberty_supplies_swapped`` (``tests/faults/``) plants a Liberty
+writer that labels each supply's energy with the other supply. On a copy with
+that patch and its rebuilt Liberty file, ``signoff run --only
+logic,liberty,arcs,rebuilt`` passed all four checks on 2026-12-22, because they
+sum the supplies, while the cross-check failed all four energies. ``signoff run
+--only faults`` on the same day caught the fault through ``make crosscheck``. Its
 leakage is a transient mean, where the characteriser takes an operating point,
 so the two agree because the state has settled after 20 ns. Note that the cell
 had not settled 25 ns after A rose. In a trial deck run while this page was

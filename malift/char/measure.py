@@ -204,6 +204,14 @@ def states_of(cell):
     return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
 
 
+def cores_available():
+    """Cores that this process may run on, which taskset or a container can limit."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def leakage_at(levels, leakage):
     for state, power in leakage:
         if state == levels:
@@ -245,7 +253,8 @@ def characterise(cell, corner, netlist, ports, folder, jobs=None, progress=print
         for input_edge in ("rise", "fall"):
             for index, sides in enumerate(arc.sides):
                 jobs_list.append((arc, input_edge, index, sides))
-    workers = max(1, min(jobs or os.cpu_count() or 1, os.cpu_count() or 1, len(jobs_list)))
+    cores = cores_available()
+    workers = max(1, min(jobs or cores, cores, len(jobs_list)))
     progress(f"{where}: {len(jobs_list)} tables on {workers} workers")
 
     def one(job):

@@ -64,7 +64,8 @@ delay               input at 50 % of VDD to output at 50 % of VDDH
 transition          output from 20 to 80 % of VDDH (rise) or 80 to 20 % (fall)
 internal energy     per supply, the supply's charge from the start of the ramp
                     to the end of the run times its voltage, less the leakage
-                    of the state after the edge over that window, and less
+                    of the state before the edge up to the input's 50 %
+                    crossing and of the state after it from there on, and less
                     C times VDDH squared of the load on a rising output
 input capacitance   charge that the input source delivers from the start of
                     the ramp to the end of the run, over the input's swing
@@ -82,10 +83,15 @@ one input, so it has one side state.
 
 The characteriser fails, and writes no file, when a measurement fails, a figure
 is missing or is not a number, the run ends early, ngspice is missing or stops,
-the output is more than 10 % of its swing away from its rail at the start or at
-the end of a run, the output crosses 50 % before the input, or the input takes
-no charge. The message names the cell, the corner and the point (slew and load).
-It never writes a default value.
+the output is more than 1 % of its swing away from its rail at the start or at
+the end of a run, the output crosses 20, 50 or 80 % more than once on its edge
+(its first and last crossings differ by more than 0.1 ps), the output crosses
+50 % before the input, or the input takes no charge. The 1 % bound makes sure
+that the window holds the whole edge, so that no energy is cut off. The message
+names the cell, the corner and the point (slew and load). It never writes a
+default value. Its Liberty reader, which the Verilog writer and the cross-check
+use, refuses an attribute given twice in one group and a table entry that is
+not a plain decimal number.
 
 The Liberty files carry the items that the sky130 level shifters carry.
 ``pg_pin`` groups give VDD, VDDH and VSS with their ``voltage_name`` and
@@ -108,7 +114,8 @@ Results of ma_lsdvf4_1
 ----------------------
 
 The figures below are read from the committed Liberty files, which
-``make libs`` wrote on 2026-12-22. The point is an input slew of 0.0966 ns and
+``make libs`` wrote on 2026-12-22 (the run after the repairs of the probe
+described below). The point is an input slew of 0.0966 ns and
 a load of 64.8 fF.
 
 ============================= ============= ============= ==============
@@ -182,13 +189,53 @@ logic,liberty,arcs,rebuilt`` passed all four checks on 2026-12-22, because they
 sum the supplies, while the cross-check failed all four energies. ``signoff run
 --only faults`` on the same day caught the fault through ``make crosscheck``. Its
 leakage is a transient mean, where the characteriser takes an operating point,
-so the two agree because the state has settled after 20 ns. Note that the cell
-had not settled 25 ns after A rose. In a trial deck run while this page was
-written, VDDH still delivered 12.9 nW between 25 and 30 ns after the edge,
-against 150 pW at the operating point, because M4 raises ``xi`` slowly and M3
-turns off late. That tail holds less than 1 fJ and so does not move the energy
-above, but the margins bench, which counts static current 20 ns after an edge,
-must judge it.
+so the two agree because the state has settled after 20 ns.
+
+Static current after an edge
+----------------------------
+
+The leakage figures are the cell's operating points, which it reaches only
+slowly after an edge, because M4 raises ``xi`` slowly and M3 turns off late. In
+1 us transients of the extracted cell run on 2026-12-22 by a probe of the
+characteriser (scripts outside the repository), VDDH delivered the following
+after A rose.
+
+========== ============== =============== ======================
+corner     25 ns after    980 ns after    Liberty leakage, A
+========== ============== =============== ======================
+typ        12.9 nW        485 pW          150 pW
+cold       7.9 nW         361 pW          0.24 pW
+========== ============== =============== ======================
+
+The energy that this tail holds beyond the characteriser's window is below 1 %
+of the tables' energy, so the tables are not moved by it. The static power of a
+cell that switched within the last few microseconds is, however, well above its
+Liberty leakage. The margins bench, which counts static current 20 ns after an
+edge, must judge this tail.
+
+Probe of the characteriser
+--------------------------
+
+A probe on 2026-12-22 ran the characteriser on crafted decks and stand-in
+netlists to find figures that it would write wrongly without failing. Four
+weaknesses were found and repaired, each with unit tests in
+``tests/test_char_measure.py`` and ``tests/test_char_liberty.py``:
+
+- An output that crossed a threshold twice (a glitch before the edge) was
+  measured at its first crossing, which gave a delay of 16 ps where 693 ps was
+  right. The decks now also measure the last crossing, and the two must agree.
+- An output within 10 % of its rail but not settled cut energy off the window,
+  down to a negative figure. The bound is now 1 %. On ma_lsdvf4_1 every run
+  ends within 0.02 % of the rail.
+- The leakage of the state after the edge was taken off over the whole window,
+  which made the VDD rise energy about 10 % low at the slowest slew at ss. The
+  state before the edge now counts up to the input's crossing.
+- The Liberty reader read ``0_80352`` as a number and let a repeated attribute
+  replace the first.
+
+The probe found the loop's handling of a failed measurement, an aborted
+transient, the units and senses of energy, and the digits that ngspice prints
+sound. The largest rounding from its six digits was 0.009 ps.
 
 Not done yet
 ------------

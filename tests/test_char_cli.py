@@ -179,6 +179,7 @@ def fake_output(name):
                        thigh=tout + (1e-10 if rising else -1e-10), vstart=0.0 if rising else 3.3,
                        vend=3.3 if rising else 0.0, qin=-2e-15 if rising else 2e-15, window=1e-8,
                        qvdd=-1e-15, qvddh=-1e-13)
+            raw.update(tout_last=raw["tout"], tlow_last=raw["tlow"], thigh_last=raw["thigh"])
             lines += [f"point {i} {j} {figure} = {value:.9e}" for figure, value in raw.items()]
     return "\n".join(lines)
 

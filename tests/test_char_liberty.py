@@ -224,6 +224,19 @@ def test_table_with_a_non_finite_value_raises(word):
         liberty.grid(cell_rise(spoiled('"0.1, ', f'"{word}, ')), "cell_rise")
 
 
+@pytest.mark.parametrize("word", ["0_1", "1e", ".", "0.1.2"])
+def test_table_with_a_malformed_number_raises(word):
+    print(f"a table entry written {word}")
+    with pytest.raises(liberty.LibertyError, match="not a list of numbers"):
+        liberty.grid(cell_rise(spoiled('"0.1, ', f'"{word}, ')), "cell_rise")
+
+
+def test_attribute_given_twice_raises():
+    print("related_pin given twice in one timing group")
+    with pytest.raises(liberty.LibertyError, match="related_pin is given twice in timing"):
+        liberty.parse(spoiled('related_pin : "A";', 'related_pin : "A";\n        related_pin : "VDD";'))
+
+
 def test_one_names_a_missing_group():
     with pytest.raises(liberty.LibertyError, match="0 cell groups named ma_nocell, not one"):
         parsed_cell(name="ma_nocell")

@@ -16,10 +16,14 @@ TYP = corners.Corner("typ_1p20V_3p30V_25C", "tt", 1.2, 3.3, 25.0)
 SLOW = corners.Corner("slow_1p08V_3p00V_125C", "ss", 1.08, 3.0, 125.0)
 FIGURES = decks.TABLE_FIGURES + ("qvdd", "qvddh")
 SUPPLIES = {"VDD": 1.2, "VDDH": 3.3}
+LEAKAGE_BEFORE_W = {"VDD": 0.5e-9, "VDDH": 1e-9}
 LEAKAGE_W = {"VDD": 1e-9, "VDDH": 2e-9}
-RISE = dict(tin=1.1e-9, tout=1.9e-9, tlow=1.7e-9, thigh=2.1e-9, vstart=0.0, vend=3.3,
-            qin=-2e-15, window=10e-9, qvdd=-12e-15, qvddh=-100e-15)
-FALL = dict(RISE, tlow=2.1e-9, thigh=1.7e-9, vstart=3.3, vend=0.0, qin=2e-15)
+RISE = dict(tin=1.1e-9, tout=1.9e-9, tlow=1.7e-9, thigh=2.1e-9, tout_last=1.9e-9, tlow_last=1.7e-9,
+            thigh_last=2.1e-9, vstart=0.0, vend=3.3, qin=-2e-15, window=10e-9, qvdd=-12e-15, qvddh=-100e-15)
+FALL = dict(RISE, tlow=2.1e-9, thigh=1.7e-9, tlow_last=2.1e-9, thigh_last=1.7e-9, vstart=3.3, vend=0.0, qin=2e-15)
+
+# the input crosses 50 % 0.1 ns into the 10 ns window
+BEFORE_S, AFTER_S = 0.1e-9, 9.9e-9
 
 
 def made_up_cell(function):
@@ -28,9 +32,13 @@ def made_up_cell(function):
 
 
 # point figures
-def figures(raw, input_edge="rise", output_edge="rise", load_pf=0.01):
+def figures(raw, input_edge="rise", output_edge="rise", load_pf=0.01, before=LEAKAGE_BEFORE_W, after=LEAKAGE_W):
     return measure.point_figures(raw, input_edge, output_edge, 3.3, load_pf, SUPPLIES, "VDDH",
-                                 LEAKAGE_W, "test point")
+                                 before, after, "test point")
+
+
+def leaked(supply, before=LEAKAGE_BEFORE_W, after=LEAKAGE_W):
+    return before[supply] * BEFORE_S + after[supply] * AFTER_S
 
 
 def test_rising_point_by_hand():
@@ -38,9 +46,9 @@ def test_rising_point_by_hand():
     point = figures(RISE)
     assert point.delay == pytest.approx(0.8)
     assert point.transition == pytest.approx(0.4)
-    assert point.energy["VDDH"] == pytest.approx((330e-15 - 10e-15 * 3.3 ** 2 - 2e-9 * 10e-9) * 1e12)
-    assert point.energy["VDDH"] == pytest.approx(0.22108)
-    assert point.energy["VDD"] == pytest.approx((12e-15 * 1.2 - 1e-9 * 10e-9) * 1e12)
+    assert point.energy["VDDH"] == pytest.approx((330e-15 - 10e-15 * 3.3 ** 2 - leaked("VDDH")) * 1e12)
+    assert point.energy["VDDH"] == pytest.approx(0.2210801)
+    assert point.energy["VDD"] == pytest.approx((12e-15 * 1.2 - leaked("VDD")) * 1e12)
     assert point.input_charge == pytest.approx(2e-15)
 
 
@@ -48,7 +56,7 @@ def test_falling_point_keeps_the_load_energy():
     point = figures(FALL, "fall", "fall")
     assert point.delay == pytest.approx(0.8)
     assert point.transition == pytest.approx(0.4)
-    assert point.energy["VDDH"] == pytest.approx((330e-15 - 2e-9 * 10e-9) * 1e12)
+    assert point.energy["VDDH"] == pytest.approx((330e-15 - leaked("VDDH")) * 1e12)
     assert point.input_charge == pytest.approx(2e-15)
 
 
@@ -74,39 +82,70 @@ def test_input_charge_of_no_or_wrong_sign_fails(raw, edge):
 
 
 @pytest.mark.parametrize("raw, edge, name, value", [
-    (RISE, "rise", "vstart", 0.32), (RISE, "rise", "vstart", -0.32), (RISE, "rise", "vend", 2.98),
-    (FALL, "fall", "vstart", 2.98), (FALL, "fall", "vend", 0.32), (FALL, "fall", "vend", -0.32),
+    (RISE, "rise", "vstart", 0.032), (RISE, "rise", "vstart", -0.032), (RISE, "rise", "vend", 3.268),
+    (FALL, "fall", "vstart", 3.268), (FALL, "fall", "vend", 0.032), (FALL, "fall", "vend", -0.032),
 ])
 def test_output_just_inside_its_rail_passes(raw, edge, name, value):
     figures(dict(raw, **{name: value}), edge, edge)
 
 
 @pytest.mark.parametrize("raw, edge, name, value, rail", [
-    (RISE, "rise", "vstart", 0.34, "0 V rail at the start"),
-    (RISE, "rise", "vstart", -0.34, "0 V rail at the start"),
-    (RISE, "rise", "vend", 2.96, "3.3 V rail at the end"),
-    (RISE, "rise", "vend", 3.64, "3.3 V rail at the end"),
-    (FALL, "fall", "vstart", 2.96, "3.3 V rail at the start"),
-    (FALL, "fall", "vend", 0.34, "0 V rail at the end"),
+    (RISE, "rise", "vstart", 0.034, "0 V rail at the start"),
+    (RISE, "rise", "vstart", -0.034, "0 V rail at the start"),
+    (RISE, "rise", "vend", 3.266, "3.3 V rail at the end"),
+    (RISE, "rise", "vend", 3.334, "3.3 V rail at the end"),
+    (FALL, "fall", "vstart", 3.266, "3.3 V rail at the start"),
+    (FALL, "fall", "vend", 0.034, "0 V rail at the end"),
 ])
 def test_output_just_past_its_rail_fails(raw, edge, name, value, rail):
-    with pytest.raises(measure.CharError, match=f"more than 10% of 3.3 V from the {rail}"):
+    with pytest.raises(measure.CharError, match=f"more than 1% of 3.3 V from the {rail}"):
         figures(dict(raw, **{name: value}), edge, edge)
 
 
 @pytest.mark.parametrize("tout", [1.1e-9, 1.0e-9], ids=["equal", "before"])
 def test_output_crossing_not_after_input_fails(tout):
     with pytest.raises(measure.CharError, match="before the input did"):
-        figures(dict(RISE, tout=tout))
+        figures(dict(RISE, tout=tout, tout_last=tout))
 
 
 def test_output_crossing_just_after_input_passes():
-    assert figures(dict(RISE, tout=1.101e-9)).delay == pytest.approx(0.001)
+    assert figures(dict(RISE, tout=1.101e-9, tout_last=1.101e-9)).delay == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("name", ["tout", "tlow", "thigh"])
+@pytest.mark.parametrize("raw, edge", [(RISE, "rise"), (FALL, "fall")], ids=["rise", "fall"])
+def test_output_crossing_twice_fails(raw, edge, name):
+    print(f"{name} crossed again 0.11 ps later on a {edge}")
+    with pytest.raises(measure.CharError, match=f"crosses .* of its swing more than once on its {edge}"):
+        figures(dict(raw, **{name + "_last": raw[name] + 0.11e-12}), edge, edge)
+
+
+@pytest.mark.parametrize("name", ["tout", "tlow", "thigh"])
+def test_last_crossing_within_its_tolerance_passes(name):
+    figures(dict(RISE, **{name + "_last": RISE[name] + 0.09e-12}))
+
+
+@pytest.mark.parametrize("tin", [1.0e-9, 1.0e-9 + 10e-9], ids=["at-start", "at-end"])
+def test_input_crossing_outside_the_window_fails(tin):
+    with pytest.raises(measure.CharError, match="outside the window"):
+        figures(dict(RISE, tin=tin))
+
+
+@pytest.mark.parametrize("order", ["before-less", "after-less"])
+def test_leakage_before_and_after_the_edge_in_both_orders(order):
+    print(f"leakage of the two states, {order}")
+    low, high = {"VDD": 1e-9, "VDDH": 1e-9}, {"VDD": 5e-9, "VDDH": 5e-9}
+    before, after = (low, high) if order == "before-less" else (high, low)
+    point = figures(RISE, before=before, after=after)
+    assert point.energy["VDD"] == pytest.approx((12e-15 * 1.2 - leaked("VDD", before, after)) * 1e12)
+    assert point.energy["VDD"] != pytest.approx(figures(RISE, before=after, after=before).energy["VDD"])
 
 
 @pytest.mark.parametrize("raw, edge", [
-    (dict(RISE, tlow=2.1e-9, thigh=1.7e-9), "rise"), (dict(RISE, thigh=1.7e-9), "rise"),
-    (dict(FALL, tlow=1.7e-9, thigh=2.1e-9), "fall"), (dict(FALL, thigh=2.1e-9), "fall"),
+    (dict(RISE, tlow=2.1e-9, thigh=1.7e-9, tlow_last=2.1e-9, thigh_last=1.7e-9), "rise"),
+    (dict(RISE, thigh=1.7e-9, thigh_last=1.7e-9), "rise"),
+    (dict(FALL, tlow=1.7e-9, thigh=2.1e-9, tlow_last=1.7e-9, thigh_last=2.1e-9), "fall"),
+    (dict(FALL, thigh=2.1e-9, thigh_last=2.1e-9), "fall"),
 ], ids=["rise-swapped", "rise-equal", "fall-swapped", "fall-equal"])
 def test_slew_crossings_out_of_order_fail(raw, edge):
     with pytest.raises(measure.CharError, match="20 % and 80 % crossings are out of order"):
@@ -248,16 +287,16 @@ def test_states_read_as_power():
     assert leakage[1][1] == pytest.approx({"VDD": 360.0, "VDDH": 132.0})
 
 
-@pytest.mark.parametrize("low, high", [(0.32, 3.3), (-0.32, 3.3), (0.0, 2.98), (0.0, 3.62)])
+@pytest.mark.parametrize("low, high", [(0.032, 3.3), (-0.032, 3.3), (0.0, 3.268), (0.0, 3.332)])
 def test_output_just_inside_its_level_passes(low, high):
     read_states(state_text(low, high))
 
 
 @pytest.mark.parametrize("low, high, pattern", [
-    (0.34, 3.3, "state !A: X at 0.34 V, not within 10% of 0 V"),
-    (-0.34, 3.3, "state !A: X at -0.34 V, not within 10% of 0 V"),
-    (0.0, 2.96, "state A: X at 2.96 V, not within 10% of 3.3 V"),
-    (0.0, 3.64, "state A: X at 3.64 V, not within 10% of 3.3 V"),
+    (0.034, 3.3, "state !A: X at 0.034 V, not within 1% of 0 V"),
+    (-0.034, 3.3, "state !A: X at -0.034 V, not within 1% of 0 V"),
+    (0.0, 3.266, "state A: X at 3.266 V, not within 1% of 3.3 V"),
+    (0.0, 3.334, "state A: X at 3.334 V, not within 1% of 3.3 V"),
 ])
 def test_output_just_past_its_level_fails(low, high, pattern):
     with pytest.raises(measure.CharError, match=pattern):
@@ -452,7 +491,8 @@ def fake_output(cell, corner, name):
             half = transition_ps(i, j, side) * 1e-12 / 2
             charge = (2 + 0.01 * i + 0.1 * side) * 1e-15
             raw = dict(tin=tin, tout=tout, tlow=tout - half if rising else tout + half,
-                       thigh=tout + half if rising else tout - half,
+                       thigh=tout + half if rising else tout - half)
+            raw.update(tout_last=raw["tout"], tlow_last=raw["tlow"], thigh_last=raw["thigh"],
                        vstart=0.0 if rising else corner.vddh, vend=corner.vddh if rising else 0.0,
                        qin=-charge if rising else charge, window=1e-8,
                        qvdd=-10e-15, qvddh=-(100 + 10 * side) * 1e-15)
@@ -511,14 +551,15 @@ def test_characterise_energy_and_capacitance_by_hand(tmp_path, fake_ngspice):
     result = characterise(tmp_path, made_up_cell("A&(B|C)"))
     first = result.arcs[0]
 
-    # VDDH worst is side B&C, after which the state is A&B&C (k=8) or !A&B&C (k=4)
+    # VDDH worst is side B&C, between the states !A&B&C (k=4) and A&B&C (k=8)
     assert first.energy["rise"]["VDDH"].values[0][0] == pytest.approx(
-        (3.3 * 120e-15 - 8e-9 * 3.3 * 1e-8 - 0.001e-12 * 3.3 ** 2) * 1e12)
-    assert first.energy["rise"]["VDDH"].values[0][0] == pytest.approx(0.384846)
-    assert first.energy["fall"]["VDDH"].values[0][0] == pytest.approx(0.395868)
+        (3.3 * 120e-15 - 3.3 * (4e-9 * 0.1e-9 + 8e-9 * 9.9e-9) - 0.001e-12 * 3.3 ** 2) * 1e12)
+    assert first.energy["rise"]["VDDH"].values[0][0] == pytest.approx(0.38484732)
+    assert first.energy["fall"]["VDDH"].values[0][0] == pytest.approx(0.39586668)
 
-    # VDD worst is side !B&C, whose state A&!B&C (k=6) leaks least
-    assert first.energy["rise"]["VDD"].values[0][0] == pytest.approx((1.2 * 10e-15 - 6e-10 * 1.2 * 1e-8) * 1e12)
+    # VDD worst is side !B&C, between the states !A&!B&C (k=2) and A&!B&C (k=6), which leak least
+    assert first.energy["rise"]["VDD"].values[0][0] == pytest.approx(
+        (1.2 * 10e-15 - 1.2 * (2e-10 * 0.1e-9 + 6e-10 * 9.9e-9)) * 1e12)
     assert result.capacitance["A"]["rise"] == pytest.approx((2.24e-3 / 1.2, 2.21e-3 / 1.2, 2.27e-3 / 1.2))
     assert result.capacitance["B"]["fall"] == pytest.approx((2.04e-3 / 1.2, 2.01e-3 / 1.2, 2.07e-3 / 1.2))
     assert result.leakage[7] == ({"A": 1, "B": 1, "C": 1}, pytest.approx({"VDD": 960.0, "VDDH": 26400.0}))
@@ -544,7 +585,7 @@ def test_characterise_names_the_point_off_its_rail(tmp_path, fake_ngspice):
 def test_characterise_checks_the_leakage_levels(tmp_path, fake_ngspice):
     _, state = fake_ngspice
     state["change"] = lambda name, text: text.replace("state 8 v_x = 3.3", "state 8 v_x = 0.0")
-    with pytest.raises(measure.CharError, match="leakage, state A&B&C: X at 0 V, not within 10% of 3.3 V"):
+    with pytest.raises(measure.CharError, match="leakage, state A&B&C: X at 0 V, not within 1% of 3.3 V"):
         characterise(tmp_path, made_up_cell("A&(B|C)"))
 
 

@@ -17,8 +17,9 @@ SETTLE_S = 5e-9
 SETTLE_S_PER_F = 30e-9 / 1e-12
 STEP_S = 5e-12
 
-# raw figures of each point of a table deck
-TABLE_FIGURES = ("tin", "tout", "tlow", "thigh", "vstart", "vend", "qin", "window")
+# raw figures of each point of a table deck; the _last crossings show an output that crosses twice
+TABLE_FIGURES = ("tin", "tout", "tlow", "thigh", "tout_last", "tlow_last", "thigh_last",
+                 "vstart", "vend", "qin", "window")
 
 
 def ramp_s(slew_ns):
@@ -91,6 +92,9 @@ def table_deck(cell, corner, netlist, ports, arc, input_edge, sides,
         f"    meas tran tout when v({arc.output})={DELAY_SHARE * out_supply:g} {out_edge}=1",
         f"    meas tran tlow when v({arc.output})={first * out_supply:g} {out_edge}=1",
         f"    meas tran thigh when v({arc.output})={second * out_supply:g} {out_edge}=1",
+        f"    meas tran tout_last when v({arc.output})={DELAY_SHARE * out_supply:g} {out_edge}=last",
+        f"    meas tran tlow_last when v({arc.output})={first * out_supply:g} {out_edge}=last",
+        f"    meas tran thigh_last when v({arc.output})={second * out_supply:g} {out_edge}=last",
         f"    meas tran vstart find v({arc.output}) at={0.9 * START_S:g}",
         f"    meas tran vend find v({arc.output}) at=$&tlast",
         f"    meas tran qin integ i(vin) from={START_S:g} to=$&tstop",

@@ -257,6 +257,8 @@ def parse(text):
             name = word()
             if position < len(tokens) and tokens[position] == ("symbol", ":"):
                 position += 1
+                if name in group.attributes:
+                    raise LibertyError(f"Liberty: {name} is given twice in {group.kind} {' '.join(group.args)}")
                 group.attributes[name] = word()
                 expect(";")
                 continue
@@ -289,11 +291,14 @@ def parse(text):
     return top
 
 
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
 def numbers(text, where):
-    try:
-        values = [float(item) for item in text.replace('"', " ").replace(",", " ").split()]
-    except ValueError:
-        raise LibertyError(f"{where}: not a list of numbers: {text!r}") from None
+    items = text.replace('"', " ").replace(",", " ").split()
+    if not all(NUMBER.match(item) for item in items):
+        raise LibertyError(f"{where}: not a list of numbers: {text!r}")
+    values = [float(item) for item in items]
     if not all(math.isfinite(value) for value in values):
         raise LibertyError(f"{where}: not a finite number in {text!r}")
     return values

@@ -15,8 +15,12 @@ from malift.char import decks, logic
 POINT_LINE = re.compile(r"^\s*point\s+(\S+)\s+(\S+)\s+(\w+)\s*=(.*)$")
 STATE_LINE = re.compile(r"^\s*state\s+(\S+)\s+(\w+)\s*=(.*)$")
 
-# an output must start and end within this share of its swing from its rail
-RAIL_SHARE = 0.1
+# an output must start and end within this share of its swing from its rail, so
+# that the window holds the whole edge's energy
+RAIL_SHARE = 0.01
+
+# the first and last crossing of a threshold may differ by this much, or the output crossed it twice
+CROSSING_S = 0.1e-12
 
 
 class CharError(RuntimeError):
@@ -99,14 +103,26 @@ def read_points(text, figures, shape, where):
 
 
 def point_figures(raw, input_edge, output_edge, swing_out, load_pf, supplies, output_supply,
-                  leakage_w, where):
-    """Delay, transition, energy per supply and input charge of one point, with their checks."""
+                  leakage_before_w, leakage_after_w, where):
+    """Delay, transition, energy per supply and input charge of one point, with their checks.
+
+    The window starts with the input's ramp. Each supply's leakage is taken off
+    at the state before the edge up to the input's 50 % crossing, and at the
+    state after it from there to the end of the run.
+    """
     rising = output_edge == "rise"
     start_rail, end_rail = (0.0, swing_out) if rising else (swing_out, 0.0)
     for name, rail in (("vstart", start_rail), ("vend", end_rail)):
         if abs(raw[name] - rail) > RAIL_SHARE * swing_out:
             raise CharError(f"{where}: output at {raw[name]:.4g} V, more than {RAIL_SHARE:.0%} of "
                             f"{swing_out:g} V from the {rail:g} V rail at the {name[1:]} of the run")
+    for name, share in (("tout", decks.DELAY_SHARE), ("tlow", decks.SLEW_LOW), ("thigh", decks.SLEW_HIGH)):
+        if abs(raw[name + "_last"] - raw[name]) > CROSSING_S:
+            raise CharError(f"{where}: the output crosses {share:.0%} of its swing more than once on its "
+                            f"{output_edge} ({raw[name]:.4g} s and {raw[name + '_last']:.4g} s)")
+    before_s = raw["tin"] - decks.START_S
+    if not 0 < before_s < raw["window"]:
+        raise CharError(f"{where}: the input crossed 50 % at {raw['tin']:.4g} s, outside the window")
     if not raw["tin"] < raw["tout"]:
         raise CharError(f"{where}: output crossed 50 % at {raw['tout']:.4g} s, "
                         f"before the input did at {raw['tin']:.4g} s")
@@ -117,7 +133,8 @@ def point_figures(raw, input_edge, output_edge, swing_out, load_pf, supplies, ou
     # energy from each supply, less its leakage and the load's charge
     energy = {}
     for supply, volts in supplies.items():
-        joules = -raw[decks.charge_name(supply)] * volts - leakage_w[supply] * raw["window"]
+        leaked = leakage_before_w[supply] * before_s + leakage_after_w[supply] * (raw["window"] - before_s)
+        joules = -raw[decks.charge_name(supply)] * volts - leaked
         if supply == output_supply and rising:
             joules -= load_pf * 1e-12 * volts * volts
         energy[supply] = joules * 1e12
@@ -267,15 +284,18 @@ def characterise(cell, corner, netlist, ports, folder, jobs=None, progress=print
         raw = read_points(output.text, figures, (len(decks.SLEWS_NS), len(decks.LOADS_PF)), here)
         check_output(output, here)
         output_edge = arc.output_edge(input_edge)
+        before = dict(sides, **{arc.pin: 0 if input_edge == "rise" else 1})
         after = dict(sides, **{arc.pin: 1 if input_edge == "rise" else 0})
-        leak = {supply: watts * 1e-12 for supply, watts in leakage_at(after, leakage).items()}
+        leak_before = {supply: watts * 1e-12 for supply, watts in leakage_at(before, leakage).items()}
+        leak_after = {supply: watts * 1e-12 for supply, watts in leakage_at(after, leakage).items()}
         supply_out = cell.outputs[arc.output][0]
         points = []
         for i, slew in enumerate(decks.SLEWS_NS, 1):
             for j, load in enumerate(decks.LOADS_PF, 1):
                 points.append(point_figures(
-                    raw[(i, j)], input_edge, output_edge, corner.supply(supply_out), load, {s: corner.supply(s) for s in cell.supplies},
-                    supply_out, leak, f"{here}, point {i} {j} (slew {slew} ns, load {load} pF)"))
+                    raw[(i, j)], input_edge, output_edge, corner.supply(supply_out), load,
+                    {supply: corner.supply(supply) for supply in cell.supplies}, supply_out,
+                    leak_before, leak_after, f"{here}, point {i} {j} (slew {slew} ns, load {load} pF)"))
         progress(f"{here}: done")
         return job, points
 

@@ -140,14 +140,15 @@ spends 2.5 times as much as at the typical corner.
 
 In a run of ``.ci/run`` on a clean clone on 2026-12-22, pinned to two cores of
 this machine with ``taskset -c 0,1``, the characterisation of ma_lsdvf4_1 took
-0.40 min at typ, 0.43 min at slow and 0.41 min at cold (two tables on two
-workers each). One transient deck of one point took 0.65 s, 0.59 s and 0.62 s,
-ngspice's start-up included. CI prints these lines on every run.
+0.41 min at typ, 0.41 min at slow and 0.42 min at cold (two tables on two
+workers each). One transient deck of one point took 0.58 s, 0.57 s and 0.59 s,
+ngspice's start-up included. The whole CI run took 3.5 min. CI prints these
+lines on every run.
 
 What signoff compared
 ---------------------
 
-``signoff run`` on 2026-12-22 passed the ``logic``, ``liberty``, ``arcs`` and
+``signoff run`` in that CI run passed the ``logic``, ``liberty``, ``arcs`` and
 ``rebuilt`` checks at all three corners. Its arcs check simulates one grid point of
 each delay and slew table again. The largest difference was in the rising slew
 at ss (381.1 ps in the table, 383.9 ps in its run, 0.7 %), and the largest in

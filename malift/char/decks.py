@@ -71,9 +71,6 @@ def table_deck(cell, corner, netlist, ports, arc, input_edge, sides,
     lines.append(instance(cell, ports))
 
     # loop over the table's points
-    edge = "rise" if input_edge == "rise" else "fall"
-    out_edge = "rise" if output_edge == "rise" else "fall"
-    first, second = (SLEW_LOW, SLEW_HIGH)
     slews = " ".join(f"{value * 1e-9:.6g}" for value in slews_ns)
     loads = " ".join(f"{value * 1e-12:.6g}" for value in loads_pf)
     control = [
@@ -88,13 +85,13 @@ def table_deck(cell, corner, netlist, ports, arc, input_edge, sides,
         f"    alter @vin[pwl] = [ 0 {start:g} {START_S:g} {start:g} $&tend {end:g} ]",
         "    alter cload = $loads[$j]",
         f"    tran {STEP_S:g} $&tstop 0 {STEP_S:g}",
-        f"    meas tran tin when v({arc.pin})={low + DELAY_SHARE * (high - low):g} {edge}=1",
-        f"    meas tran tout when v({arc.output})={DELAY_SHARE * out_supply:g} {out_edge}=1",
-        f"    meas tran tlow when v({arc.output})={first * out_supply:g} {out_edge}=1",
-        f"    meas tran thigh when v({arc.output})={second * out_supply:g} {out_edge}=1",
-        f"    meas tran tout_last when v({arc.output})={DELAY_SHARE * out_supply:g} {out_edge}=last",
-        f"    meas tran tlow_last when v({arc.output})={first * out_supply:g} {out_edge}=last",
-        f"    meas tran thigh_last when v({arc.output})={second * out_supply:g} {out_edge}=last",
+        f"    meas tran tin when v({arc.pin})={low + DELAY_SHARE * (high - low):g} {input_edge}=1",
+        f"    meas tran tout when v({arc.output})={DELAY_SHARE * out_supply:g} {output_edge}=1",
+        f"    meas tran tlow when v({arc.output})={SLEW_LOW * out_supply:g} {output_edge}=1",
+        f"    meas tran thigh when v({arc.output})={SLEW_HIGH * out_supply:g} {output_edge}=1",
+        f"    meas tran tout_last when v({arc.output})={DELAY_SHARE * out_supply:g} {output_edge}=last",
+        f"    meas tran tlow_last when v({arc.output})={SLEW_LOW * out_supply:g} {output_edge}=last",
+        f"    meas tran thigh_last when v({arc.output})={SLEW_HIGH * out_supply:g} {output_edge}=last",
         f"    meas tran vstart find v({arc.output}) at={0.9 * START_S:g}",
         f"    meas tran vend find v({arc.output}) at=$&tlast",
         f"    meas tran qin integ i(vin) from={START_S:g} to=$&tstop",

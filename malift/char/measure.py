@@ -254,7 +254,7 @@ def characterise(cell, corner, netlist, ports, folder, jobs=None, progress=print
     # one timing transient, for the budget
     started = time.monotonic()
     arcs = []
-    for pin, (supply, text) in sorted(cell.outputs.items()):
+    for pin, (_, text) in sorted(cell.outputs.items()):
         arcs += logic.arcs(sorted(cell.inputs), pin, logic.Function(text))
     probe_arc = arcs[0]
     probe = decks.table_deck(cell, corner, netlist, ports, probe_arc, "rise", probe_arc.sides[0],

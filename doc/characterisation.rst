@@ -226,8 +226,8 @@ weaknesses were found and repaired, each with unit tests in
   measured at its first crossing, which gave a delay of 16 ps where 693 ps was
   right. The decks now also measure the last crossing, and the two must agree.
 - An output within 10 % of its rail but not settled cut energy off the window,
-  down to a negative figure. The bound is now 1 %. On ma_lsdvf4_1 every run
-  ends within 0.02 % of the rail.
+  down to a negative figure. The bound is now 1 %. In the ``make libs`` runs of
+  2026-12-22 every run of ma_lsdvf4_1 ended within 0.02 % of the rail.
 - The leakage of the state after the edge was taken off over the whole window,
   which made the VDD rise energy about 10 % low at the slowest slew at ss. The
   state before the edge now counts up to the input's crossing.

@@ -167,14 +167,19 @@ def subckt(devices, offsets=None):
 
 
 def deck(devices, combo, offsets=None, title="ma_lsdvf4_1 sizing"):
+    reference = [(devices[name]["w"], devices[name]["l"]) for name in ("MN1", "MP1")]
+    return cell_deck(subckt(devices, offsets), reference, combo, title)
+
+
+def cell_deck(cell_text, reference, combo, title):
+    """The sizing transient of a ma_lsdvf4_1 subcircuit, with a reference inverter of (W, L) pairs."""
     process, temperature, vdd, vddh = combo
-    reference = devices["MN1"], devices["MP1"]
     return f"""* {title}, {process} {temperature} C VDD {vdd} V VDDH {vddh} V
 .lib cornerMOSlv.lib mos_{process}
 .lib cornerMOShv.lib mos_{process}
 .temp {temperature}
 
-{subckt(devices, offsets)}
+{cell_text}
 
 * supplies and input
 Vvss vss 0 0
@@ -186,8 +191,8 @@ Cload x 0 {LOAD}
 
 * thick-oxide inverter with its input held high
 Vvref vref 0 {vddh}
-Xrefn yref vdd 0 0 sg13_hv_nmos w={reference[0]['w']:.3f}u l={reference[0]['l']:.3f}u ng=1
-Xrefp yref vdd vref vref sg13_hv_pmos w={reference[1]['w']:.3f}u l={reference[1]['l']:.3f}u ng=1
+Xrefn yref vdd 0 0 sg13_hv_nmos w={reference[0][0]:.3f}u l={reference[0][1]:.3f}u ng=1
+Xrefp yref vdd vref vref sg13_hv_pmos w={reference[1][0]:.3f}u l={reference[1][1]:.3f}u ng=1
 
 .control
 set wr_singlescale

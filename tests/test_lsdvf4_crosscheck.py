@@ -114,7 +114,7 @@ def test_inverter_point_hand_worked_pmos_saturated():
 
 
 def test_inverter_point_with_a_device_off_fails():
-    with pytest.raises(check.CheckError, match="off"):
+    with pytest.raises(check.SquareLawError, match="off"):
         check.inverter_point((100e-6, 1.3), (200e-6, 0.7), 1.2, 3.3)
 
 
@@ -155,20 +155,20 @@ def test_fits_take_the_steepest_tangent(values, crossing):
 
 def test_steepest_tangent_of_five_points_and_of_four():
     assert check.steepest_tangent(GATES[:5], EARLY[:5], "test") == (5.0, 3)
-    with pytest.raises(check.CheckError, match="too short"):
+    with pytest.raises(check.SquareLawError, match="too short"):
         check.steepest_tangent(GATES[:4], EARLY[:4], "test")
 
 
 @pytest.mark.parametrize("values", [[0.0] * 9, [10 - value for value in EARLY]])
 def test_sweep_that_never_rises_fails(values):
-    with pytest.raises(check.CheckError, match="never turns on"):
+    with pytest.raises(check.SquareLawError, match="never turns on"):
         check.steepest_tangent(GATES, values, "test")
-    with pytest.raises(check.CheckError, match="never turns on"):
+    with pytest.raises(check.SquareLawError, match="never turns on"):
         check.fit_linear(GATES, values, 0.1)
 
 
 def test_sweep_without_current_fails_the_saturation_fit():
-    with pytest.raises(check.CheckError, match="never turns on"):
+    with pytest.raises(check.SquareLawError, match="never turns on"):
         check.fit_saturation(GATES, [-1e-12] * 9)
 
 
@@ -181,7 +181,7 @@ def test_sweep_without_current_fails_the_saturation_fit():
     (GATES[::-1], EARLY, "do not rise"),
 ], ids=["unequal", "nan", "inf", "nan gate", "equal gates", "falling gates"])
 def test_garbled_sweep_fails(gates, values, message):
-    with pytest.raises(check.CheckError, match=message):
+    with pytest.raises(check.SquareLawError, match=message):
         check.steepest_tangent(gates, values, "test")
 
 
@@ -412,7 +412,7 @@ def test_wrdata_reads_columns(tmp_path):
 # decks
 def test_decks_carry_the_cdl_devices():
     netlist = check.cell_netlist()
-    assert "\nM" not in netlist and netlist.count("\nXM") == 10
+    assert "\nM" not in netlist and netlist.count("\nXM") == 12
     deck = check.device_deck(check.NOMINAL, check.cdl_devices())
     assert "XMN1 dn gn 0 0 sg13_hv_nmos w=1.80u l=450.00n ng=1" in deck
     assert "XMP1 dp gp sp sp sg13_hv_pmos w=2.80u l=400.00n ng=1" in deck
@@ -471,7 +471,7 @@ def test_cell_netlist_calls_indented_and_continued_devices(tmp_path):
     netlist = check.cell_netlist(path)
     assert ("\nXMN1 X out VSS VSS sg13_hv_nmos\n+ w=1.80u l=450.00n ng=1\n"
             f"X{PMOS_LINE}\n.ENDS\n") in netlist
-    assert netlist.count("\nXM") == 10
+    assert netlist.count("\nXM") == 12
     assert not any(line[:1].isspace() for line in netlist.splitlines())
 
 

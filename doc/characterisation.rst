@@ -113,30 +113,35 @@ slew 0.3294 ns, load 0.0648 pF).
 Results of ma_lsdvf4_1
 ----------------------
 
-The figures below are read from the committed Liberty files, which
-``make libs`` wrote on 2026-12-22 (the run after the repairs of the probe
-described below). The point is an input slew of 0.0966 ns and
-a load of 64.8 fF.
+The figures below are read from the committed Liberty files of the revised
+cell (M4 at 0.30/0.40 um, with the clamps MCP and MNQ, see ma_lsdvf4_1
+schematic sizing, section "Revision after the stress bench"), which ``make
+views`` wrote on 2026-12-22. The point is an input slew of 0.0966 ns and a load
+of 64.8 fF.
 
 ============================= ============= ============= ==============
 figure                        typ           slow          cold
 ============================= ============= ============= ==============
-delay, X rising               707 ps        1312 ps       1537 ps
-delay, X falling              1419 ps       2412 ps       1440 ps
-transition, X rising          287 ps        508 ps        487 ps
-transition, X falling         447 ps        690 ps        384 ps
-energy from VDD, rise / fall  5.2 / 26.2 fJ 4.1 / 20.0 fJ 5.1 / 18.6 fJ
-energy from VDDH, rise / fall 281 / 399 fJ  246 / 310 fJ  705 / 426 fJ
-input capacitance             3.15 fF       3.03 fF       3.04 fF
-leakage, mean of both states  213 pW        962 pW        8.1 pW
+delay, X rising               643 ps        1160 ps       1143 ps
+delay, X falling              1336 ps       2405 ps       1840 ps
+transition, X rising          263 ps        442 ps        325 ps
+transition, X falling         420 ps        649 ps        363 ps
+energy from VDD, rise / fall  18.1 / 27.0   13.8 / 20.8   12.6 / 19.4
+                              fJ            fJ            fJ
+energy from VDDH, rise / fall 144 / 479 fJ  127 / 398 fJ  308 / 641 fJ
+input capacitance             4.35 fF       4.22 fF       4.24 fF
+leakage, mean of both states  182 pW        745 pW        8.3 pW
 ============================= ============= ============= ==============
 
-At the typical and slow corners the fall is the slower edge, because M3
-(0.3 um by 1.5 um) pulls ``out`` up alone once M2 and M2C have pulled ``xi``
-down against M4. At the cold corner the rise is slower, because M1C's pull-down
-of ``out`` fights a stronger M3 at 3.6 V. Most of the energy from VDDH is spent
-in these ratioed fights, not in the load, and at the cold corner the rise
-spends 2.5 times as much as at the typical corner.
+The fall is the slower edge at every corner, because M3 (0.3 um by 1.5 um)
+pulls ``out`` up alone once M2 and M2C have pulled ``xi`` down against M4.
+Most of the energy from VDDH is spent in these ratioed fights, not in the
+load. Before the revision, in the Liberty files written by ``make libs`` on
+the same day, X rose after 707, 1312 and 1537 ps and fell after 1419, 2412 and
+1440 ps at typ, slow and cold, so the revision made the rise faster at every
+corner and the cold fall slower (the shorter M4 fights M2 and M2C harder). The
+clamp MCP adds its gate to the input, which raises the input capacitance from
+about 3.1 fF to 4.2 to 4.4 fF and the energy drawn from VDD on the rising edge.
 
 In a run of ``.ci/run`` on a clean clone on 2026-12-22, pinned to two cores of
 this machine with ``taskset -c 0,1``, the characterisation of ma_lsdvf4_1 took
@@ -148,14 +153,15 @@ lines on every run.
 What signoff compared
 ---------------------
 
-``signoff run`` in that CI run passed the ``logic``, ``liberty``, ``arcs`` and
-``rebuilt`` checks at all three corners. Its arcs check simulates one grid point of
-each delay and slew table again. The largest difference was in the rising slew
-at ss (381.1 ps in the table, 383.9 ps in its run, 0.7 %), and the largest in
-time was in the falling slew at tt (556.5 ps against 559.6 ps). Its leakage
-check counts every source, the input's driver too, while the Liberty file counts
-only VDD and VDDH. In state A at tt the Liberty file gives 295.5 pW and its run
-320 pW, which is within its factor of 1.35.
+``signoff run``, in the run of ``make test`` on the revised cell on
+2026-12-22, passed the ``logic``, ``liberty``, ``arcs`` and ``rebuilt`` checks
+at all three corners. Its arcs check simulates one grid point of each delay and
+slew table again. The largest difference was in the falling slew at tt
+(524.9 ps in the table, 528.2 ps in its run, 0.6 %), and the largest in time
+was in the rising slew at cold (1172 ps against 1176 ps). Its leakage check
+counts every source, the input's driver too, while the Liberty file counts only
+VDD and VDDH. In state A at tt the Liberty file gives 223.8 pW and its run
+248.5 pW, which is within its factor of 1.35.
 
 Cross-check of the supply split
 -------------------------------
@@ -172,17 +178,18 @@ and fails on a difference of more than 5 % (leakage: 5 % or 1 pW).
 ========================= ============ ==============
 figure                    Liberty      second method
 ========================= ============ ==============
-leakage, !A, VDD          128.5 pW     128.5 pW
-leakage, !A, VDDH         1.435 pW     1.435 pW
-leakage, A, VDD           145.1 pW     145.1 pW
-leakage, A, VDDH          150.4 pW     150.4 pW
-energy, rise, VDD         5.171 fJ     5.146 fJ
-energy, rise, VDDH        281.1 fJ     281.5 fJ
-energy, fall, VDD         26.17 fJ     26.19 fJ
-energy, fall, VDDH        398.5 fJ     398.4 fJ
+leakage, !A, VDD          138.0 pW     138.0 pW
+leakage, !A, VDDH         1.768 pW     1.768 pW
+leakage, A, VDD           222.4 pW     222.4 pW
+leakage, A, VDDH          1.382 pW     1.378 pW
+energy, rise, VDD         18.11 fJ     18.30 fJ
+energy, rise, VDDH        144.1 fJ     144.0 fJ
+energy, fall, VDD         27.03 fJ     27.03 fJ
+energy, fall, VDDH        478.5 fJ     478.5 fJ
 ========================= ============ ==============
 
-The figures come from ``benches/char_crosscheck.py`` on 2026-12-22. The
+The figures come from ``benches/char_crosscheck.py`` as ``make test`` ran it on
+2026-12-22 on the revised cell. The
 signoff fault ``liberty_supplies_swapped`` (``tests/faults/``) plants a Liberty
 writer that labels each supply's energy with the other supply. On a copy with
 that patch and its rebuilt Liberty file, ``signoff run --only
@@ -195,24 +202,16 @@ so the two agree because the state has settled after 20 ns.
 Static current after an edge
 ----------------------------
 
-The leakage figures are the cell's operating points, which it reaches only
-slowly after an edge, because M4 raises ``xi`` slowly and M3 turns off late. In
-1 us transients of the extracted cell run on 2026-12-22 by a probe of the
-characteriser (scripts outside the repository), VDDH delivered the following
-after A rose.
-
-========== ============== =============== ======================
-corner     25 ns after    980 ns after    Liberty leakage, A
-========== ============== =============== ======================
-typ        12.9 nW        485 pW          150 pW
-cold       7.9 nW         361 pW          0.24 pW
-========== ============== =============== ======================
-
-The energy that this tail holds beyond the characteriser's window is below 1 %
-of the tables' energy, so the tables are not moved by it. The static power of a
-cell that switched within the last few microseconds is, however, well above its
-Liberty leakage. The margins bench, which counts static current 20 ns after an
-edge, must judge this tail.
+The leakage figures are the cell's operating points. Before the revision, a
+probe of the characteriser (scripts outside the repository, 1 us transients of
+the extracted cell on 2026-12-22) found that the cell reached them only slowly
+after A rose, because the long M4 (0.30/2.00 um) raised ``xi`` slowly and M3
+turned off late. VDDH delivered 12.9 nW 25 ns after the edge and 485 pW after
+980 ns at typ, against 150 pW of Liberty leakage, and 7.9 nW and 361 pW at
+cold against 0.24 pW. The margins bench judges the current 20 ns after each
+edge against 1 % of the reference inverter's, and on the revised cell, whose
+M4 is 0.30/0.40 um, the largest share it found was 0.0014 % (see Margins
+bench). The tail of the revised cell was not measured over a microsecond.
 
 Probe of the characteriser
 --------------------------

@@ -46,8 +46,13 @@ architecture (sections "Serious" and "Minor").
        after the edge against a limit of 10 ns (ma_lsdvf4_1 schematic sizing,
        sections "Ladder of sizes" and "Failing cases").
 
-       The margins bench on the extracted cell, its spec row and the fault
-       that plants the undersized converter are not built yet (part 2).
+       On the extracted cell, the margins bench (``benches/margins.py``, run
+       by signoff against the row ``lsdvf4_margins``) passes all 40
+       combinations with the fighting devices shifted by 3 sigma, and the
+       fault ``dvf4_one_step_weak`` (the step below, planted by
+       ``tests/faults/dvf4_one_step_weak.patch``) fails it at 2 combinations
+       (Margins bench, sections "Results" and "Planted fault"). Its tests are
+       in ``tests/test_margins.py``.
    * - DR-2
      - A DVF4 with M3 at 0.15/0.5 um switches at ss and 125 C but sticks at
        sf and -40 C (1.08 V, 3.6 V). The thick PMOS threshold grows in the
@@ -61,9 +66,12 @@ architecture (sections "Serious" and "Minor").
      - The schematic sizing run of DR-1 includes sf and ss at -40 C, 1.08 V
        and 3.6 V, and the chosen size passes both.
 
-       The margins bench at these combinations on the extracted cell and its
-       spec row are not built yet (part 2). The slave write, reset and scan
-       out cases come with the flops (part 3).
+       The margins bench on the extracted cell passes at both, with the
+       slowest rise 1.70 ns at ss and 1.43 ns at sf (Margins bench, section
+       "Results"). The contention bench (``benches/contention.py``) runs at
+       -40 C and 125 C and VDDH of 3.0 V and 3.6 V at every corner, and its
+       three rows pass (Contention bench, section "Results"). The slave
+       write, reset and scan out cases come with the flops (part 3).
    * - DR-3
      - A thick PMOS supplied from VDD inside the VDDH-tied NWell barely
        conducts at ss and 125 C, so SO takes 482 ns to rise into 5 fF. With
@@ -84,9 +92,18 @@ architecture (sections "Serious" and "Minor").
        supplies and at 1.32 V and 3.6 V, normalises each run to its applied
        supply, adds absolute rows against the ratings, and fails on a missing
        device class or an empty run.
-     - Not built yet (the stress bench, part 2). The bench at 3.6 V must pass,
-       an empty run must fail, and a fault that moves M1C's gate to VDDH must
-       fail the thin-oxide row.
+     - The stress bench (``benches/stress.py``) runs its own transients at
+       each corner and at 1.32 V and 3.6 V, and its tests
+       (``tests/test_stress.py``) include an empty run, a missing class and
+       garbled waveforms, which fail. On the first layout of ma_lsdvf4_1 it
+       found both oxides over their rows (Device stress, section
+       "Results"), and the cell was revised. On the revised cell all four
+       rows pass at every corner (104.3 % and 100.7 % at worst). The fault
+       ``cascode_gate_to_vddh`` failed the thin-oxide row on the first layout
+       (221 % at typ). On the revised cell it breaks the logic, so the bench
+       stops before it prints a figure. That fault is a listed miss in
+       ``signoff/pending``, and the same patch as
+       ``cascode_gate_to_vddh_logic`` must fail signoff's logic check.
    * - DR-5
      - A 500 fC strike on the kit flop's master node while CLK is low leaves Q
        unchanged, so every node had a search that could not conclude and
@@ -127,8 +144,9 @@ architecture (sections "Serious" and "Minor").
      - minor
      - The table prints raw (1.48, 2.04, 3.2) and normalised (1.00, 1.38,
        2.16) factors, and only normalised ones are compared.
-     - Not built yet (the longchannel unit test, part 2). The unit test
-       recomputes both sets of factors.
+     - ``tests/test_longchannel.py`` recomputes both sets of factors and
+       checks that the comparison uses the normalised ones. The table is in
+       the long-channel comparison page (``benches/longchannel.py``).
    * - DR-9
      - OpenROAD makes the ``ma_dh`` rows alternate R0 and MX, and the placer
        moved a cell with ``SYMMETRY Y`` off the MX rows, so every second
@@ -214,9 +232,13 @@ Cases of the second review
        Monte Carlo run with the kit's mismatch sections, and the extracted
        cell.
 
-       The margins bench with mismatch and the fault entry that plants the
-       fixed undersized size are not built yet (part 2). Their rule lives on
-       this page, and the runs above live in the sizing study.
+       The margins bench (``benches/margins.py``) now shifts the fighting
+       devices of each edge by 3 sigma on the extracted cell at all 40
+       combinations, and the fault ``dvf4_fixed_undersized`` plants a fixed
+       undersized size, which fails 21 combinations on the revised cell
+       (Margins bench, section "Planted fault"). On the revised cell the
+       one-step-weaker fault ``dvf4_one_step_weak`` passes every combination,
+       so it is a listed miss in ``signoff/pending``.
    * - 5
      - The race bench runs only at the two specification corners, but the
        timing of ``clki`` against the master's new data shifts with process,
@@ -226,6 +248,89 @@ Cases of the second review
      - The race bench runs over the margins bench's full sweep of process,
        temperature, VDD and VDDH and counts every disturbance. The rule lives
        on this page until the race bench is built.
+
+Review of the revision
+----------------------
+
+The stress bench found two faults in the first layout of ma_lsdvf4_1, and the
+cell was revised (ma_lsdvf4_1 schematic sizing, section "Revision after the
+stress bench"). The change was given, with the requirements only, to a reviewer
+who had no part in it. The reviewer worked cases through by small ngspice runs
+on the extracted netlist of the first layout, edited as the change said, with
+wiring capacitances of the new devices estimated. The first candidate held
+``q`` with a PMOS clamp gated by ``an``. A second reviewer then worked the
+final design, with the follower MNQ, through in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - case
+     - failing case
+     - severity
+     - fix or decision
+     - test or run
+   * - V-1
+     - With the PMOS clamp on ``q``, the rising edge of ``an`` at the falling
+       edge of A couples ``q`` above VDD through M2's gate-drain capacitance,
+       up to 110 % of VDD at ss, -40 C and 1.08 V and 1.42 V at the rating.
+       A wider clamp (1.0 um) or 4 fF more on ``q`` left it above 105 %.
+     - serious
+     - The clamp was replaced by the follower MNQ, which holds ``q`` at VDD
+       less a threshold. The reviewer found the same variant passing (``q``
+       at most 77 % of VDD in transients).
+     - The stress bench on the revised layout: worst thin-oxide figure
+       104.3 % of VDD, set by ``an``, not by ``q`` (Device stress, section
+       "Results").
+   * - V-2
+     - The stronger M4 leaves the falling edge less room for mismatch. At sf,
+       -40 C, 1.08 V and 3.6 V the fall takes 11.6 ns at 12 sigma, where the
+       first layout took 1.25 ns. On the schematic the second reviewer found
+       the first failure at 15 sigma (13.9 ns).
+     - minor
+     - Kept. The specification's margins row asks for 3 sigma, at which the
+       slowest fall is 2.97 ns.
+     - The margins bench at 3 sigma (Margins bench, section "Results").
+   * - V-3
+     - With VDD at 0 V and VDDH ramping up, the shorter M4 wins the power-up
+       race more often, and the output inverter draws more current: 260 uA
+       at tt and -40 C after a slow ramp, where the first layout drew none.
+       The second reviewer found 211 to 230 uA for ramps of 100 ns to 1 ms on
+       the schematic, still there 10 ms later, and at ff and 125 C X rising
+       to VDDH while VDD is off. Setting M4 back to 0.30/2.00 um removed it.
+     - serious, open
+     - Not fixed by the revision, whose stress rows are the specification's.
+       The cell's state with VDD at 0 V was already undefined before the
+       change. The pending row ``library:rule:lsdvf4_vdd_off_state`` holds
+       it, and the sequencing bench reports it.
+     - ``make sequencing`` (ma_lsdvf4_1 schematic sizing, section "Supply
+       sequencing").
+   * - V-4
+     - With VDDH at 0 V and A high, VDD now feeds VDDH through the clamp
+       path, MNQ, M2C and the drain junction of M4.
+     - minor
+     - Kept. The feed is 0.53 uA at tt, about 140 times below DR-3's 74 uA.
+     - ``make sequencing``.
+   * - V-5
+     - The input inverter's output ``an`` overshoots VDD on the fastest input
+       edge, by up to 5.5 % with the reviewer's ideal ramps. It was there
+       before the change.
+     - minor, open
+     - Kept. With the kit's slew definition the stress bench finds 104.3 %
+       at worst on the extracted layout, 0.7 % inside the row. The second
+       reviewer found 108.2 % on the schematic with an 18.6 ps ramp from 0
+       to 100 % and no wiring capacitance on ``an`` (108.1 % before the
+       change), so the margin depends on the input edge and the parasitics.
+     - The stress bench.
+   * - V-6
+     - No new storage node. Strikes of up to 400 fC on ``out``, ``xi``, ``p``
+       or ``q`` left X wrong for at most 2.3 ns, somewhat longer than before
+       at ss and -40 C, because the stronger M4 fights the recovery of
+       ``xi``.
+     - sound
+     - None.
+     - Not yet covered by a bench of the project (the upset bench comes with
+       the flops).
 
 What was run
 ------------
@@ -239,7 +344,11 @@ The figures on this page come from two sources.
   the factors of DR-8 and the pitches of DR-9. That review worked them out by
   reading, hand calculation and small schematic runs, and none of them was run
   again for this page.
-* The figures in the column "test or run" of DR-1 and DR-2, and those of
+* The figures of the extracted cell in DR-1, DR-2 and DR-4 come from the runs
+  named on the pages Margins bench, Contention bench and Device stress.
+* The figures of V-1 to V-6 come from the reviewers' own ngspice runs, which
+  live outside the repository, apart from those that name a page.
+* The other figures in the column "test or run" of DR-1 and DR-2, and those of
   cases 3 and 4 of the second review, come from the schematic sizing run of
   ma_lsdvf4_1 (``.venv/bin/python benches/lsdvf4_sizing.py --mismatch``), as
   given in ma_lsdvf4_1 schematic sizing. The falling delays of case 3 at the
@@ -248,4 +357,4 @@ The figures on this page come from two sources.
   the slowest fall.
 
 The symmetry of the site and the cells was read from their LEF. No simulation,
-extraction or ``signoff run`` was made for this page.
+extraction or ``signoff run`` was made for this page itself.

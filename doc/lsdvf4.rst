@@ -19,6 +19,12 @@ device of every fight is off, so the cell draws no static current once it has
 switched. M1C and M2C have their gates at VDD and keep ``p`` and ``q`` below VDD
 minus a thick-oxide threshold, so M1 and M2 never see VDDH.
 
+Two thin devices keep ``p`` and ``q`` from drifting while they are not driven.
+The clamp MCP holds ``p`` at VDD while A is low, and the follower MNQ charges
+``q`` to VDD less a threshold while A is high. Both were added after the
+stress bench ran on the first layout (section "Revision after the stress
+bench" below).
+
 The internal nets are named ``an`` (A inverted) and ``xi`` (the gate of M3)
 rather than the architecture's ``a`` and ``x``, because SPICE node names are
 not case-sensitive and ``a`` and ``x`` would be shorted to the pins A and X.
@@ -53,18 +59,25 @@ M1C    sg13_hv_nmos VDD, out, p      2.70    4       0.675        0.45
 M2     sg13_lv_nmos an, q, VSS       2.70    3       0.90         0.13
 M2C    sg13_hv_nmos VDD, xi, q       2.70    4       0.675        0.45
 M3     sg13_hv_pmos xi, out, VDDH    0.30    1       0.30         1.50
-M4     sg13_hv_pmos out, xi, VDDH    0.30    1       0.30         2.00
+M4     sg13_hv_pmos out, xi, VDDH    0.30    1       0.30         0.40
+MCP    sg13_lv_pmos A, p, VDD        0.30    1       0.30         0.13
+MNQ    sg13_lv_nmos A, VDD, q        0.30    1       0.30         0.13
 MN1    sg13_hv_nmos out, X, VSS      1.80    3       0.60         0.45
 MP1    sg13_hv_pmos out, X, VDDH     2.80    2       1.40         0.40
 ====== ============ ================ ======= ======= ============ ======
 
 Every NMOS body is at VSS, the thin PMOS body at VDD and every thick PMOS body
-at VDDH. The cell has 22 fingers in all. The output inverter has the size of
+at VDDH. The cell has 24 fingers in all. The output inverter has the size of
 the kit's two-finger inverters in thick oxide. Its drive of 50 fF was not
 simulated in this study.
 
 How the sizes were judged
 -------------------------
+
+The study below chose M1, M1C, M2, M2C and M3. It was run before the revision,
+with M4 at 0.30/2.00 um and without MCP and MNQ, and its tables are those of
+that run. The same script on the revised CDL is summarised in the section
+"Revision after the stress bench".
 
 The script ``benches/lsdvf4_sizing.py`` reads the cell's CDL, writes one
 ngspice deck per case and combination into ``build/lsdvf4_sizing/`` and runs it
@@ -354,6 +367,57 @@ ngspice in well under a second:
 
    .venv/bin/python -m pytest tests/test_lsdvf4_crosscheck.py
 
+Revision after the stress bench
+-------------------------------
+
+The stress bench (see Device stress) found two faults on the extracted first
+layout. When A rose, ``out`` fell by VDDH and coupled ``xi`` to -0.22 V while
+M2 was already off, so M3 saw up to 106.8 % of VDDH. With A low, ``p`` was held
+by leakage alone and its operating point at ss and -40 C lay at 1.50 V with VDD
+at 1.08 V, so M1 saw 139 % of VDD. The cell was revised in three ways:
+
+* M4 went from 0.30/2.00 um to 0.30/0.40 um, so it pulls ``xi`` up sooner,
+* MCP (sg13_lv_pmos, 0.30/0.13 um, gate A) holds ``p`` at VDD while A is low
+  and is off while M1 pulls ``p`` to ``an``,
+* MNQ (sg13_lv_nmos, 0.30/0.13 um, gate A, drain VDD) charges ``q`` towards VDD
+  less a threshold while A is high, which also lifts ``xi`` through M2C as
+  soon as A rises.
+
+A first candidate held ``q`` at VDD with a PMOS clamp gated by ``an``. On the
+extracted layout the rising edge of ``an`` then kicked ``q`` to 112.7 % of VDD
+through M2's gate-drain capacitance, so the follower MNQ replaced it. The
+candidates were tried on the extracted netlist with its devices edited, and
+the chosen one was then drawn. A design review of the change worked cases
+through it (Design review, section "Review of the revision").
+
+On the revised layout the stress rows pass at every corner (worst 104.3 % of
+VDD and 100.7 % of VDDH), the margins bench counts no failure, and the
+contention rows pass (see Device stress, Margins bench and Contention bench).
+The revision costs two thin devices in the 1.2 V section and leaves the cell
+25 sites wide.
+
+The sizing script on the revised CDL, run as
+``.venv/bin/python benches/lsdvf4_sizing.py --mismatch`` (44 s on 8 cores),
+gave the following counts over the 40 combinations of the schematic sweep.
+
+============ ============================== ===========================
+case         before the revision            revised
+============ ============================== ===========================
+step0        10 of 40                       30 of 40
+step1        39 of 40                       40 of 40
+step2        40 of 40 (chosen)              40 of 40 (chosen)
+step3        40 of 40                       40 of 40
+undersized   0 of 40                        21 of 40
+review       40 of 40                       40 of 40
+============ ============================== ===========================
+
+On the schematic, the chosen step's slowest rise is now 1.24 ns (ss, 125 C,
+1.08 V, 3.6 V) and its slowest fall 2.43 ns (sf, 125 C, 1.08 V, 3.6 V). Step 1
+no longer fails anywhere, so the chosen size now lies more than one ladder step
+above failure. The fault that plants step 1 is therefore no longer caught by
+the margins bench, which ``signoff/pending`` lists. The fixed undersized case
+still fails, and its fault is caught.
+
 Layout
 ------
 
@@ -368,7 +432,8 @@ NWell island with its own ThickGateOx region and VDDH strap.
 The cell is 25 sites wide (12.00 by 7.56 um, 90.72 um\ :sup:`2`, the figure
 ``ma_lsdvf4_1.area_um2`` of ``signoff run signoff/malift.toml``). The thin
 devices sit at the left: the input inverter and M2 in the lower half, M1 in
-the upper half. M2C (lower) and M1C (upper) follow under ThickGateOx, with
+the upper half, and MCP and MNQ in one row above the VDD rail in the upper
+half, MCP in the 1.2 V NWell and MNQ in the PWell to its right. M2C (lower) and M1C (upper) follow under ThickGateOx, with
 their gates tied to the VDD rail through poly contacts in the gap between the
 1.2 V NWell and the 3.3 V island. The island holds M4 and MP1 below the VDD
 rail, M3 above it, and the VDDH tie, which reaches the Metal3 strap through a
@@ -381,18 +446,18 @@ under the VDD rail and are contacted below it only.
 
 ``signoff run signoff/malift.toml`` passes the cell's drc, abutment, lvs, pex,
 lef, original and logic items, and the template check
-(``make templatecheck``) passes all its items. The extracted cell has not yet
-been simulated by any bench of the project.
+(``make templatecheck``) passes all its items. The benches of the project
+(contention, margins and stress) run on the extracted cell.
 
 What was not run
 ----------------
 
 These are schematic runs. The following were not part of this study:
 
-* the extracted cell, which the margins bench judges once that bench is built,
+* the extracted cell, which the margins bench judges,
 * the drive of the output inverter into 50 fF and the input capacitance of A,
 * the voltages across each device, which the stress bench checks,
-* the fault that deletes M4.
+* the fault that deletes M4, which the contention bench catches.
 
 Running it again
 ----------------
@@ -418,3 +483,251 @@ second:
 .. code-block:: sh
 
    .venv/bin/python -m pytest tests/test_lsdvf4_sizing.py tests/test_spice.py
+
+Supply sequencing
+-----------------
+
+The figures of this section are of the revised cell, with M4 at 0.30/0.40 um
+and the clamps MCP (a thin PMOS from VDD to ``p`` with its gate at A) and MNQ (a
+thin NMOS from VDD to ``q`` with its gate at A). A figure given as before the
+revision is of the cell with M4 at 0.30/2.00 um and without the clamps, from the
+run of the same script with the same options at commit b594934 with this bench
+added.
+
+The script ``benches/sequencing.py`` finds the current that ma_lsdvf4_1 draws
+from each supply while the other supply is at 0 V, in both input states. It
+reads the extracted netlist ``build/extracted/ma_lsdvf4_1.spice`` and runs it at
+the two corners of the specification, tt at 25 C with VDD = 1.2 V and
+VDDH = 3.3 V, and ss at 125 C with VDD = 1.08 V and VDDH = 3.0 V. The supply
+that is off is held at 0 V by a source, so a current that the cell drives into
+it is measured rather than charging a floating rail. A high means that A is
+held at the corner's VDD by an outside driver, also while VDD is at 0 V.
+
+Each case is solved in two ways:
+
+* a DC operating point (``op``),
+* a transient that starts with every node at 0 V, ramps the powered supply and
+  A from 0 V in 10 ns, and holds them to 1 us. The currents are averaged over
+  the last 100 ns, and X, ``out`` and ``xi`` are read at 1 us.
+
+Every current in the tables flows into the cell's pin from its source, so the
+supply that powers the cell shows a positive current. A negative current at
+the supply held at 0 V means that the cell feeds that supply. The script fails
+a case when a current of the transient differs from that of the operating
+point by more than 10 % of the latter or 1 nA, whichever is larger, or when X
+differs by more than 0.1 V. It prints ``out`` and ``xi`` without comparing
+them, because a node that only leakage holds (``out`` with VDD off) has not
+settled after 1 us. The four pin currents of each solution must also sum to
+zero within 0.1 % of the largest or 10 fA, which catches a source read with
+the wrong sign.
+
+==================== ====== ========== ========= ========== ====== ======= ======
+case                 method VDD (uA)   VDDH (uA) A (uA)     X (V)  out (V) xi (V)
+==================== ====== ========== ========= ========== ====== ======= ======
+tt, VDDH off, A low  op     0.2096     -0.2094   -1.894e-05 0.000  0.533   0.000
+tt, VDDH off, A low  tran   0.2096     -0.2094   -1.898e-05 -0.000 0.533   0.000
+tt, VDDH off, A high op     0.5273     -0.5271   2.057e-05  0.000  0.000   0.494
+tt, VDDH off, A high tran   0.5273     -0.5271   2.057e-05  0.042  -0.000  0.494
+tt, VDD off, A low   op     -2.74e-07  2.826e-06 -1.208e-10 0.000  3.214   3.120
+tt, VDD off, A low   tran   -0.0001126 181.2     2.154e-05  1.023  1.495   3.300
+tt, VDD off, A high  op     -6.119e-06 2.868e-06 2.64e-05   0.000  3.213   3.121
+tt, VDD off, A high  tran   1.116e-06  181.1     2.668e-05  1.013  1.495   3.300
+ss, VDDH off, A low  op     0.139      -0.1389   -6.129e-06 0.000  0.458   0.000
+ss, VDDH off, A low  tran   0.139      -0.1389   -6.155e-06 -0.000 0.458   -0.000
+ss, VDDH off, A high op     0.268      -0.2671   4.049e-06  0.000  0.000   0.422
+ss, VDDH off, A high tran   0.268      -0.2672   4.06e-06   0.020  -0.000  0.422
+ss, VDD off, A low   op     -1.908e-05 0.000246  -5.28e-10  0.000  2.915   2.833
+ss, VDD off, A low   tran   -0.0001195 98.47     2.999e-05  1.315  1.393   3.000
+ss, VDD off, A high  op     -2.488e-05 0.0002772 5.361e-06  0.000  2.907   2.832
+ss, VDD off, A high  tran   2.415e-05  98.43     8.057e-06  1.298  1.393   3.000
+==================== ====== ========== ========= ========== ====== ======= ======
+
+This table was made by the run ``.venv/bin/python benches/sequencing.py --run
+build/sequencing_rev/main`` from the repository's top folder, which prints
+every figure as ``name = number`` (for example ``tt_vddh_off_a_low_i_vdd_ua``,
+with ``_tran`` after the case for the transient) and writes the table to
+``build/sequencing_rev/main/table.rst``. The run exits with status 1, because
+the four cases with VDD at 0 V fail the comparison, as explained below. With
+two ngspice processes at a time it took 6.6 s for all 48 cases, the extra ones
+included, on an 8-core machine.
+
+VDDH at 0 V
+~~~~~~~~~~~
+
+With VDDH at 0 V, VDD feeds VDDH in both input states. The sign follows from
+the circuit.
+
+With A low, the input inverter holds ``an`` at VDD, M1 and the clamp MCP hold
+``p`` near VDD, and M1C passes it to ``out`` less its threshold, so ``out`` is
+0.533 V at tt and 0.458 V at ss. ``out`` is the drain of M3, whose source and
+NWell are at VDDH. M3 therefore conducts from ``out`` into VDDH, with ``out``
+acting as its source and its gate ``xi`` at 0 V, and its p+ drain junction is
+forward biased by the same voltage. VDD sources the current and VDDH sinks it,
+and almost none of it returns through VSS. Both methods give this sign and
+agree to the printed digits, 0.210 uA at tt and 0.139 uA at ss (0.193 uA and
+0.129 uA before the revision).
+
+With A high, ``an``, ``p`` and ``out`` are low, and MNQ, whose gate A is high,
+charges ``q`` to VDD less its threshold. M2 is off, because its gate ``an`` is
+low, and M2C passes ``q`` on to ``xi`` less its own threshold, so ``xi`` is
+0.494 V at tt and 0.422 V at ss. ``xi`` is the drain of M4, whose source and
+NWell are at VDDH. M4 therefore conducts from ``xi`` into VDDH, with ``xi``
+acting as its source and its gate ``out`` at 0 V, and its p+ drain junction is
+forward biased by the same voltage. The current flows from VDD through MNQ,
+``q``, M2C, ``xi`` and M4 into VDDH, so VDD sources it and VDDH sinks it. Both
+methods give this sign and agree within 0.01 %, 0.527 uA at tt and 0.267 uA at
+ss. This feed is larger than the one with A low, although ``xi`` sits lower
+than ``out`` does there, mainly because M4 (0.30/0.40 um) is much shorter than
+M3 (0.30/1.50 um). Before the revision, ``xi`` was held in this state only by
+leakage, and less than 1 nA flowed in any pin.
+
+The larger feed, 0.527 uA at tt with A high, is about 140 times smaller than
+the 74 uA of the case in Design review of the architecture, DR-3, in which a
+thick PMOS supplied from VDD inside the 3.3 V island fed VDDH through its
+junctions. ma_lsdvf4_1 has no such device. Both of its feeds pass through a
+thick cascode (M1C or M2C) whose gate is at VDD, so ``out`` and ``xi`` can rise
+only to VDD less the cascode's threshold, which keeps M3 and M4 near their
+thresholds.
+
+VDD at 0 V
+~~~~~~~~~~
+
+With VDD at 0 V, M1C and M2C have their gates at 0 V and are off, so VDDH
+does not feed VDD. At most 0.12 nA flows into or out of VDD in any case, and
+A draws at most 30 pA. The clamps take no part. With A low, the gates of MCP
+and MNQ and the source of MCP are at 0 V, so both are off. With A high, MNQ
+ties ``q`` to VDD at 0 V and MCP is off, and the VDDH current of the transient
+agrees with that of the case with A low within 0.2 %.
+
+The same fact leaves the core without a driven state. ``out`` and ``xi`` are
+held only by M3, M4 and the leakage of M1C and M2C, so the pair can settle
+with either node high. The operating point lands between these two states,
+with both nodes near VDDH (``out`` at 3.21 V and ``xi`` at 3.12 V at tt), where
+M3 and M4 are nearly off and VDDH draws 2.8 pA (33 pA before the revision).
+The transient after the 10 ns ramp ends instead with ``xi`` at VDDH and
+``out`` at 1.50 V (tt) or 1.39 V (ss), against 1.72 V and 1.65 V before the
+revision. The output inverter then conducts from VDDH to VSS, 181.2 uA at tt
+and 98.5 uA at ss against 125.5 uA and 59.8 uA before the revision, and X sits
+at 1.02 V and 1.31 V (0.22 V and 0.17 V before). Since the clamps take no
+part, the larger current comes with the shorter M4, which leaves ``out`` lower.
+These four cases fail the comparison.
+
+The state that the transient reaches depends on how long you wait and, in the
+revised cell, hardly on the ramp. Two further runs show this. The table gives
+the case with A low. The case with A high agrees within 0.3 % in the VDDH
+current wherever that current is above 1 nA, and within 0.03 V in X.
+
+=============================== ===== ===== ====== ===== ======= ========= ========== ===========
+ramp and hold options           ramp  hold  corner X (V) out (V) VDDH (uA) X before   VDDH before
+                                                                           (V)        (uA)
+=============================== ===== ===== ====== ===== ======= ========= ========== ===========
+(none)                          10 ns 1 us  tt     1.023 1.495   181.2     0.218      125.5
+(none)                          10 ns 1 us  ss     1.315 1.393   98.47     0.167      59.82
+``--ramp 1e-6 --hold 1e-5``     1 us  10 us tt     1.035 1.494   181.3     0.000      2.5e-06
+``--ramp 1e-6 --hold 1e-5``     1 us  10 us ss     1.425 1.388   98.67     0.148      55.57
+``--hold 1e-2``                 10 ns 10 ms tt     1.936 1.455   183.4     0.251      133.5
+``--hold 1e-2``                 10 ns 10 ms ss     3.000 0.019   4.9e-05   3.000      4.9e-05
+=============================== ===== ===== ====== ===== ======= ========= ========== ===========
+
+The rows with options come from the runs ``.venv/bin/python
+benches/sequencing.py --no-extra --ramp 1e-6 --hold 1e-5 --run
+build/sequencing_rev/ramp_1us`` and ``.venv/bin/python benches/sequencing.py
+--no-extra --hold 1e-2 --run build/sequencing_rev/hold_10ms``, which took 1.0 s
+and 0.9 s and also exit with status 1. The columns marked before give the
+figures of the same options before the revision. Before the revision the 1 us
+ramp brought X up low at tt, with 2.5 pA from VDDH. In the revised cell it ends
+in the same state as the 10 ns ramp at both corners. With VDD at 0 V, X can
+therefore come up high (ss after 10 ms, X at VDDH although A is low) or in
+between. In every other row the
+output inverter draws 98 to 183 uA from VDDH per cell (55 to 134 uA before the
+revision), still 183.4 uA after 10 ms at tt. No supply is fed, so this is not
+the path of DR-3, but the current is larger than the 74 uA of that case, and
+every converter in a block adds its own. The case is open. The bench has not
+simulated VDDH ramping while VDD is already up, the order in which M1 and M2
+are expected to set the pair before the output inverter sees it.
+
+Extra cases
+~~~~~~~~~~~
+
+The same run also holds the powered supply at its fast value (VDD = 1.32 V or
+VDDH = 3.6 V, with A high at 1.32 V) at every process section, -40 C and
+125 C. These cases are printed with names that begin with ``extra_`` and are
+written to ``build/sequencing_rev/main/extra.rst``. The table gives the current
+fed into VDDH with VDDH off in both input states, and the VDDH current and X
+with VDD off and A low.
+
+======= ===== ================= ================= ================ ================== =========
+process T (C) fed into VDDH,    fed into VDDH,    VDDH, VDD off,   VDDH, VDD off,     X, VDD off,
+              VDDH off, A low   VDDH off, A high  op (uA)          tran (uA)          tran (V)
+              (uA, op and tran) (uA, op and tran)
+======= ===== ================= ================= ================ ================== =========
+tt      -40   0.3109            0.7373            2.11e-07         259.0              0.925
+tt      125   1.516             2.582             0.00109          194.8              1.403
+ss      -40   0.1055            0.1640            2.56e-07         214.1              0.998
+ss      125   0.8579            1.337             0.000323         164.0              1.437
+sf      -40   0.2649            0.7185            3.61e-07         263.4              1.318
+sf      125   1.226             2.402             0.000138         197.3              1.729
+fs      -40   0.3629            0.7658            2.56e-07         251.0              0.667
+fs      125   1.868             2.881             0.00254          190.9              1.126
+ff      -40   0.6990            2.127             1.47e-06         310.3              0.907
+ff      125   2.456             4.487             0.00364          230.7              1.504
+======= ===== ================= ================= ================ ================== =========
+
+The feed into VDDH grows with temperature and VDD and reaches 4.49 uA at ff and
+125 C with A high (``extra_worst_off_supply_fed_ua``), 16 times below DR-3's
+case. With A low it reaches 2.46 uA there, against 2.30 uA before the revision.
+Every extra case with VDD off fails the comparison in the same way as at the
+specification's corners, with up to 310.3 uA from VDDH at ff and -40 C
+(``extra_worst_powered_supply_ua``), against 203.4 uA, also at ff and -40 C,
+before the revision. At sf and 125 C the operating point with A low lands in
+the other state, with X at VDDH and ``out`` at 0.022 V, while the transient
+ends with X at 1.73 V. The case ``extra_fs_125c_vddh_off_a_high``, which failed
+before the revision because ``xi`` was still rising by leakage after 1 us, now
+passes, because MNQ and M2C hold ``xi`` at 0.600 V in both methods. At most
+0.71 nA flows into or out of VDD with VDD off, and at most 0.32 nA into A, in
+every extra case.
+
+Comparison of the two methods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure of this section has two methods, the operating point and the
+transient from the powered-down state, and their tolerance is stated above.
+The sense of every current was also worked out by hand above (VDD sources and
+VDDH sinks with VDDH off in both input states, nothing feeds VDD with VDD off),
+and both methods agree with it. Where the two methods disagree (VDD off),
+neither is taken as the answer, and the disagreement is the result. The unit
+tests run the script in ngspice on a network of resistors whose currents are
+worked out by hand (1.8 uA from VDD and 1.2 uA into VDDH with VDDH off, 3.3 uA
+into VDD with VDD off), which checks the script's sign convention to 0.1 %.
+
+What the bench did not run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following were not simulated:
+
+* a supply that is off and left floating, which the cell would charge instead
+  of feeding a source at 0 V,
+* both supplies ramping together or one after the other, and VDDH ramping
+  while VDD is already up,
+* ramps other than 10 ns and 1 us, and holds other than 1 us, 10 us and 10 ms,
+* NWell diodes to the substrate, which the extracted netlist does not hold
+  (in every case here they are at zero or reverse bias),
+* local mismatch, which may decide the state that the pair reaches with VDD at
+  0 V,
+* the inner nodes ``an``, ``p`` and ``q``, which are not printed.
+
+The bench has no row in the sign-off yet, and its result is not judged by
+``signoff``.
+
+From the repository's top folder, run the bench and its unit tests with:
+
+.. code-block:: sh
+
+   .venv/bin/python benches/sequencing.py
+   .venv/bin/python -m pytest -q tests/test_sequencing.py
+
+The script stops with ``FAIL`` and status 1 when the netlist is missing or has
+other ports than ``X A VDD VDDH VSS`` or no net ``out`` or ``xi``, and on any
+ngspice error, missing or unreadable value. It keeps every deck and log in its
+own folder under ``build/sequencing/``, or under the folder given with
+``--run``. The unit tests take about 1 s, one of them with ngspice.

@@ -210,8 +210,8 @@ current generator of ma_lsdvf4_1.
    ma_lsdvf4_1: ok   tie contacts: 25 contacts in the bottom substrate tie, 25 in the top substrate tie and 2 in the 1.2 V NWell tie, all at x = 0.24 + k * 0.48 um inside the outline on the tie's centre line
    ma_lsdvf4_1: ok   ThickGateOx side margin: ThickGateOx lies 3.340 um from the left side and 0.430 um from the right side
    ma_lsdvf4_1: ok   thick N+Activ side margin: thick N+Activ in y 1.13 to 6.43 um lies 3.610 um from the left side and 1.770 um from the right side
-   ma_lsdvf4_1: ok   1.2 V NWell: NWell at x -0.240 to 1.340 um, y 1.750 to 5.810 um
-   ma_lsdvf4_1: ok   3.3 V island to side: the 3.3 V NWell lies 3.140 um from the left side and 2.140 um from the right side
+   ma_lsdvf4_1: ok   1.2 V NWell: NWell at x -0.240 to 1.590 um, y 1.750 to 5.810 um
+   ma_lsdvf4_1: ok   3.3 V island to side: the 3.3 V NWell lies 3.390 um from the left side and 2.140 um from the right side
    ma_lsdvf4_1: ok   3.3 V island to NWell: nearest other NWell 1.800 um from an island
    ma_lsdvf4_1: 13 items, 0 missed
 

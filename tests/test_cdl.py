@@ -125,7 +125,7 @@ def test_pininfo_must_match_the_ports(tmp_path):
         cdl.pininfo(path, "ma_t")
 
 
-@pytest.mark.parametrize("cell, devices", [("ma_lsdvf4_1", 10), ("ma_tapdh", 0)])
+@pytest.mark.parametrize("cell, devices", [("ma_lsdvf4_1", 12), ("ma_tapdh", 0)])
 def test_project_cells(cell, devices):
     subckt = cdl.read(ROOT / "cells" / cell / f"{cell}.cdl", cell)
     assert len(subckt.devices) == devices

@@ -250,7 +250,7 @@ def test_malformed_cdl_is_refused(tmp_path, old, new, pattern):
         sizing.read_cdl(path)
 
 
-@pytest.mark.parametrize("cut, pattern", [("sg13_hv_pm", "device M4 has no w or l"), ("l=2.0", "has no .ENDS")])
+@pytest.mark.parametrize("cut, pattern", [("sg13_hv_pm", "device M4 has no w or l"), ("l=400.0", "has no .ENDS")])
 def test_cdl_cut_off_in_a_device_line_is_refused(tmp_path, cut, pattern):
     text = sizing.CDL.read_text()
     line = text.index("M4 xi out VDDH VDDH")

@@ -1,5 +1,6 @@
 """ma_lsdvf4_1 generator"""
 
+import math
 import sys
 
 from malift import tech, template
@@ -21,7 +22,9 @@ SIZES = {
     "M1C": (0.675, 4, 0.45),
     "M2C": (0.675, 4, 0.45),
     "M3": (0.30, 1, 1.50),
-    "M4": (0.30, 1, 2.00),
+    "M4": (0.30, 1, 0.40),
+    "MCP": (0.30, 1, 0.13),
+    "MNQ": (0.30, 1, 0.13),
     "MON": (0.60, 3, 0.45),
     "MOP": (1.40, 2, 0.40),
 }
@@ -60,6 +63,10 @@ def size(name):
     return w, l, nf
 
 
+def middle(device):
+    return snap((device.y0 + device.y1) / 2)
+
+
 def strip_to(drawing, device, k, y):
     """Extend column k's Metal1 strip to y."""
     xc = column_x(device, k)
@@ -72,6 +79,9 @@ def gate_bar(drawing, device, y0, y1, x0=None, x1=None):
     left = device.gates[0][0] if x0 is None else x0
     right = device.gates[-1][1] if x1 is None else x1
     drawing.rect("GatPoly", left, y0, right, y1)
+    # stretch the gates to a bar above their poly ends
+    for g0, g1 in device.gates:
+        drawing.rect("GatPoly", g0, device.y1, g1, y0)
 
 
 def build():
@@ -100,7 +110,9 @@ def build():
     m2 = draw_mos(d, "lv", "n", mn.x1 + tech.ACT_SPACE, THIN_N_Y, w, l, nf)
     for k in range(0, nf + 1, 2):
         strip_to(d, m2, k, 0)
-    bar = (m2.y1 + 0.10, m2.y1 + 0.40)
+    # the bar's left end passes 0.02 um from the inverter's NMOS, so it clears that Activ too
+    bar_base = max(m2.y1, mn.y1)
+    bar = (bar_base + 0.10, bar_base + 0.40)
     a_join_x = m2.x0 - 0.04
     gate_bar(d, m2, bar[0], bar[1], x0=a_join_x - pad)
     d.poly_contact(a_join_x, (bar[0] + bar[1]) / 2)
@@ -116,19 +128,44 @@ def build():
     up.rect("Metal1", column_x(m1, 0) - tech.CONT / 2, bar[0], column_x(m1, nf) + tech.CONT / 2, bar[1])
     up.via1(a_line_x, (bar[0] + bar[1]) / 2)
     d.rect("Metal2", a_line_x - tech.M2_WIDTH / 2, (bar[0] + bar[1]) / 2, a_line_x + tech.M2_WIDTH / 2, H - (bar[0] + bar[1]) / 2)
-    vdd_gate_x = m1.x1 + 0.36
-    gate_bar(up, m1, bar[0] - 0.03, bar[1] - 0.03, x1=vdd_gate_x + pad)
-    up.poly_contact(vdd_gate_x, (bar[0] + bar[1]) / 2 - 0.03)
+
+    # MCP (drain p, gate A) above the VDD rail, with the A bar between it and M1's VDD bar
+    w, l, nf = size("MCP")
+    vdd_bar = (bar[0] - 0.03, bar[1] - 0.03)
+    a_bar = (vdd_bar[1] + tech.POLY_SPACE, vdd_bar[1] + tech.POLY_SPACE + 0.30)
+    clamp_y0 = a_bar[1] + 0.10
+    mcp = draw_mos(up, "lv", "p", EDGE, clamp_y0, w, l, nf)
+    strip_to(up, mcp, 1, template.VDD_RAIL[0])
+
+    # A: MP0's gate runs straight up into MCP
+    assert mcp.gates[0] == mp.gates[0], "MCP's gate must continue MP0's"
+    d.rect("GatPoly", mp.gates[0][0], mp.y1, mp.gates[0][1], H - mcp.y1)
+
+    # 1.2 V NWell, wide enough for a tie contact right of the A gate
+    right_tie = mp.gates[0][1] + tech.POLY_ACT
+    slot = math.ceil((right_tie + tech.CONT_IN_ACT + tech.CONT / 2 - template.TIE_CONT_OFFSET) / template.TIE_CONT_PITCH - 1e-6)
+    right_tie_end = template.TIE_CONT_OFFSET + slot * template.TIE_CONT_PITCH + tech.CONT / 2 + tech.CONT_IN_ACT
+    nwell_right = max(mp.x1 + tech.NW_OVER_PACT["lv"], mcp.x1 + tech.NW_OVER_PACT["lv"], right_tie_end + 0.24)
+    template.draw_nwell_1v2(d, WIDTH, 0, nwell_right, tie=False)
+    # split the NWell tie where the A gate crosses under the VDD rail
+    for x0, x1 in ((0, mp.gates[0][0] - tech.POLY_ACT), (right_tie, nwell_right - 0.24)):
+        d.rect("Activ", x0, template.NWELL_TIE[0], x1, template.NWELL_TIE[1])
+        template.tie_contacts(d, x0, x1, *template.NWELL_TIE)
+
+    # MNQ (drain VDD, gate A, source q) in PWell right of the NWell, on the A bar
+    w, l, nf = size("MNQ")
+    mnq = draw_mos(up, "lv", "n", nwell_right + tech.NW_TO_NACT["lv"], clamp_y0, w, l, nf)
+    up.rect("GatPoly", mcp.gates[0][0], a_bar[0], mnq.gates[0][1], a_bar[1])
+
+    # M1's gate bar to a VDD line down MNQ's drain
+    vdd_gate_x = column_x(mnq, 1)
+    assert vdd_gate_x >= m1.x1 + 0.36 - 1e-6, "M1's VDD gate contact is too close to M1"
+    gate_bar(up, m1, vdd_bar[0], vdd_bar[1], x1=vdd_gate_x + pad)
+    up.poly_contact(vdd_gate_x, (vdd_bar[0] + vdd_bar[1]) / 2)
     up.rect("Metal1", vdd_gate_x - tech.CONT / 2, (bar[0] + bar[1]) / 2, vdd_gate_x + tech.CONT / 2, template.VDD_RAIL[0])
 
-    # 1.2 V NWell, ties and pSD
-    nwell_right = mp.x1 + tech.NW_OVER_PACT["lv"]
-    template.draw_nwell_1v2(d, WIDTH, 0, nwell_right, tie=False)
-    d.rect("Activ", 0, template.NWELL_TIE[0], nwell_right - 0.24, template.NWELL_TIE[1])
-    template.tie_contacts(d, 0, nwell_right - 0.24, *template.NWELL_TIE)
-
     # thick pull-downs M2C (lower) and M1C (upper), gates at VDD
-    tgo_left = max(m2.x1, m1.x1) + tech.TGO_OVER_ACT
+    tgo_left = max(m2.x1, m1.x1, mnq.x1) + tech.TGO_OVER_ACT
     island_left = nwell_right + template.ISLAND_TO_NWELL
     cx0 = max(tgo_left + tech.TGO_OVER_ACT, island_left - 0.04)
     w, l, nf = size("M2C")
@@ -136,7 +173,7 @@ def build():
     w, l, nf = size("M1C")
     m1c = draw_mos(up, "hv", "n", cx0, THICK_N_Y, w, l, nf)
     low_strap = (template.VSS_RAILS[0][1] + tech.M1_SPACE_WIDE, template.VSS_RAILS[0][1] + tech.M1_SPACE_WIDE + tech.M1_WIDTH)
-    high_strap = (m2c.y1 + 0.16, m2c.y1 + 0.16 + tech.M1_WIDTH)
+    high_strap = (THICK_N_TOP + 0.16, THICK_N_TOP + 0.16 + tech.M1_WIDTH)
     for device, half in ((m2c, d), (m1c, up)):
         sources = list(range(0, device.nf + 1, 2))
         drains = list(range(1, device.nf + 1, 2))
@@ -158,20 +195,34 @@ def build():
     assert out_x - x_x >= 0.8, "the x and out lines need separate columns"
 
     # q from M2 to M2C, p from M1 to M1C, on Metal2
-    q_y = THIN_N_Y + 0.45
     for thin, thick, half in ((m2, m2c, d), (m1, m1c, up)):
+        q_y = middle(thin)
         for k in range(1, thin.nf + 1, 2):
             half.via1(column_x(thin, k), q_y, vertical_m2=False)
         half.via1(column_x(thick, 0), q_y, vertical_m2=False)
         half.rect("Metal2", column_x(thin, 1), q_y - 0.10, column_x(thick, 0), q_y + 0.10)
+
+    # p: MCP's drain up to the p line, left of the a line
+    p_x = column_x(mcp, 0)
+    up.via1(p_x, middle(mcp))
+    up.rect("Metal2", p_x - 0.10, middle(m1), p_x + 0.10, middle(mcp))
+    up.rect("Metal2", p_x - 0.10, middle(m1) - 0.10, column_x(m1, 1), middle(m1) + 0.10)
+
+    # q: MNQ's source down over the VDD rail onto the q line
+    q_x = column_x(mnq, 0)
+    assert column_x(m2, 1) <= q_x <= column_x(m2c, 0), "MNQ's source must land on the q line"
+    up.via1(q_x, middle(mnq))
+    d.rect("Metal2", q_x - 0.10, middle(m2), q_x + 0.10, H - middle(mnq))
 
     # island: M4 (keeper, drain x) and MOP below the VDD rail, M3 (pull-up, drain out) above it
     w, l, nf = size("M4")
     m4 = draw_mos(d, "hv", "p", x_x - 0.15, ISLAND_P_Y, w, l, nf, contacts=[(None, RAIL_CLEAR)])
     w, l, nf = size("M3")
     m3 = draw_mos(up, "hv", "p", out_x - 0.15, ISLAND_P_Y, w, l, nf, contacts=[(None, RAIL_CLEAR)])
+    # MOP clear of the out contact, with room for the VDDH tie right of M3
     w, l, nf = size("MOP")
-    mop = draw_mos(d, "hv", "p", m4.x1 + tech.ACT_SPACE, ISLAND_P_Y, w, l, nf, contacts=[(None, RAIL_CLEAR)])
+    mop_x = max(m4.x1 + tech.ACT_SPACE, out_x + 1.08)
+    mop = draw_mos(d, "hv", "p", mop_x, ISLAND_P_Y, w, l, nf, contacts=[(None, RAIL_CLEAR)])
     assert H - m3.y1 - mop.y1 >= 0.40, "MOP is too close to M3"
 
     # output NMOS: fingers alternate VSS and X
@@ -189,7 +240,7 @@ def build():
     gbar = (mon.y1 + 0.07, mon.y1 + 0.37)
     gate_bar(d, mon, gbar[0], gbar[1])
     out_bar = (m4.y0 - 0.07 - 0.30, m4.y0 - 0.07)
-    d.rect("GatPoly", out_x - pad, out_bar[0], max(mop.gates[-1][1], mon.gates[-1][1]), out_bar[1])
+    d.rect("GatPoly", min(out_x - pad, m4.gates[0][0]), out_bar[0], max(mop.gates[-1][1], mon.gates[-1][1]), out_bar[1])
     for g0, g1 in m4.gates + mop.gates:
         d.rect("GatPoly", g0, out_bar[0], g1, m4.y0)
     d.rect("GatPoly", mon.gates[-1][0], gbar[1], mon.gates[-1][1], out_bar[1])
@@ -222,10 +273,10 @@ def build():
     d.rect("Metal1", min(mop_drain, column_x(mon, x_columns[0])) - tech.CONT / 2, high_strap[0],
            max(mop_drain, column_x(mon, x_columns[-1])) + tech.CONT / 2, high_strap[1])
 
-    # VDDH: sources of M4, MOP and M3, the island tie, and a stack to the strap
+    # VDDH: sources of M4, MOP and M3, the island tie, and stacks to the strap
     strap_y = template.VDDH_STRAP_CENTRE
     source_y = (m4.strips[1][0][0] + m4.strips[1][0][1]) / 2
-    sources = [column_x(m4, 1), column_x(mop, 0), column_x(mop, 2)]
+    sources = [column_x(mop, 0), column_x(mop, 2)]
     for x in sources:
         d.via1(x, source_y)
     d.rect("Metal2", sources[0], source_y - 0.10, sources[-1], source_y + 0.10)
@@ -242,6 +293,14 @@ def build():
     d.via1(vddh_x, tie_centre)
     d.rect("Metal2", vddh_x - 0.10, source_y, vddh_x + 0.10, strap_y)
     d.via2(vddh_x, strap_y)
+
+    # stack M4's source on its own, left of the out line
+    m4_source = column_x(m4, 1)
+    m2_via_pad = tech.VIA1 / 2 + tech.VIA1_IN_M2
+    assert out_x - m4_source >= 2 * m2_via_pad + tech.M2_SPACE, "M4's source stack is too close to the out line"
+    d.via1(m4_source, source_y)
+    d.rect("Metal2", m4_source - 0.10, source_y, m4_source + 0.10, strap_y)
+    d.via2(m4_source, strap_y)
 
     # 3.3 V island, pSD over its PMOS, ThickGateOx
     island_right = max(m3.x1, mop.x1, m4.x1, tie[1]) + tech.NW_OVER_PACT["hv"]

@@ -14,7 +14,7 @@ JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: all venv gds views lef libs verilog crosscheck templatecheck signoff test unit clean
+.PHONY: all venv gds views lef libs verilog crosscheck longchannel sequencing templatecheck signoff test unit clean
 
 all: views signoff
 
@@ -76,9 +76,19 @@ build/verilog/%.v: build/lib/%__typ_1p20V_3p30V_25C.lib $(CHAR_SOURCES)
 	@mkdir -p build/verilog
 	$(PYTHON) -m malift.char verilog --cell $* --lib $< --out $@
 
-# the supply split of the committed Liberty against a second simulation
+# the supply split of the committed Liberty and the margins bench's delays against second simulations
 crosscheck: build/extracted/ma_lsdvf4_1.spice | $(PYTHON)
 	$(PYTHON) benches/char_crosscheck.py
+	$(PYTHON) benches/margins_crosscheck.py
+
+# supply currents of ma_lsdvf4_1 with one supply at 0 V, a report; it fails
+# today, because the cell has no defined state with VDD at 0 V (signoff/pending)
+sequencing: build/extracted/ma_lsdvf4_1.spice | $(PYTHON)
+	$(PYTHON) benches/sequencing.py
+
+# the lecture's long-channel delay factors beside ngspice, a report
+longchannel: | $(PYTHON)
+	$(PYTHON) benches/longchannel.py
 
 templatecheck: $(GDS)
 	for cell in $(CELLS); do $(PYTHON) -m malift.templatecheck build/gds/$$cell.gds $$cell || exit 1; done
@@ -86,10 +96,11 @@ templatecheck: $(GDS)
 signoff: views
 	signoff run signoff/malift.toml
 
-unit: | $(PYTHON)
+# some tests run the benches on the extracted converter
+unit: build/extracted/ma_lsdvf4_1.spice | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: unit lef libs verilog crosscheck
+test: unit lef libs verilog crosscheck longchannel
 	signoff run signoff/malift.toml
 
 clean:

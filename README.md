@@ -9,7 +9,7 @@ upsets.
 
 | cell | function | state |
 |---|---|---|
-| `ma_lsdvf4_1` | X = A, DVF4 up-converter from VDD (1.2 V) to VDDH (3.3 V) | layout, CDL, LEF, Liberty at three corners, Verilog with specify delays |
+| `ma_lsdvf4_1` | X = A, DVF4 up-converter from VDD (1.2 V) to VDDH (3.3 V) | layout, CDL, LEF, Liberty at three corners, Verilog with specify delays; contention, margins and stress benches and a sequencing report |
 | `ma_tapdh` | double-height well tap and row end | layout, CDL, LEF, Liberty at three corners, Verilog |
 
 Every other cell of the plan, and every view, bench and fault not built yet,
@@ -26,12 +26,21 @@ On a fresh machine two commands do all the set-up and the work:
   and runs `signoff`.
 - `make test` runs the unit tests, rebuilds the layouts, their LEF views (each
   after the template check), the Liberty files and the Verilog models, runs the
-  cross-check of the Liberty files' supply split and runs the whole
-  `signoff run`, which compares the committed views with the rebuilt ones.
+  cross-checks of the Liberty files' supply split and of the margins bench,
+  prints the long-channel comparison, and runs the whole `signoff run`. That
+  run compares the committed views with the rebuilt ones, runs the project's
+  benches (contention, margins and stress) against the specification's rows,
+  and plants each fault of `tests/faults/` in a copy.
 
 The characteriser uses as many workers as the machine has cores. Set `JOBS`
 to use fewer (`make test JOBS=2`). How it measures is described in
 `doc/characterisation.rst`.
+
+While you design, `signoff sim signoff/malift.toml contention` runs one of the
+project's benches over the corners and prints its figures (the benches are
+`contention`, `margins` and `stress`). `make sequencing` prints the supply
+sequencing report of ma_lsdvf4_1. It exits with an error today, because the
+cell has no defined state with VDD at 0 V, and `signoff/pending` lists this.
 
 `make test` is the test command of CI (`.ci/run`).
 
@@ -54,13 +63,13 @@ ngspice needs `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck.
 
 | path | content |
 |---|---|
-| `malift/` | technology handle, template, device drawing, cell generators, CDL reader, LEF writer, template check, ngspice runner |
+| `malift/` | technology handle, template, device drawing, cell generators, CDL and extracted netlist readers, LEF writer, template check, ngspice runner, square-law fits, the environment that signoff gives a bench |
 | `malift/char/` | characteriser, Liberty writer and Verilog writer |
 | `cells/NAME/` | the views of one cell: hand-written CDL, generated LEF, Liberty per corner (`NAME__CORNER.lib`) and Verilog |
 | `cells/ma_dh.lef` | the site `ma_dh`, 0.48 by 7.56 um |
-| `benches/` | the sizing study of ma_lsdvf4_1 and its cross-check, and the cross-check of the Liberty supply split |
+| `benches/` | the benches that signoff runs (contention, margins, stress), the sizing study of ma_lsdvf4_1, the sequencing report, the long-channel comparison and the cross-checks |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | template, sizing study, characterisation, design review |
+| `doc/` | template, sizing study and sequencing, characterisation, the contention, margins and stress benches, the long-channel comparison, design review |
 | `tests/` | unit tests, own inputs (`cases/`), deliberate-bug patches (`faults/`) |
 
 GDS, extraction output and waveforms stay in `build/` and are never committed.

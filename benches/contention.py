@@ -1,7 +1,6 @@
 """Contention bench"""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -23,20 +22,6 @@ LOGIC_SHARE = 0.1
 
 class ContentionError(RuntimeError):
     pass
-
-
-def check_header(text, run):
-    """The header's process and temperature must be the run's."""
-    processes = set(re.findall(r"^\.lib\s+\S*cornerMOS[lh]v\.lib\s+mos_(\w+)", text, re.MULTILINE | re.IGNORECASE))
-    if processes != {run.process}:
-        raise ContentionError(f"header sets MOS sections {sorted(processes) or 'none'}, the run is {run.process}")
-    temps = re.findall(r"^\.temp\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    try:
-        values = {float(temp) for temp in temps}
-    except ValueError:
-        raise ContentionError(f"header has a garbled .temp line: {temps}") from None
-    if values != {run.temp}:
-        raise ContentionError(f"header sets .temp {temps or 'nowhere'}, the run is at {run.temp:g} C")
 
 
 def converter_lines(cell, label, a_level, vdd, vddh):
@@ -163,7 +148,7 @@ def figure(name, value):
 
 def bench(run, cells=None):
     header = run.header.read_text()
-    check_header(header, run)
+    benchenv.check_header(header, run)
     cells = cells if cells is not None else extracted.read(run.netlist)
     converters = {}
     for cell, short in CONVERTERS.items():

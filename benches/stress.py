@@ -2,7 +2,6 @@
 
 import itertools
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -374,20 +373,6 @@ def figures(peaks, runs):
     return found
 
 
-def check_header(text, run):
-    """The header's MOS sections and temperature must be the run's."""
-    processes = set(re.findall(r"^\.lib\s+\S*cornerMOS[lh]v\.lib\s+mos_(\w+)", text, re.MULTILINE | re.IGNORECASE))
-    if processes != {run.process}:
-        raise StressError(f"header sets MOS sections {sorted(processes) or 'none'}, the run is {run.process}")
-    temps = re.findall(r"^\.temp\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    try:
-        values = {float(temp) for temp in temps}
-    except ValueError:
-        raise StressError(f"header has a garbled .temp line: {temps}") from None
-    if values != {run.temp}:
-        raise StressError(f"header sets .temp {temps or 'nowhere'}, the run is at {run.temp:g} C")
-
-
 # runs
 def simulate(cell, run, supplies):
     """One functional transient of a cell: the peak of every device, and the largest drift."""
@@ -467,7 +452,7 @@ def report(found):
 
 
 def bench(run):
-    check_header(run.header.read_text(), run)
+    benchenv.check_header(run.header.read_text(), run)
     peaks, runs = measure(run, extracted.read(run.netlist))
     found = figures(peaks, runs)
     report(found)

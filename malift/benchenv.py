@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -77,3 +78,17 @@ def netlist_only(environ=None):
 def cores():
     """The cores that this process may use."""
     return sorted(os.sched_getaffinity(0))
+
+
+def check_header(text, run):
+    """The header's MOS sections and temperature must be the run's."""
+    processes = set(re.findall(r"^\.lib\s+\S*cornerMOS[lh]v\.lib\s+mos_(\w+)", text, re.MULTILINE | re.IGNORECASE))
+    if processes != {run.process}:
+        raise BenchEnvError(f"header sets MOS sections {sorted(processes) or 'none'}, the run is {run.process}")
+    temps = re.findall(r"^\.temp\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    try:
+        values = {float(temp) for temp in temps}
+    except ValueError:
+        raise BenchEnvError(f"header has a garbled .temp line: {temps}") from None
+    if values != {run.temp}:
+        raise BenchEnvError(f"header sets .temp {temps or 'nowhere'}, the run is at {run.temp:g} C")

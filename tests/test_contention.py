@@ -28,7 +28,7 @@ def header_text(process="tt", temp="25"):
 
 # header
 def test_header_of_the_run_passes(tmp_path):
-    contention.check_header(header_text(), run_at(tmp_path))
+    benchenv.check_header(header_text(), run_at(tmp_path))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -39,8 +39,8 @@ def test_header_of_the_run_passes(tmp_path):
     (header_text().replace("mos_tt\n", "mos_ss\n", 1), "MOS sections"),
 ], ids=["process", "temperature", "garbled", "no temp", "mixed"])
 def test_header_that_is_not_the_runs_fails(tmp_path, text, message):
-    with pytest.raises(contention.ContentionError, match=message):
-        contention.check_header(text, run_at(tmp_path))
+    with pytest.raises(benchenv.BenchEnvError, match=message):
+        benchenv.check_header(text, run_at(tmp_path))
 
 
 # sweeps

@@ -322,10 +322,10 @@ def test_output_within_its_share_passes():
 
 def test_header_of_another_process_fails():
     run = benchenv.Run("typ", "tt", 1.2, 3.3, 25.0, None, None, None)
-    with pytest.raises(stress.StressError, match="header sets MOS sections"):
-        stress.check_header(".lib /x/cornerMOSlv.lib mos_ss\n.lib /x/cornerMOShv.lib mos_ss\n.temp 25\n", run)
-    with pytest.raises(stress.StressError, match="header sets .temp"):
-        stress.check_header(".lib /x/cornerMOSlv.lib mos_tt\n.lib /x/cornerMOShv.lib mos_tt\n.temp 125\n", run)
+    with pytest.raises(benchenv.BenchEnvError, match="header sets MOS sections"):
+        benchenv.check_header(".lib /x/cornerMOSlv.lib mos_ss\n.lib /x/cornerMOShv.lib mos_ss\n.temp 25\n", run)
+    with pytest.raises(benchenv.BenchEnvError, match="header sets .temp"):
+        benchenv.check_header(".lib /x/cornerMOSlv.lib mos_tt\n.lib /x/cornerMOShv.lib mos_tt\n.temp 125\n", run)
 
 
 # whole bench with ngspice faked or real

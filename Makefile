@@ -97,7 +97,7 @@ signoff: views
 	signoff run signoff/malift.toml
 
 # some tests run the benches on the extracted converter
-unit: build/extracted/ma_lsdvf4_1.spice | $(PYTHON)
+unit: $(CELLS:%=build/extracted/%.spice) | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test: unit lef libs verilog crosscheck longchannel

@@ -143,12 +143,13 @@ corner and the cold fall slower (the shorter M4 fights M2 and M2C harder). The
 clamp MCP adds its gate to the input, which raises the input capacitance from
 about 3.1 fF to 4.2 to 4.4 fF and the energy drawn from VDD on the rising edge.
 
-In a run of ``.ci/run`` on a clean clone on 2026-12-22, pinned to two cores of
-this machine with ``taskset -c 0,1``, the characterisation of ma_lsdvf4_1 took
-0.41 min at typ, 0.41 min at slow and 0.42 min at cold (two tables on two
-workers each). One transient deck of one point took 0.58 s, 0.57 s and 0.59 s,
-ngspice's start-up included. The whole CI run took 3.5 min. CI prints these
-lines on every run.
+In a run of ``.ci/run`` on a clean clone of commit 7784269 on 2026-12-22,
+pinned to two cores of this machine with ``taskset -c 0,1``, the
+characterisation of the revised ma_lsdvf4_1 took 0.51 min at typ, 0.51 min at
+slow and 0.49 min at cold (two tables on two workers each). One transient deck
+of one point took 1.16 s, 0.68 s and 0.60 s, ngspice's start-up included. The
+whole CI run took 9.8 min, of which the faults check of ``signoff run`` took
+4.5 min and its spec check 2.6 min. CI prints these lines on every run.
 
 What signoff compared
 ---------------------

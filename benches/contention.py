@@ -78,29 +78,6 @@ wrdata pmos.txt i(Vdp)
 """
 
 
-def read_sweep(path, column):
-    """Gate voltages and currents of a DC sweep written by wrdata."""
-    path = Path(path)
-    if not path.is_file():
-        raise ContentionError(f"{path}: sweep missing")
-    lines = path.read_text().splitlines()
-    if not lines or [field.lower() for field in lines[0].split()] != ["v-sweep", column.lower()]:
-        raise ContentionError(f"{path}: header is not v-sweep {column}")
-    gates, currents = [], []
-    for line in lines[1:]:
-        try:
-            gate, current = (float(field) for field in line.split())
-        except ValueError:
-            raise ContentionError(f"{path}: cannot read {line!r}") from None
-        if not (math.isfinite(gate) and math.isfinite(current)):
-            raise ContentionError(f"{path}: {line.strip()!r} is not finite")
-        gates.append(gate)
-        currents.append(current)
-    if len(gates) < 5:
-        raise ContentionError(f"{path}: sweep too short")
-    return gates, currents
-
-
 def prediction(nmos_sweep, pmos_sweep, vdd, vddh):
     """Square-law fits of both devices and the current at which they meet."""
     gates_n, currents_n = nmos_sweep
@@ -174,8 +151,9 @@ def bench(run, cells=None):
     if values["inv_y"] <= run.vdd:
         raise ContentionError(f"the reference inverter's output is {values['inv_y']:.3f} V, "
                               "so its PMOS does not win and the bench does not show contention")
-    nmos, pmos, point = prediction(read_sweep(run.folder / "nmos.txt", "i(vdn)"),
-                                   read_sweep(run.folder / "pmos.txt", "i(vdp)"), run.vdd, run.vddh)
+    nmos, pmos, point = prediction(spice.read_wrdata(run.folder / "nmos.txt", "v-sweep", ["i(vdn)"]),
+                                   spice.read_wrdata(run.folder / "pmos.txt", "v-sweep", ["i(vdp)"]),
+                                   run.vdd, run.vddh)
     print(f"square law: NMOS Vt {nmos['threshold']:.3f} V gain {nmos['gain'] * 1e6:.1f} uA/V2, "
           f"PMOS Vt {pmos['threshold']:.3f} V gain {pmos['gain'] * 1e6:.1f} uA/V2, "
           f"output {point['out']:.3f} V against {values['inv_y']:.3f} V simulated", flush=True)

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from malift import cdl, spice  # noqa: E402
+from malift.spice import read_wrdata  # noqa: E402
 from malift.squarelaw import (  # noqa: E402
     SquareLawError, fit_linear, fit_saturation, inverter_point, square_law, steepest_tangent,
 )
@@ -38,34 +39,6 @@ class CheckError(RuntimeError):
 
 
 # waveforms
-def read_wrdata(path, scale, columns):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists():
-        raise CheckError(f"{path}: wrdata file missing")
-    lines = path.read_text().splitlines()
-    expected = [scale] + list(columns)
-    if not lines or [field.lower() for field in lines[0].split()] != expected:
-        raise CheckError(f"{path}: header is not {' '.join(expected)}")
-
-    table = [[] for _ in expected]
-    for line in lines[1:]:
-        fields = line.split()
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise CheckError(f"{path}: cannot read {line!r}") from None
-        if len(row) != len(expected) or not all(map(math.isfinite, row)):
-            raise CheckError(f"{path}: cannot read {line!r}")
-        for column, value in zip(table, row):
-            column.append(value)
-    if len(table[0]) < 2:
-        raise CheckError(f"{path}: fewer than two rows")
-    if any(later < earlier for earlier, later in zip(table[0], table[0][1:])):
-        raise CheckError(f"{path}: {scale} goes backwards")
-    return table
-
-
 def value_at(times, values, time):
     if len(times) != len(values) or len(times) < 2:
         raise CheckError("waveform times and values do not match")

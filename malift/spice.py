@@ -167,3 +167,31 @@ def run(deck_text, folder, names, deck_name="deck.cir", timeout=600, path=None):
     output = execute(deck_text, folder, deck_name, timeout, path)
     output.check()
     return parse(output.text, names, output.deck)
+
+
+def read_wrdata(path, scale, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path}: wrdata file missing")
+    lines = path.read_text().splitlines()
+    expected = [scale] + list(columns)
+    if not lines or [field.lower() for field in lines[0].split()] != expected:
+        raise SpiceError(f"{path}: header is not {' '.join(expected)}")
+
+    table = [[] for _ in expected]
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise SpiceError(f"{path}: cannot read {line!r}") from None
+        if len(row) != len(expected) or not all(map(math.isfinite, row)):
+            raise SpiceError(f"{path}: cannot read {line!r}")
+        for column, value in zip(table, row):
+            column.append(value)
+    if len(table[0]) < 2:
+        raise SpiceError(f"{path}: fewer than two rows")
+    if any(later < earlier for earlier, later in zip(table[0], table[0][1:])):
+        raise SpiceError(f"{path}: {scale} goes backwards")
+    return table

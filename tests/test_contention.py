@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import contention  # noqa: E402
 from malift import benchenv, spice  # noqa: E402
-from malift.squarelaw import square_law  # noqa: E402
+from malift.squarelaw import SquareLawError, square_law  # noqa: E402
 
 NETLIST = ROOT / "build" / "extracted" / "ma_lsdvf4_1.spice"
 
@@ -51,7 +51,7 @@ def write_sweep(path, column, rows):
 
 def test_sweep_is_read(tmp_path):
     rows = [(0.1 * i, -1e-6 * i) for i in range(10)]
-    gates, currents = contention.read_sweep(write_sweep(tmp_path / "n.txt", "i(vdn)", rows), "i(vdn)")
+    gates, currents = spice.read_wrdata(write_sweep(tmp_path / "n.txt", "i(vdn)", rows), "v-sweep", ["i(vdn)"])
     assert gates[3] == pytest.approx(0.3) and currents[3] == pytest.approx(-3e-6)
 
 
@@ -59,16 +59,22 @@ def test_sweep_is_read(tmp_path):
     (None, "missing"),
     (" v-sweep i(vdp)\n 0 1\n", "header"),
     (" v-sweep i(vdn)\n 0 1\n 0.1 x\n", "cannot read"),
-    (" v-sweep i(vdn)\n 0 1\n 0.1 nan\n", "not finite"),
-    (" v-sweep i(vdn)\n 0 1\n 0.1 2\n", "too short"),
+    (" v-sweep i(vdn)\n 0 1\n 0.1 nan\n", "cannot read"),
     ("", "header"),
-], ids=["missing", "wrong column", "garbled", "nan", "short", "empty"])
+], ids=["missing", "wrong column", "garbled", "nan", "empty"])
 def test_bad_sweep_fails(tmp_path, text, message):
     path = tmp_path / "n.txt"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(contention.ContentionError, match=message):
-        contention.read_sweep(path, "i(vdn)")
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_wrdata(path, "v-sweep", ["i(vdn)"])
+
+
+def test_short_sweep_fails_the_fit():
+    nmos, pmos = sweeps()
+    short = (nmos[0][100:104], nmos[1][100:104])
+    with pytest.raises(SquareLawError, match="too short"):
+        contention.prediction(short, pmos, 1.2, 3.3)
 
 
 # prediction

@@ -381,28 +381,6 @@ def test_garbled_stored_results_fail(tmp_path, text, message):
         check.stored_worst_rise(path)
 
 
-# missing or garbled wrdata
-def test_missing_wrdata_fails(tmp_path):
-    with pytest.raises(check.CheckError, match="missing"):
-        check.read_wrdata(tmp_path / "cell.txt", "time", ["v(a)", "v(x)"])
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", "header"),
-    (" time v(x)\n 0 0\n 1e-9 1\n", "header"),
-    (" time v(a) v(x)\n 0 0 0\n 1e-9 1 3.3e\n", "cannot read"),
-    (" time v(a) v(x)\n 0 0 0\n 1e-9 1\n", "cannot read"),
-    (" time v(a) v(x)\n 0 0 0\n 1e-9 1 nan\n", "cannot read"),
-    (" time v(a) v(x)\n 0 0 0\n", "fewer than two"),
-    (" time v(a) v(x)\n 1e-9 0 0\n 0 1 1\n", "backwards"),
-])
-def test_garbled_wrdata_fails(tmp_path, text, message):
-    path = tmp_path / "cell.txt"
-    path.write_text(text)
-    with pytest.raises(check.CheckError, match=message):
-        check.read_wrdata(path, "time", ["v(a)", "v(x)"])
-
-
 def test_wrdata_reads_columns(tmp_path):
     path = tmp_path / "cell.txt"
     path.write_text(" time            v(a)            v(x)\n 0 0 1e-9\n 1e-9 1.2 3.3\n")

@@ -218,3 +218,25 @@ def test_first_error_line_is_quoted():
     text = "ok\nError: first\nError: second\n"
     with pytest.raises(spice.SpiceError, match="'Error: first'"):
         spice.check(text, "bench.cir")
+
+
+# missing or garbled wrdata
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.read_wrdata(tmp_path / "cell.txt", "time", ["v(a)", "v(x)"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    (" time v(x)\n 0 0\n 1e-9 1\n", "header"),
+    (" time v(a) v(x)\n 0 0 0\n 1e-9 1 3.3e\n", "cannot read"),
+    (" time v(a) v(x)\n 0 0 0\n 1e-9 1\n", "cannot read"),
+    (" time v(a) v(x)\n 0 0 0\n 1e-9 1 nan\n", "cannot read"),
+    (" time v(a) v(x)\n 0 0 0\n", "fewer than two"),
+    (" time v(a) v(x)\n 1e-9 0 0\n 0 1 1\n", "backwards"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, message):
+    path = tmp_path / "cell.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_wrdata(path, "time", ["v(a)", "v(x)"])

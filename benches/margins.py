@@ -1,6 +1,7 @@
 """Margins bench"""
 
 import itertools
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,6 +50,20 @@ def role_devices(cell, schematic, name):
     return found
 
 
+def device_sigma(name, model, width, gate_length):
+    """One-sigma gate offset of one fighting device, which must be a positive number of volts."""
+    if model not in sizing.MISMATCH_FILES:
+        raise MarginsError(f"{name}: the kit has no mismatch library for {model} known to the bench")
+    try:
+        sigma = sizing.mismatch_sigma(model, width, gate_length)
+    except (sizing.JudgeError, spice.SpiceError) as error:
+        raise MarginsError(f"{name}: {error}") from None
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise MarginsError(f"{name}: the kit's mismatch library gives a {model} sigma of {sigma!r} V, "
+                           "not a positive number")
+    return sigma
+
+
 def offsets(cell, schematic, edge, sigmas=SIGMAS):
     """Gate offset in volts for each extracted finger of one edge's fight, and the shift per device."""
     shifts, per_finger = {}, {}
@@ -59,11 +74,7 @@ def offsets(cell, schematic, edge, sigmas=SIGMAS):
         if (direction == "weak") != model.endswith("nmos"):
             raise MarginsError(f"{name}: a gate offset cannot make a {model} {direction}")
         width = sum(finger.w for finger in fingers)
-        try:
-            shift = sigmas * sizing.mismatch_sigma(model, width, fingers[0].l)
-        except sizing.JudgeError as error:
-            raise MarginsError(str(error)) from None
-        shifts[name] = shift
+        shifts[name] = shift = sigmas * device_sigma(name, model, width, fingers[0].l)
         for finger in fingers:
             if finger.name in per_finger:
                 raise MarginsError(f"{cell.name}: {finger.name} belongs to two devices of the fight")

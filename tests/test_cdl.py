@@ -36,6 +36,36 @@ def test_numbers(text, value):
     assert cdl.number(text) == pytest.approx(value)
 
 
+@pytest.mark.parametrize("text, value", [
+    ("3.7f", 3.7e-15), ("3.7F", 3.7e-15),
+    ("4.3p", 4.3e-12), ("4.3P", 4.3e-12),
+    ("5.9n", 5.9e-9), ("5.9N", 5.9e-9),
+    ("6.1u", 6.1e-6), ("6.1U", 6.1e-6),
+    ("7.3m", 7.3e-3), ("7.3M", 7.3e-3),
+    ("8.9k", 8.9e3), ("8.9K", 8.9e3),
+    ("2.3meg", 2.3e6), ("2.3MEG", 2.3e6), ("2.3Meg", 2.3e6),
+    ("9.7", 9.7), ("97", 97.0),
+    ("1.5e-3p", 1.5e-15), ("2e2n", 2e-7),
+])
+def test_every_suffix_scales_its_number(text, value):
+    print(f"{text} reads as {value:g}")
+    assert cdl.number(text) == pytest.approx(value, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("suffix, scale", [("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
+                                           ("m", 1e-3), ("", 1.0), ("k", 1e3), ("meg", 1e6)])
+def test_suffix_scales_in_a_device_line(tmp_path, suffix, scale):
+    text = GOOD.replace("w=740.00n", f"w=1.23{suffix}")
+    device = read(tmp_path, text).device("MN0")
+    assert device.params["w"] == pytest.approx(1.23 * scale, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("text", ["1g", "1t", "1a", "1mil", "1um", "1megk", "1 u"])
+def test_suffix_the_reader_does_not_take_fails(text):
+    with pytest.raises(ValueError):
+        cdl.number(text)
+
+
 @pytest.mark.parametrize("text", ["", "u", "2.7x", "1..2u", "2.70u5", "nan"])
 def test_garbled_numbers_fail(text):
     with pytest.raises(ValueError):

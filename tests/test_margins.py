@@ -1,5 +1,6 @@
 """Margins bench tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -174,3 +175,80 @@ def test_run_with_missing_or_garbled_waveform_fails(tmp_path, monkeypatch, wave,
     monkeypatch.setattr(margins.spice, "run", fake)
     with pytest.raises(sizing.JudgeError, match=message):
         margins.simulate(tmp_path, ".subckt ma_lsdvf4_1 X A VDD VDDH VSS\n.ends\n", A, "rise", "lsdvf4_1")
+
+
+# a mismatch library that fails for one device
+FIGHT_MODELS = {"M1": "sg13_lv_nmos", "M1C": "sg13_hv_nmos", "M3": "sg13_hv_pmos"}
+
+
+def failing_sigma(bad_model, failure):
+    """mismatch_sigma of the kit, except that bad_model fails or gives a value."""
+    real = sizing.mismatch_sigma
+
+    def sigma(model, width, gate_length):
+        if model != bad_model:
+            return real(model, width, gate_length)
+        if isinstance(failure, Exception):
+            raise failure
+        return failure
+
+    return sigma
+
+
+@pytest.mark.parametrize("device", ["M1", "M1C", "M3"], ids=["first", "middle", "last"])
+def test_mismatch_library_failing_for_one_device_fails_naming_it(tmp_path, monkeypatch, device):
+    print(f"the kit's mismatch library fails for {device} ({FIGHT_MODELS[device]})")
+    monkeypatch.setattr(sizing, "mismatch_sigma",
+                        failing_sigma(FIGHT_MODELS[device], sizing.JudgeError("delvto_mm not found")))
+    with pytest.raises(margins.MarginsError, match=rf"\b{device}\b.*delvto_mm not found"):
+        margins.offsets(netlist(tmp_path), schematic(), "rise")
+
+
+def test_kit_missing_for_one_device_fails_naming_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "mismatch_sigma",
+                        failing_sigma("sg13_hv_nmos", margins.spice.SpiceError("PDK_ROOT is not set")))
+    with pytest.raises(margins.MarginsError, match=r"\bM1C\b.*PDK_ROOT is not set"):
+        margins.offsets(netlist(tmp_path), schematic(), "rise")
+
+
+def test_model_without_a_mismatch_library_fails_naming_the_device(tmp_path, monkeypatch):
+    monkeypatch.delitem(sizing.MISMATCH_FILES, "sg13_hv_pmos")
+    with pytest.raises(margins.MarginsError, match=r"\bM3\b.*sg13_hv_pmos"):
+        margins.offsets(netlist(tmp_path), schematic(), "rise")
+
+
+@pytest.mark.parametrize("sigma", [0.0, -0.007, float("nan"), float("inf")],
+                         ids=["zero", "negative", "nan", "inf"])
+def test_mismatch_sigma_that_is_not_a_positive_number_fails(tmp_path, monkeypatch, sigma):
+    print(f"the kit's mismatch library gives M1C a sigma of {sigma}")
+    monkeypatch.setattr(sizing, "mismatch_sigma", failing_sigma("sg13_hv_nmos", sigma))
+    with pytest.raises(margins.MarginsError, match=r"\bM1C\b"):
+        margins.offsets(netlist(tmp_path), schematic(), "rise")
+
+
+def test_smallest_positive_mismatch_sigma_is_used(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "mismatch_sigma", failing_sigma("sg13_hv_nmos", 1e-9))
+    shifts, per_finger = margins.offsets(netlist(tmp_path), schematic(), "rise")
+    assert shifts["M1C"] == pytest.approx(3e-9)
+    assert per_finger["X1"] == per_finger["X2"] == shifts["M1C"]
+    assert shifts["M1"] != shifts["M1C"]
+
+
+@pytest.mark.parametrize("device", ["M1", "M1C"], ids=["first", "second"])
+def test_main_fails_naming_the_device_whose_mismatch_library_fails(tmp_path, monkeypatch, capsys, device):
+    print(f"the margins command with the mismatch library failing for {device}")
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    monkeypatch.setattr(margins.benchenv, "netlist_only", lambda: (path, tmp_path / "run"))
+    monkeypatch.setattr(sizing, "mismatch_sigma",
+                        failing_sigma(FIGHT_MODELS[device], sizing.JudgeError("delvto_mm not found")))
+
+    def no_simulation(*args, **kwargs):
+        raise AssertionError("a transient started although a shift is unknown")
+
+    monkeypatch.setattr(margins.spice, "run", no_simulation)
+    assert margins.main() == 1
+    out = capsys.readouterr().out
+    fail = [line for line in out.splitlines() if line.startswith("FAIL")]
+    assert len(fail) == 1 and re.search(rf"\b{device}\b.*delvto_mm not found", fail[0]), out
+    assert " = " not in out

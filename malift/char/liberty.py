@@ -190,7 +190,17 @@ def library(name, corner, cell_lines, generator):
 
 
 # reader: groups, simple and complex attributes
-TOKENS = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|("(?:[^"\\]|\\.)*")|([(){};:,])|([^\s(){};:,"]+)', re.S)
+# a string may continue over lines only with a backslash, as OpenSTA reads it
+TOKENS = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\r?\n|("(?:[^"\\\r\n]|\\\r?\n|\\.)*")|([(){};:,])'
+                    r'|([^\s(){};:,"]+)', re.S)
+
+# the usual table groups, which must name a template even when they hold no values
+TABLE_KINDS = {
+    "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_propagation", "fall_propagation",
+    "rise_constraint", "fall_constraint", "rise_power", "fall_power", "power",
+    "retaining_rise", "retaining_fall", "retain_rise_slew", "retain_fall_slew",
+}
+INDEXES = ("index_1", "index_2", "index_3")
 
 
 @dataclass
@@ -200,6 +210,8 @@ class Group:
     attributes: dict = field(default_factory=dict)
     complex: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    line: int = 0
+    places: dict = field(default_factory=dict)
 
     def find(self, kind, name=None):
         return [group for group in self.groups
@@ -213,81 +225,107 @@ class Group:
         return found[0]
 
 
-def lex(text):
-    position, tokens = 0, []
+def place(source, line):
+    return f"{source}, line {line}: " if source else f"line {line}: "
+
+
+def lex(text, source=None):
+    """(kind, text, line) of each token."""
+    position, line, tokens = 0, 1, []
     while position < len(text):
         match = TOKENS.match(text, position)
         if not match or match.end() == position:
-            raise LibertyError(f"cannot read Liberty at character {position}: {text[position:position + 20]!r}")
+            raise LibertyError(place(source, line) + f"cannot read Liberty at character {position}: "
+                               f"{text[position:position + 20]!r}")
         quoted, symbol, word = match.groups()
         if quoted is not None:
-            tokens.append(("word", quoted[1:-1]))
+            tokens.append(("word", quoted[1:-1], line))
         elif symbol is not None:
-            tokens.append(("symbol", symbol))
+            tokens.append(("symbol", symbol, line))
         elif word is not None:
-            tokens.append(("word", word))
+            tokens.append(("word", word, line))
+        line += text.count("\n", position, match.end())
         position = match.end()
     return tokens
 
 
-def parse(text):
-    """The top group of a Liberty file."""
-    tokens = lex(text)
+def parse(text, source=None):
+    """The top group of a Liberty file, its tables checked against their templates.
+
+    source names the file in messages."""
+    tokens = lex(text, source)
     position = 0
+
+    def at(symbol):
+        return position < len(tokens) and tokens[position][0] == "symbol" and tokens[position][1] == symbol
+
+    def fail(message, found=True):
+        """An error at the current token, or at the last one when the text has ended."""
+        if position < len(tokens):
+            line, got = tokens[position][2], repr(tokens[position][1])
+        else:
+            line, got = tokens[-1][2] if tokens else 1, "the end"
+        raise LibertyError(place(source, line) + message + (f", found {got}" if found else ""))
 
     def expect(symbol):
         nonlocal position
-        if position >= len(tokens) or tokens[position] != ("symbol", symbol):
-            got = tokens[position][1] if position < len(tokens) else "the end"
-            raise LibertyError(f"Liberty: expected {symbol!r} at token {position}, found {got!r}")
+        if not at(symbol):
+            fail(f"expected {symbol!r}")
         position += 1
 
     def word():
         nonlocal position
         if position >= len(tokens) or tokens[position][0] != "word":
-            got = tokens[position][1] if position < len(tokens) else "the end"
-            raise LibertyError(f"Liberty: expected a name or value at token {position}, found {got!r}")
+            fail("expected a name or value")
         position += 1
         return tokens[position - 1][1]
 
     def body(group):
         nonlocal position
         expect("{")
-        while position < len(tokens) and tokens[position] != ("symbol", "}"):
+        while position < len(tokens) and not at("}"):
+            line = tokens[position][2]
             name = word()
-            if position < len(tokens) and tokens[position] == ("symbol", ":"):
+            if at(":"):
                 position += 1
                 if name in group.attributes:
-                    raise LibertyError(f"Liberty: {name} is given twice in {group.kind} {' '.join(group.args)}")
+                    position -= 2
+                    fail(f"{name} is given twice in {group.kind} {' '.join(group.args)}".rstrip(), found=False)
                 group.attributes[name] = word()
                 expect(";")
                 continue
-            args = arguments()
-            if position < len(tokens) and tokens[position] == ("symbol", "{"):
-                child = Group(name, args)
+            args, lines = arguments()
+            if at("{"):
+                child = Group(name, args, line=line)
                 body(child)
                 group.groups.append(child)
             else:
                 group.complex.setdefault(name, []).append(args)
+                group.places.setdefault(name, []).append((line, lines))
                 expect(";")
         expect("}")
 
     def arguments():
         nonlocal position
         expect("(")
-        args = []
-        while position < len(tokens) and tokens[position] != ("symbol", ")"):
+        args, lines = [], []
+        while position < len(tokens) and not at(")"):
+            lines.append(tokens[position][2])
             args.append(word())
-            if position < len(tokens) and tokens[position] == ("symbol", ","):
+            if at(","):
                 position += 1
+            elif not at(")"):
+                expect(")")
         expect(")")
-        return args
+        return args, lines
 
+    # read the groups, then check the tables
     kind = word()
-    top = Group(kind, arguments())
+    top = Group(kind, arguments()[0], line=tokens[0][2])
     body(top)
     if position != len(tokens):
-        raise LibertyError(f"Liberty: text after the end of {kind} at token {position}")
+        fail(f"text after the end of {kind}")
+    check_tables(top, source)
     return top
 
 
@@ -302,6 +340,135 @@ def numbers(text, where):
     if not all(math.isfinite(value) for value in values):
         raise LibertyError(f"{where}: not a finite number in {text!r}")
     return values
+
+
+def templates(top, source):
+    """{name: (dimensions, {index: length})} of the library's table templates."""
+    found = {}
+    for group in top.groups:
+        if not group.kind.endswith("_template"):
+            continue
+        where = place(source, group.line) + f"{group.kind} {' '.join(group.args)}".rstrip()
+        if len(group.args) != 1:
+            raise LibertyError(f"{where}: a template needs one name")
+        name = group.args[0]
+        if name == "scalar":
+            raise LibertyError(f"{where}: scalar names the tables without a template")
+        if name in found:
+            raise LibertyError(f"{where}: template {name} is defined twice")
+        variables = [key for key in ("variable_1", "variable_2", "variable_3") if key in group.attributes]
+        dimensions = len(variables)
+        if not dimensions:
+            raise LibertyError(f"{where} has no variable_1")
+        if variables != ["variable_1", "variable_2", "variable_3"][:dimensions]:
+            missing = "variable_1" if "variable_1" not in variables else "variable_2"
+            raise LibertyError(f"{where} has {variables[-1]} without {missing}")
+        lengths = indexes(group, source)
+        past = [key for key in lengths if int(key[-1]) > dimensions]
+        if past:
+            raise LibertyError(place(source, group.places[past[0]][0][0]) + f"{group.kind} {name} has "
+                               f"{past[0]} but {dimensions} variable{'s' if dimensions != 1 else ''}")
+        found[name] = (dimensions, lengths)
+    return found
+
+
+def indexes(group, source):
+    """{index: number of entries} of a group's own index lists."""
+    lengths = {}
+    for key in INDEXES:
+        given = group.complex.get(key, [])
+        if not given:
+            continue
+        line = group.places[key][0][0]
+        if len(given) != 1:
+            raise LibertyError(place(source, group.places[key][1][0])
+                               + f"{group.kind} has {len(given)} {key}, not one")
+        lengths[key] = len(numbers(" ".join(given[0]), place(source, line) + f"{group.kind} {key}"))
+        if not lengths[key]:
+            raise LibertyError(place(source, line) + f"{group.kind} has an empty {key}")
+    return lengths
+
+
+def is_table(group, known):
+    return (group.kind in TABLE_KINDS or "values" in group.complex
+            or (len(group.args) == 1 and group.args[0] in known))
+
+
+def check_tables(top, source=None):
+    """Every table group of the library against its template: rows, and values per row."""
+    known = templates(top, source)
+
+    def walk(group, path):
+        for child in group.groups:
+            if group is top and child.kind.endswith("_template"):
+                continue
+            if is_table(child, known):
+                check_table(child, known, path, source)
+            else:
+                walk(child, path + [child])
+
+    walk(top, [])
+
+
+def check_table(group, known, path, source):
+    """One table group: a template the library defines, or scalar, and the template's shape."""
+    kind = group.kind
+    context = ", ".join(f"{parent.kind} {parent.args[0]}" for parent in path if parent.args and parent.args[0])
+    start = place(source, group.line)
+
+    # name one template and hold one values
+    if len(group.args) != 1:
+        raise LibertyError(start + f"{kind} names "
+                           + (f"{len(group.args)} templates" if group.args else "no template"))
+    name = group.args[0]
+    given = group.complex.get("values", [])
+    if len(given) != 1:
+        line = group.places["values"][1][0] if len(given) > 1 else group.line
+        raise LibertyError(place(source, line) + f"{kind} has {len(given)} values, not one")
+    line, row_lines = group.places["values"][0]
+    rows = [numbers(row, place(source, row_line) + kind) for row, row_line in zip(given[0], row_lines)]
+
+    # a scalar table holds one number and no index
+    if name == "scalar":
+        for key in INDEXES:
+            if key in group.complex:
+                raise LibertyError(place(source, group.places[key][0][0]) + f"{kind} (scalar) has an {key}")
+        count = sum(len(row) for row in rows)
+        if count != 1:
+            raise LibertyError(place(source, line) + f"{kind} (scalar) holds {count} numbers, not one")
+        return
+    if name not in known:
+        raise LibertyError(start + f"{kind} names the template {name}, which the library does not define")
+
+    # index lengths from the table, else from its template
+    dimensions, template_lengths = known[name]
+    own = indexes(group, source)
+    past = [key for key in own if int(key[-1]) > dimensions]
+    if past:
+        raise LibertyError(place(source, group.places[past[0]][0][0]) + f"{kind} has {past[0]}, but its template "
+                           f"{name} has {dimensions} variable{'s' if dimensions != 1 else ''}")
+    lengths = []
+    for key in INDEXES[:dimensions]:
+        if key in own:
+            lengths.append(own[key])
+        elif key in template_lengths:
+            lengths.append(template_lengths[key])
+        else:
+            raise LibertyError(start + f"{kind} has no {key}, and its template {name} gives none")
+
+    # compare rows and values per row
+    if dimensions == 1:
+        shape, count, width = f"one row of {lengths[0]}", 1, lengths[0]
+    else:
+        shape = " by ".join(str(length) for length in lengths)
+        count, width = math.prod(lengths[:-1]), lengths[-1]
+    where = f" (template {name}" + (f"; {context})" if context else ")")
+    if len(rows) != count:
+        raise LibertyError(place(source, line) + f"{kind} is not {shape}: {len(rows)} rows, not {count}{where}")
+    for number, (row, row_line) in enumerate(zip(rows, row_lines), start=1):
+        if len(row) != width:
+            raise LibertyError(place(source, row_line) + f"{kind} is not {shape}: row {number} has {len(row)} "
+                               f"values, not {width}{where}")
 
 
 def grid(group, where):

@@ -48,7 +48,7 @@ def render(node):
 
 def module(cell, liberty_text, source):
     """A Verilog model of a combinational cell, with delays from its Liberty."""
-    top = liberty.parse(liberty_text)
+    top = liberty.parse(liberty_text, source)
     arcs = delays(top, cell.name, source)
     ports = sorted(cell.outputs) + sorted(cell.inputs)
     supplies = list(cell.supplies) + [cell.ground]

@@ -12,9 +12,15 @@ SOURCES := $(wildcard malift/*.py) malift/cells/__init__.py
 CHAR_SOURCES := $(wildcard malift/char/*.py) malift/spice.py malift/cdl.py signoff/malift.limits.toml signoff/malift.toml
 JOBS ?= $(shell nproc)
 
+# the kit reference: kit cells characterised the project's way against the kit's Liberty
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KITCELLS := sg13g2_inv_1 sg13g2_buf_1
+KITCORNER := typ_1p20V_25C
+KITLIBS := $(KITCELLS:%=build/kitref/%__$(KITCORNER).lib)
+
 .SECONDEXPANSION:
 
-.PHONY: all venv gds views lef libs verilog crosscheck longchannel sequencing templatecheck signoff test unit clean
+.PHONY: all venv gds views lef libs verilog crosscheck kitref longchannel sequencing templatecheck signoff test unit clean
 
 all: views signoff
 
@@ -76,10 +82,29 @@ build/verilog/%.v: build/lib/%__typ_1p20V_3p30V_25C.lib $(CHAR_SOURCES)
 	@mkdir -p build/verilog
 	$(PYTHON) -m malift.char verilog --cell $* --lib $< --out $@
 
-# the supply split of the committed Liberty and the margins bench's delays against second simulations
+# the supply split of the committed Liberty at every corner and the margins bench's delays against second simulations
 crosscheck: build/extracted/ma_lsdvf4_1.spice | $(PYTHON)
 	$(PYTHON) benches/char_crosscheck.py
 	$(PYTHON) benches/margins_crosscheck.py
+
+# kit cells, extracted as signoff extracts the project's own
+build/kitref/extracted/%.spice: | $(PYTHON)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT must name the folder that holds the ihp-sg13g2 kit" >&2; exit 1; }
+	signoff extract signoff/malift.toml $* --out build/kitref/extract/$* --to build/kitref/extracted
+
+define kitcell
+build/kitref/$(1)__$(KITCORNER).lib: build/kitref/extracted/$(1).spice tests/cases/kitref/cells.toml tests/cases/kitref/kit.toml $(CHAR_SOURCES)
+	$(PYTHON) -m malift.char liberty --cells tests/cases/kitref/cells.toml --cell $(1) \
+		--config tests/cases/kitref/kit.toml --corner $(KITCORNER) --netlist $$< \
+		--cdl $(KIT)/cdl/sg13g2_stdcell.cdl --lef $(KIT)/lef/sg13g2_stdcell.lef \
+		--run build/kitref/char/$(1) --jobs $(JOBS) --out $$@
+endef
+$(foreach cell,$(KITCELLS),$(eval $(call kitcell,$(cell))))
+
+# the input edge against a kit pre-driver's, and the kit cells against the kit's Liberty
+kitref: $(KITLIBS) | $(PYTHON)
+	$(PYTHON) benches/driver_waveform.py --netlist build/kitref/extracted/sg13g2_inv_1.spice --check signoff/malift.toml
+	$(PYTHON) benches/kitref.py $(KITLIBS) --kit $(KIT)/lib/sg13g2_stdcell_$(KITCORNER).lib
 
 # supply currents of ma_lsdvf4_1 with one supply at 0 V, a report; it fails
 # today, because the cell has no defined state with VDD at 0 V (signoff/pending)
@@ -100,7 +125,7 @@ signoff: views
 unit: $(CELLS:%=build/extracted/%.spice) | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: unit lef libs verilog crosscheck longchannel
+test: unit lef libs verilog crosscheck kitref longchannel
 	signoff run signoff/malift.toml
 
 clean:

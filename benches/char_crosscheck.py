@@ -8,18 +8,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from malift import spice  # noqa: E402
-from malift.char import liberty  # noqa: E402
+from malift.char import corners, decks, liberty  # noqa: E402
 
 RUN = ROOT / "build" / "char_crosscheck"
+CONFIG = ROOT / "signoff" / "malift.toml"
 CELL = "ma_lsdvf4_1"
-CORNER = "typ_1p20V_3p30V_25C"
-PROCESS, TEMPERATURE, VDD, VDDH = "tt", 25, 1.2, 3.3
 SLEW_INDEX, LOAD_INDEX = 1, 3
 SUPPLIES = ("VDD", "VDDH")
+SOURCES = {"VDD": "vvdd", "VDDH": "vvddh", "VSS": "vvss", "A": "va"}
 
-# the edge comes after the start state has settled; the window is longer than the characteriser's
+# the edge comes after the start state has settled; the window is longer than
+# the characteriser's, and its last part gives the state after the edge
 EDGE_S = 20e-9
 WINDOW_S = 25e-9
+SETTLED_S = 5e-9
 ENERGY_TOLERANCE = 0.05
 LEAKAGE_TOLERANCE = 0.05
 LEAKAGE_FLOOR_PW = 1.0
@@ -29,63 +31,87 @@ class CheckError(RuntimeError):
     pass
 
 
-def deck(start_high, slew_ns, load_pf, netlist):
-    """One edge of A from a settled state, with power per supply integrated from v times i."""
-    low, high = (VDD, 0.0) if start_high else (0.0, VDD)
-    ramp = slew_ns * 1e-9 / 0.6
+def deck(corner, start_high, slew_ns, load_pf, netlist, waveform):
+    """One edge of A from a settled state, with each source's power and charge measured."""
+    vdd, vddh = corner.supply("VDD"), corner.supply("VDDH")
+    low, high = (vdd, 0.0) if start_high else (0.0, vdd)
     edge = "fall" if start_high else "rise"
+    times, shares = decks.edge(waveform, slew_ns)
+    points = " ".join(f"{EDGE_S + time:.9g} {low + share * (high - low):.9g}" for time, share in zip(times, shares))
+    end = EDGE_S + WINDOW_S
     lines = [
-        f"* {CELL} supply split cross-check, A {edge}, {PROCESS} {TEMPERATURE} C",
-        f".lib cornerMOSlv.lib mos_{PROCESS}",
-        f".lib cornerMOShv.lib mos_{PROCESS}",
+        f"* {CELL} supply split cross-check, A {edge}, {corner.name}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerMOShv.lib mos_{corner.process}",
         f".include {Path(netlist).absolute()}",
-        f".temp {TEMPERATURE}",
-        f"vvdd VDD 0 {VDD}",
-        f"vvddh VDDH 0 {VDDH}",
+        f".temp {corner.temp:g}",
+        f"vvdd VDD 0 {vdd:g}",
+        f"vvddh VDDH 0 {vddh:g}",
         "vvss VSS 0 0",
-        f"va A 0 pwl(0 {low} {EDGE_S:g} {low} {EDGE_S + ramp:g} {high})",
+        f"va A 0 pwl(0 {low:g} {points})",
         f"cl X 0 {load_pf}p",
         f"xdut X A VDD VDDH VSS {CELL}",
         ".control",
-        f"tran 5p {EDGE_S + WINDOW_S:g} 0 5p",
-        "let pvdd = -v(VDD) * i(vvdd)",
-        "let pvddh = -v(VDDH) * i(vvddh)",
+        f"tran 5p {end:g} 0 5p",
     ]
-    for supply in SUPPLIES:
-        name = supply.lower()
+    for pin, source in SOURCES.items():
+        name = pin.lower()
         lines += [
-            f"meas tran static_{name} avg p{name} from={EDGE_S - 5e-9:g} to={EDGE_S:g}",
-            f"meas tran energy_{name} integ p{name} from={EDGE_S:g} to={EDGE_S + WINDOW_S:g}",
+            f"let p{name} = -v({pin}) * i({source})",
+            f"meas tran static_{name} avg p{name} from={EDGE_S - SETTLED_S:g} to={EDGE_S:g}",
+            f"meas tran energy_{name} integ p{name} from={EDGE_S:g} to={end:g}",
+            f"meas tran charge_{name} integ i({source}) from={EDGE_S:g} to={end:g}",
+            f"meas tran after_{name} avg i({source}) from={end - SETTLED_S:g} to={end:g}",
         ]
-    lines += [".endc", ".end", ""]
+    lines += [f"meas tran vstart find v(X) at={EDGE_S:g}", f"meas tran vend find v(X) at={end:g}",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(netlist, slew_ns, load_pf, folder=RUN):
-    """Static power per state and energy per supply and input edge, in pW and pJ."""
-    names = [f"{kind}_{supply.lower()}" for kind in ("static", "energy") for supply in SUPPLIES]
+def simulate(corner, netlist, slew_ns, load_pf, waveform, folder=RUN):
+    """Leakage per state and supply, and internal energy per supply and input edge, in pW and pJ.
+
+    Each supply's energy is the mean of what it delivers, integrated as v times i,
+    and what its domain returns through the ground. VDDH's domain returns what
+    VDDH delivers less the load's charge, and VDD's domain the rest of the
+    ground's measured charge; half the load's C V^2 is taken off VDDH.
+    """
+    names = [f"{kind}_{pin.lower()}" for kind in ("static", "energy", "charge", "after") for pin in SOURCES]
+    names += ["vstart", "vend"]
+    vdd, vddh = corner.supply("VDD"), corner.supply("VDDH")
     runs = {}
     for start_high, edge in ((False, "rise"), (True, "fall")):
-        print(f"cross-check: A {edge} at slew {slew_ns} ns, load {load_pf} pF")
-        runs[edge] = spice.run(deck(start_high, slew_ns, load_pf, netlist), Path(folder) / edge, names,
-                               deck_name=f"{edge}.cir", timeout=300)
-    static = {"!A": {s: runs["rise"][f"static_{s.lower()}"] * 1e12 for s in SUPPLIES},
-              "A": {s: runs["fall"][f"static_{s.lower()}"] * 1e12 for s in SUPPLIES}}
+        print(f"cross-check: {corner.name}, A {edge} at slew {slew_ns} ns, load {load_pf} pF")
+        runs[edge] = spice.run(deck(corner, start_high, slew_ns, load_pf, netlist, waveform),
+                               Path(folder) / corner.name / edge, names, deck_name=f"{edge}.cir", timeout=300)
 
-    # less the static power of the state after the edge, and the load's C V^2 on a rising X
+    # leakage: each supply's static power, the input's with VDD
+    static = {}
+    for state, edge in (("!A", "rise"), ("A", "fall")):
+        run = runs[edge]
+        static[state] = {"VDD": (run["static_vdd"] + run["static_a"]) * 1e12, "VDDH": run["static_vddh"] * 1e12}
+
+    # energy: charges and energies less the settled currents after the edge
     energy = {}
-    for edge, after in (("rise", "A"), ("fall", "!A")):
-        for supply in SUPPLIES:
-            joules = runs[edge][f"energy_{supply.lower()}"] - static[after][supply] * 1e-12 * WINDOW_S
-            if supply == "VDDH" and edge == "rise":
-                joules -= load_pf * 1e-12 * VDDH ** 2
+    for edge, run in runs.items():
+        def charge(pin):
+            return -(run[f"charge_{pin}"] - run[f"after_{pin}"] * WINDOW_S)
+        load = load_pf * 1e-12 * (run["vend"] - run["vstart"])
+        ground_vddh = charge("vddh") - load
+        ground_vdd = -charge("vss") - ground_vddh
+        for supply, volts, ground in (("VDD", vdd, ground_vdd), ("VDDH", vddh, ground_vddh)):
+            pin = supply.lower()
+            delivered = run[f"energy_{pin}"] + volts * run[f"after_{pin}"] * WINDOW_S
+            joules = (delivered + volts * ground) / 2
+            if supply == "VDDH":
+                joules -= volts * abs(load) / 2
             energy[(edge, supply)] = joules * 1e12
     return static, energy
 
 
-def from_liberty(text, slew_index=SLEW_INDEX, load_index=LOAD_INDEX):
+def from_liberty(text, slew_index=SLEW_INDEX, load_index=LOAD_INDEX, source=None):
     """Leakage per state and supply, and energy per edge and supply at one point, of the Liberty file."""
-    top = liberty.parse(text)
+    top = liberty.parse(text, source)
     cell = top.one("cell", CELL)
     leakage = {}
     for group in cell.find("leakage_power"):
@@ -134,26 +160,46 @@ def compare(static, energy, leakage, table):
     return lines, misses
 
 
+def check(corner, lib, netlist, waveform):
+    """Lines of one corner's comparison, and the number of figures that disagree."""
+    for path in (lib, netlist):
+        if not Path(path).is_file():
+            raise CheckError(f"{path} not found")
+    leakage, table, slew_ns, load_pf = from_liberty(Path(lib).read_text(), source=str(lib))
+    static, energy = simulate(corner, netlist, slew_ns, load_pf, waveform)
+    return compare(static, energy, leakage, table)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Cross-check the supply split of the Liberty file")
-    parser.add_argument("--lib", default=str(ROOT / "cells" / CELL / f"{CELL}__{CORNER}.lib"))
+    parser = argparse.ArgumentParser(description="Cross-check the supply split of the Liberty files")
+    parser.add_argument("--config", default=str(CONFIG), help="signoff configuration with the corners and waveform")
+    parser.add_argument("--corner", action="append", help="a corner to check (default: every corner)")
+    parser.add_argument("--lib", help="Liberty file of a single --corner (default: the committed one)")
     parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / f"{CELL}.spice"))
     arguments = parser.parse_args(argv)
+    misses = 0
     try:
-        for path in (arguments.lib, arguments.netlist):
-            if not Path(path).is_file():
-                raise CheckError(f"{path} not found")
-        leakage, table, slew_ns, load_pf = from_liberty(Path(arguments.lib).read_text())
-        static, energy = simulate(arguments.netlist, slew_ns, load_pf)
-        lines, misses = compare(static, energy, leakage, table)
-    except (CheckError, spice.SpiceError, liberty.LibertyError) as error:
+        known = corners.read(arguments.config, ROOT)
+        waveform = corners.waveform(arguments.config, ROOT)
+        names = arguments.corner or list(known)
+        if arguments.lib and len(names) != 1:
+            raise CheckError("--lib needs exactly one --corner")
+        for name in names:
+            if name not in known:
+                raise CheckError(f"{arguments.config}: no corner {name}")
+            for supply in SUPPLIES:
+                known[name].supply(supply)
+            lib = arguments.lib or ROOT / "cells" / CELL / f"{CELL}__{name}.lib"
+            lines, missed = check(known[name], lib, arguments.netlist, waveform)
+            print("\n".join(f"{name}: {line}" for line in lines))
+            misses += missed
+    except (CheckError, spice.SpiceError, liberty.LibertyError, corners.CornerError) as error:
         print(f"FAIL: {error}")
         return 1
-    print("\n".join(lines))
     if misses:
         print(f"FAIL: {misses} figures differ")
         return 1
-    print("PASS: every supply's leakage and energy agrees")
+    print(f"PASS: every supply's leakage and energy agrees at {', '.join(names)}")
     return 0
 
 

@@ -4,6 +4,7 @@ import argparse
 import itertools
 import math
 import os
+import re
 import statistics
 import sys
 import time
@@ -18,6 +19,10 @@ from malift.char import liberty, logic  # noqa: E402
 KIT_LIBERTY = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 PENDING = ROOT / "signoff" / "pending"
 PREFIX = "library:kitref:"
+
+# a row's reason begins with the count of points it lists, so that a listed
+# table that misses at more points, or at fewer, fails
+COUNT = re.compile(r"^(\d+) of (\d+) points? miss(?:es)?\b")
 
 
 @dataclass(frozen=True)
@@ -414,7 +419,10 @@ def compare_cell(name, mine, kit, mine_path, kit_path):
 
 # listed misses
 def read_pending(path):
-    """Rows of library:kitref: as (cell, pin or None, figure) keys with their reasons."""
+    """Rows of library:kitref: as (cell, pin or None, figure) keys, with the row's key and listed count.
+
+    The reason of a row begins with "N of M points miss"; N is the count of
+    points that each table or figure under the row misses."""
     path = Path(path)
     if not path.is_file():
         raise KitrefError(f"{path}: pending list not found")
@@ -434,10 +442,14 @@ def read_pending(path):
             raise KitrefError(f"{path}:{line_number}: {parts[-1]} is not a figure of kitref ({', '.join(BOUNDS)})")
         if len(words) < 2 or not words[1].strip():
             raise KitrefError(f"{path}:{line_number}: {words[0]} gives no reason")
+        count = COUNT.match(words[1].strip())
+        if not count or int(count.group(1)) < 1 or int(count.group(1)) > int(count.group(2)):
+            raise KitrefError(f"{path}:{line_number}: the reason of {words[0]} does not begin with "
+                              "'N of M points miss'")
         key = (parts[0], parts[1] if len(parts) == 3 else None, parts[-1])
         if key in rows:
             raise KitrefError(f"{path}:{line_number}: {words[0]} is given twice")
-        rows[key] = (words[0], words[1].strip())
+        rows[key] = (words[0], int(count.group(1)))
     return rows
 
 
@@ -451,15 +463,20 @@ def report(outcome, rows):
     median, worst, point, largest, misses = summary(outcome)
     unit = BOUNDS[outcome.figure].unit
     listed = [row for key, row in rows.items() if lists(key, outcome)]
+    fails = False
     if not misses:
         status = "pass"
-    elif listed:
+    elif listed and listed[0][1] == misses:
         status = f"listed miss ({misses} points; {listed[0][0]})"
+    elif listed:
+        status = f"MISS ({misses} points, {listed[0][0]} lists {listed[0][1]})"
+        fails = True
     else:
         status = f"MISS ({misses} points)"
+        fails = True
     line = (f"  {outcome.label}: median {median:.4f}, worst {worst:.4f}; largest error {largest:.2f} of its "
             f"allowance at {point.place()}: malift {point.malift:.6g} {unit}, kit {point.kit:.6g} {unit}; {status}")
-    return line, bool(misses) and not listed
+    return line, fails
 
 
 def targets(arguments):

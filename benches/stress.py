@@ -165,6 +165,11 @@ def describe_step(stimulus, k):
     return f"{' and '.join(changes)} at {step.slew_ns * 1e3:g} ps"
 
 
+def ramp_s(slew_ns):
+    """Full swing time of a straight ramp whose 20 to 80 % time is slew_ns."""
+    return slew_ns * 1e-9 / (decks.SLEW_HIGH - decks.SLEW_LOW)
+
+
 def input_sources(cell, stimulus, supplies):
     """One PWL source per input, with a ramp wherever the input changes."""
     lines = []
@@ -175,7 +180,7 @@ def input_sources(cell, stimulus, supplies):
             before, after = stimulus[k - 1].levels[pin] * high, stimulus[k].levels[pin] * high
             if after != before:
                 start = k * STEP_S
-                points += [(start, before), (start + decks.ramp_s(stimulus[k].slew_ns), after)]
+                points += [(start, before), (start + ramp_s(stimulus[k].slew_ns), after)]
         text = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
         lines.append(f"vin_{pin.lower()} {pin.lower()} vss pwl({text})")
     return lines

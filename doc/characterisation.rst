@@ -51,47 +51,118 @@ Method
 
 The thresholds and index grids are the kit's (``sg13g2_stdcell``): delays at
 50 % of each pin's own supply, slews from 20 to 80 %, seven input slews from
-0.0186 ns to 2.5074 ns and seven loads from 1 fF to 300 fF. The input of each
-run is a straight ramp whose 20 to 80 % time is the index slew, so the full
-swing takes the slew divided by 0.6. The ramp starts 1 ns after the operating
-point, and the run ends 5 ns plus 30 ns per pF of load after the ramp. The
-largest time step is 5 ps over the whole run.
+0.0186 ns to 2.5074 ns and seven loads from 1 fF to 300 fF. How each figure is
+measured follows the kit's own Liberty, which the kit reference test below
+compares point by point.
+
+Input edge
+~~~~~~~~~~
+
+The input of every run is a driven edge, not a straight ramp, because the kit's
+tables were made with one. The shape is given once, as ``[models] waveform`` in
+``signoff/malift.toml``, a list of points of time and share of the swing. The
+characteriser reads it from there, and ``signoff``'s ``arcs`` check drives the
+same edge when it simulates the tables again. Each deck scales the shape so
+that its 20 to 80 % time is the index slew. The edge then takes 3.3 times the
+slew from its start at 1 ns to its end, and its last 1 % of the swing takes
+0.86 times the slew.
+
+The shape is the mean of the rising and the falling edge of a kit
+``sg13g2_inv_1`` pre-driver, taken from the netlist that ``signoff extract``
+writes for it at tt, 25 C and 1.2 V. The pre-driver is switched by a 10 ps ramp
+and drives a second ``sg13g2_inv_1`` and 100 fF, which gives edges of about the
+index's middle slew (0.33 ns). Its shape barely changes above 60 fF. Each edge
+is sampled at 17 shares of the swing, the ends at 0.1 % and 99.9 %, as time from
+the 50 % crossing over the 20 to 80 % time. ``benches/driver_waveform.py``
+prints the shape, and ``make kitref`` runs it with ``--check
+signoff/malift.toml``, which fails when a time of the configured shape differs
+from the pre-driver's by more than 0.002. The committed shape is what that
+script printed on 2026-12-22.
+
+Signoff takes one shape for both edges, so the mean is used. The pre-driver's
+rising edge has the longer tail (its 99 % point lies 1.92 slews after the 50 %
+point, against 1.61 for the falling edge). In trial runs outside the Makefile
+on 2026-12-22, with shapes taken at 60 fF, the rising edge alone, the falling
+edge alone and their mean each left between 4 and 12 points of each of
+``sg13g2_inv_1``'s timing tables outside the kit reference test's bounds, and
+the mean left the fewest (18 points over the four tables, against 25 and 20).
+
+Each run starts with the operating point. The edge starts 1 ns later, and the
+run ends 5 ns plus 30 ns per pF of load after the edge, on a whole number of
+5 ps steps. The largest time step is 5 ps over the whole run. In trial runs of
+a repeated ``tran`` on 2026-12-22, ngspice 45 aborted just before the stop time
+("timestep too small") in 4 of 15 runs whose stop time lay half a step off a
+whole number of steps, and in none of 15 runs on whole numbers.
+
+Figures
+~~~~~~~
 
 =================== ==========================================================
 figure              how it is measured
 =================== ==========================================================
-delay               input at 50 % of VDD to output at 50 % of VDDH
-transition          output from 20 to 80 % of VDDH (rise) or 80 to 20 % (fall)
-internal energy     per supply, the supply's charge from the start of the ramp
-                    to the end of the run times its voltage, less the leakage
-                    of the state before the edge up to the input's 50 %
-                    crossing and of the state after it from there on, and less
-                    C times VDDH squared of the load on a rising output
-input capacitance   charge that the input source delivers from the start of
-                    the ramp to the end of the run, over the input's swing
-leakage             power from each supply at the operating point of each input
-                    state
+delay               input at 50 % of its supply to output at 50 % of its
+                    supply
+transition          output from 20 to 80 % (rise) or 80 to 20 % (fall)
+internal energy     per edge and supply, see below
+input capacitance   charge that the input source delivers while the input
+                    moves (from the start to the end of its edge), less its
+                    static current, over the input's swing
+leakage             power that every source draws at the operating point of
+                    each input state, the inputs' gate current included; an
+                    input's power is counted with its related power pin
 =================== ==========================================================
 
-Each arc has one table deck per input edge and side state. One ngspice process
-runs the deck's 49 points in a ``foreach`` loop and prints every raw figure of
-every point. The decks run in parallel, one thread and one run folder each, on a
-pool no larger than the machine's cores (``JOBS`` in the Makefile). Where a
-function lets an arc through in more than one side state, each point takes the
-slowest state's delay and transition and the greatest energy. ma_lsdvf4_1 has
-one input, so it has one side state.
+The internal energy follows the kit's convention. For a cell with one supply
+the kit's tables fit (E_VDD + E_VSS) / 2 - C V^2 / 2 on each edge, where E_VDD
+and E_VSS are the supply's and the ground's charge over the run times VDD, and
+C V^2 / 2 is the load's. Half of the load's charge, and half of the charge that
+the input takes, is therefore counted with the supply on both edges, which
+shares the input's energy between the rising and the falling edge. The former
+method took the supply's energy less C V^2 on a rising output only, which put
+the whole input charge on one edge and gave ``sg13g2_inv_1`` a negative falling
+energy.
+
+With two supplies the ground's charge is shared by domain. The ground charge of
+a supply's domain is the supply's own charge, plus the charge of the inputs
+related to it, less the charge into the load of the outputs related to it. The
+internal energy of a supply is then its voltage times the mean of its own
+charge and its domain's ground charge, less half the load's C V^2 where its
+outputs drive the load. For ma_lsdvf4_1 this counts the charge of A with VDD
+and the load of X with VDDH. With one supply it is the kit's formula above. The
+load's charge and C V^2 are taken from the output's swing in the run, and each
+source's charge is taken less its static current (the state before the edge up
+to the input's 50 % crossing, and the state after it from there on).
+
+Each table has one deck per input edge and side state. One ngspice process
+runs the deck's 49 points, the slews one after the other and the loads in a
+``foreach`` loop, and prints every raw figure of every point. The decks run in
+parallel, one thread and one run folder each, on a pool no larger than the
+machine's cores (``JOBS`` in the Makefile). Where a function lets an arc
+through in more than one side state, each point takes the slowest state's
+delay and transition and the greatest energy. ma_lsdvf4_1 has one input, so it
+has one side state.
 
 The characteriser fails, and writes no file, when a measurement fails, a figure
 is missing or is not a number, the run ends early, ngspice is missing or stops,
 the output is more than 1 % of its swing away from its rail at the start or at
 the end of a run, the output crosses 20, 50 or 80 % more than once on its edge
 (its first and last crossings differ by more than 0.1 ps), the output crosses
-50 % before the input, or the input takes no charge. The 1 % bound makes sure
-that the window holds the whole edge, so that no energy is cut off. The message
-names the cell, the corner and the point (slew and load). It never writes a
-default value. Its Liberty reader, which the Verilog writer and the cross-check
-use, refuses an attribute given twice in one group and a table entry that is
-not a plain decimal number.
+50 % before the input, the input crosses 50 % outside its edge, or the input
+takes no charge. It also fails when the ground's charge differs by more than
+2 % of the largest charge of the run from what the supplies and inputs
+delivered less the load's, which shows a source that was not counted. At the
+fastest slew the kit's ``sg13g2_buf_1`` showed 0.18 % with the configured edge
+and ``sg13g2_inv_1`` 0.92 % with a straight ramp. An internal energy below
+-0.05 fJ fails as well, naming the supply, the edge, the arc and the corner.
+That bound is five times the largest ground-charge difference times VDD seen on
+the two kit cells (0.009 fJ). The message names the cell, the corner and the
+point (slew and load). The characteriser never writes a default value.
+
+Its Liberty reader, which the Verilog writer, the cross-check and the kit
+reference test use, refuses an attribute given twice in one group, a table
+entry that is not a plain decimal number and a table whose values do not have
+the shape of its index or its template, and names the file and the line of
+what it refuses.
 
 The Liberty files carry the items that the sky130 level shifters carry.
 ``pg_pin`` groups give VDD, VDDH and VSS with their ``voltage_name`` and
@@ -110,95 +181,188 @@ The Verilog model of a cell with logic takes each arc's delays from the middle
 point of its ``cell_rise`` and ``cell_fall`` tables at the typical corner (input
 slew 0.3294 ns, load 0.0648 pF).
 
+Kit cells
+~~~~~~~~~
+
+The characteriser also takes a cell that is not the project's, from a small
+TOML description of its supplies, inputs and outputs (``--cells``), and a
+corner without VDDH. The kit reference test uses this for two kit cells, whose
+descriptions are in ``tests/cases/kitref/cells.toml`` and whose corner is in
+``tests/cases/kitref/kit.toml``::
+
+   .venv/bin/python -m malift.char liberty --cells tests/cases/kitref/cells.toml \
+       --cell sg13g2_inv_1 --config tests/cases/kitref/kit.toml --corner typ_1p20V_25C \
+       --netlist build/kitref/extracted/sg13g2_inv_1.spice \
+       --cdl $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
+       --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+       --run build/kitref/char/sg13g2_inv_1 --out build/kitref/sg13g2_inv_1__typ_1p20V_25C.lib
+
+Kit reference test
+------------------
+
+``make kitref``, which ``make test`` runs, extracts ``sg13g2_inv_1`` and
+``sg13g2_buf_1`` with ``signoff extract``, characterises them as above at the
+kit's typical corner (tt, 1.2 V, 25 C) on the kit's full index, and compares
+every point with ``sg13g2_stdcell_typ_1p20V_25C.lib`` (``benches/kitref.py``).
+A point misses when it is off the kit's figure by more than both parts of its
+bound.
+
+===================================== ==================
+figure                                bound
+===================================== ==================
+delay (cell_rise, cell_fall)          3 % or 2 ps
+transition                            5 % or 2 ps
+internal energy of an edge            10 % or 0.2 fJ
+pin capacitance                       5 %
+leakage of a state                    15 %
+===================================== ==================
+
+The test prints, for each table and figure, the median and the worst ratio of
+malift's figure to the kit's, and the point with the largest error against its
+bound, with its slew and load. A table that still misses is a listed miss with
+a row in ``signoff/pending`` (``library:kitref:CELL/FIGURE``), whose reason
+begins with the number of points that miss. The test fails on a miss that no
+row lists, on a listed table that misses at more or fewer points than its row
+says, and on a row under which nothing misses.
+
+The ratios below are from ``make kitref`` on 2026-12-22. The former column is
+the characteriser of commit a2761f5 (straight ramp, former energy and
+capacitance, leakage without the input), run on the same extracted netlists by
+a script outside the repository and compared by the same test.
+
+=========================== ================= ================= ================= =================
+figure                      inv_1, former     inv_1, now        buf_1, former     buf_1, now
+                            (median, worst)   (median, worst)   (median, worst)   (median, worst)
+=========================== ================= ================= ================= =================
+cell_rise                   0.964, 0.906      1.012, 1.085      0.989, 0.922      0.995, 1.044
+cell_fall                   0.953, 0.874      0.995, 1.095      0.981, 0.938      0.988, 0.981
+rise_transition             0.972, 0.866      1.010, 1.104      0.991, 1.052      0.992, 1.059
+fall_transition             0.955, 0.813      0.994, 1.108      0.987, 1.055      0.989, 1.073
+rise_power                  2.277, 2.910      1.015, 1.341      0.745, 0.652      1.029, 1.141
+fall_power                  -0.101, -0.365    1.100, 1.582      1.317, 1.505      1.003, 1.141
+capacitance                 1.079             1.010             1.166             1.162
+leakage                     0.758, 0.655      0.907, 0.861      0.837, 0.754      0.915, 0.909
+=========================== ================= ================= ================= =================
+
+Every delay and transition point that still misses lies at the 1 fF load, where
+the extracted wiring of the output and the coupling of the output back into the
+driven input weigh most. The energy points that still miss lie mostly at 180
+and 300 fF, where the kit's own tables are not monotonic (``sg13g2_inv_1``'s
+rising energy at 300 fF reads 1.62, 1.50, 1.48, 1.41, 1.47, 1.85 and 2.98 fJ
+over the slews). The falling energy of ``sg13g2_inv_1`` is 10 % above the kit's
+over the whole table (22 points miss), and its cause was not found.
+``sg13g2_buf_1``'s pin capacitance is 16 % above the kit's, and above the
+kit's own range of 2.04 to 2.45 fF, while ``sg13g2_inv_1``'s agrees within
+1 % by the same method. Each of these stands in ``signoff/pending`` with its
+count.
+
+Four planted faults in ``tests/faults/``, run by ``signoff``'s ``faults``
+check, show that the test guards each part. A straight ramp in place of the
+configured edge, and the former capacitance and leakage, each make it fail on
+an unlisted miss. The former energy split makes the characteriser stop on
+``sg13g2_inv_1``'s negative falling energy (-0.53 fJ).
+
 Results of ma_lsdvf4_1
 ----------------------
 
-The figures below are read from the committed Liberty files of the revised
-cell (M4 at 0.30/0.40 um, with the clamps MCP and MNQ, see ma_lsdvf4_1
-schematic sizing, section "Revision after the stress bench"), which ``make
-views`` wrote on 2026-12-22. The point is an input slew of 0.0966 ns and a load
-of 64.8 fF.
+The figures below are read from the committed Liberty files, which ``make
+views`` wrote on 2026-12-22 with the method above. The point is an input slew
+of 0.0966 ns and a load of 64.8 fF.
 
 ============================= ============= ============= ==============
 figure                        typ           slow          cold
 ============================= ============= ============= ==============
-delay, X rising               643 ps        1160 ps       1143 ps
-delay, X falling              1336 ps       2405 ps       1840 ps
+delay, X rising               657 ps        1178 ps       1165 ps
+delay, X falling              1348 ps       2421 ps       1860 ps
 transition, X rising          263 ps        442 ps        325 ps
 transition, X falling         420 ps        649 ps        363 ps
-energy from VDD, rise / fall  18.1 / 27.0   13.8 / 20.8   12.6 / 19.4
+energy from VDD, rise / fall  21.3 / 23.9   16.3 / 18.4   15.1 / 17.0
                               fJ            fJ            fJ
-energy from VDDH, rise / fall 144 / 479 fJ  127 / 398 fJ  308 / 641 fJ
-input capacitance             4.35 fF       4.22 fF       4.24 fF
-leakage, mean of both states  182 pW        745 pW        8.3 pW
+energy from VDDH, rise / fall 144 / 478 fJ  127 / 398 fJ  308 / 641 fJ
+input capacitance             4.30 fF       4.14 fF       4.15 fF
+leakage, mean of both states  194 pW        748 pW        9.2 pW
 ============================= ============= ============= ==============
+
+At the typical corner the new method changed the figures as follows, against
+the Liberty files that ``make views`` wrote before it on the same day.
+
+============================= ============= =============
+figure                        former        now
+============================= ============= =============
+delay, X rising               643 ps        657 ps
+delay, X falling              1336 ps       1348 ps
+transition, X rising          263 ps        263 ps
+transition, X falling         420 ps        420 ps
+energy from VDD, rise / fall  18.1 / 27.0   21.3 / 23.9
+                              fJ            fJ
+energy from VDDH, rise / fall 144 / 479 fJ  144 / 478 fJ
+input capacitance             4.35 fF       4.30 fF
+leakage, mean of both states  182 pW        194 pW
+============================= ============= =============
+
+The delays grow by about 1 % (14 and 12 ps), because the driven edge reaches
+its rail later than a ramp. The energy from VDD moves 3.1 fJ from the falling
+to the rising edge, which is half of A's charge times VDD. The leakage now
+counts A's gate current. The transitions and the energy from VDDH are unchanged
+within 1 fJ.
 
 The fall is the slower edge at every corner, because M3 (0.3 um by 1.5 um)
 pulls ``out`` up alone once M2 and M2C have pulled ``xi`` down against M4.
 Most of the energy from VDDH is spent in these ratioed fights, not in the
-load. Before the revision, in the Liberty files written by ``make libs`` on
-the same day, X rose after 707, 1312 and 1537 ps and fell after 1419, 2412 and
-1440 ps at typ, slow and cold, so the revision made the rise faster at every
-corner and the cold fall slower (the shorter M4 fights M2 and M2C harder). The
-clamp MCP adds its gate to the input, which raises the input capacitance from
-about 3.1 fF to 4.2 to 4.4 fF and the energy drawn from VDD on the rising edge.
+load.
 
-In a run of ``.ci/run`` on a clean clone of commit 7784269 on 2026-12-22,
-pinned to two cores of this machine with ``taskset -c 0,1``, the
-characterisation of the revised ma_lsdvf4_1 took 0.51 min at typ, 0.51 min at
-slow and 0.49 min at cold (two tables on two workers each). One transient deck
-of one point took 1.16 s, 0.68 s and 0.60 s, ngspice's start-up included. The
-whole CI run took 9.8 min, of which the faults check of ``signoff run`` took
-4.5 min and its spec check 2.6 min. CI prints these lines on every run.
+CHARACTERISATION_MINUTES
 
 What signoff compared
 ---------------------
 
-``signoff run``, in the run of ``make test`` on the revised cell on
-2026-12-22, passed the ``logic``, ``liberty``, ``arcs`` and ``rebuilt`` checks
-at all three corners. Its arcs check simulates one grid point of each delay and
-slew table again. The largest difference was in the falling slew at tt
-(524.9 ps in the table, 528.2 ps in its run, 0.6 %), and the largest in time
-was in the rising slew at cold (1172 ps against 1176 ps). Its leakage check
-counts every source, the input's driver too, while the Liberty file counts only
-VDD and VDDH. In state A at tt the Liberty file gives 223.8 pW and its run
-248.5 pW, which is within its factor of 1.35.
+``signoff run --only logic,liberty,arcs,rebuilt`` on the new Liberty files on
+2026-12-22 passed all four checks at all three corners, with its arcs check
+driving the configured edge (it names ``models.waveform`` at every point). The
+largest difference was in the falling slew at tt (524.9 ps in the table,
+528.1 ps in its run, 0.6 %), and the largest in time was in the rising slew at
+cold (1172 ps against 1178 ps). Its leakage now agrees with the Liberty files
+within 0.1 pW in every state, because both count every source.
 
 Cross-check of the supply split
 -------------------------------
 
 ``signoff`` compares only the sum of the supplies' leakage and energy, so the
-split between VDD and VDDH is compared once with a second simulation.
-``benches/char_crosscheck.py`` (``make crosscheck``) writes its own decks for
-ma_lsdvf4_1 at tt. Each deck holds the input for 20 ns in one state, takes the
-mean power of each supply over the last 5 ns as that state's leakage, switches
-the input at the point above, and integrates v times i of each supply over
-25 ns. It then compares each supply's figures with the committed Liberty file
-and fails on a difference of more than 5 % (leakage: 5 % or 1 pW).
+split between VDD and VDDH is compared with a second simulation at every
+corner. ``benches/char_crosscheck.py`` (``make crosscheck``) writes its own
+decks for ma_lsdvf4_1. Each deck holds the input for 20 ns in one state, takes
+the mean power of each source over the last 5 ns as that state's leakage (A's
+with VDD), switches the input with the configured edge at the point above, and
+integrates v times i and the current of every source over 25 ns. It computes
+each supply's internal energy by a second route, through the measured ground
+current. VDDH's domain returns VDDH's charge less the load's, and VDD's domain
+the rest of the ground's charge, where the characteriser takes A's charge. It
+then compares each supply's figures with the committed Liberty file and fails
+on a difference of more than 5 % (leakage: 5 % or 1 pW).
+
+In the run of ``make crosscheck`` on 2026-12-22 on the new Liberty files, all
+24 figures (4 leakage and 4 energy figures at each of the three corners) agreed
+within 0.3 %. At tt the figures were:
 
 ========================= ============ ==============
 figure                    Liberty      second method
 ========================= ============ ==============
 leakage, !A, VDD          138.0 pW     138.0 pW
 leakage, !A, VDDH         1.768 pW     1.768 pW
-leakage, A, VDD           222.4 pW     222.4 pW
+leakage, A, VDD           247.1 pW     247.1 pW
 leakage, A, VDDH          1.382 pW     1.378 pW
-energy, rise, VDD         18.11 fJ     18.30 fJ
-energy, rise, VDDH        144.1 fJ     144.0 fJ
-energy, fall, VDD         27.03 fJ     27.03 fJ
-energy, fall, VDDH        478.5 fJ     478.5 fJ
+energy, rise, VDD         21.28 fJ     21.29 fJ
+energy, rise, VDDH        144.3 fJ     144.3 fJ
+energy, fall, VDD         23.90 fJ     23.90 fJ
+energy, fall, VDDH        478.3 fJ     478.3 fJ
 ========================= ============ ==============
 
-The figures come from ``benches/char_crosscheck.py`` as ``make test`` ran it on
-2026-12-22 on the revised cell. The
-signoff fault ``liberty_supplies_swapped`` (``tests/faults/``) plants a Liberty
-writer that labels each supply's energy with the other supply. On a copy with
-that patch and its rebuilt Liberty file, ``signoff run --only
-logic,liberty,arcs,rebuilt`` passed all four checks on 2026-12-22, because they
-sum the supplies, while the cross-check failed all four energies. ``signoff run
---only faults`` on the same day caught the fault through ``make crosscheck``. Its
-leakage is a transient mean, where the characteriser takes an operating point,
-so the two agree because the state has settled after 20 ns.
+The signoff fault ``liberty_supplies_swapped`` (``tests/faults/``) plants a
+Liberty writer that labels each supply's energy with the other supply.
+``signoff``'s checks sum the supplies, so only the cross-check can see it, and
+``signoff run``'s ``faults`` check runs it through ``make crosscheck``. The
+cross-check's leakage is a transient mean, where the characteriser takes an
+operating point, so the two agree because the state has settled after 20 ns.
 
 Static current after an edge
 ----------------------------
@@ -244,5 +408,5 @@ Not done yet
 The characteriser handles combinational cells with unate arcs. Constraint
 tables, minimum pulse widths and sequential arcs come with the flip-flops. The
 fast corner is not characterised, and the converter comparison with
-``sg13g2_LevelUp`` is not built. Each of these stands in ``signoff/pending``.
-The supply split is cross-checked at the typical corner only.
+``sg13g2_LevelUp`` is not built. Each of these stands in ``signoff/pending``,
+as does every table of the kit reference test that still misses.

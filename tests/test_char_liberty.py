@@ -64,6 +64,22 @@ def test_library_parses():
     assert top.attributes["input_threshold_pct_rise"] == "50"
 
 
+def test_kit_corner_writes_no_vddh():
+    print("the Liberty of sg13g2_inv_1 at a corner of one supply")
+    kit = corners.Corner("typ_1p20V_25C", "tt", 1.2, None, 25.0)
+    inverter = cells.read(Path(__file__).resolve().parent / "cases" / "kitref" / "cells.toml")["sg13g2_inv_1"]
+    arcs = [measure.ArcTables("A", "Y", "negative_unate", delay={"rise": table(0.0), "fall": table(0.01)},
+                              transition={"rise": table(0.02), "fall": table(0.03)},
+                              energy={"rise": {"VDD": table(0.001, 0.01)}, "fall": {"VDD": table(0.002, 0.01)}})]
+    data = measure.Result(inverter, kit, arcs, {"A": CAPACITANCE}, [({"A": 0}, {"VDD": 40.0}), ({"A": 1}, {"VDD": 80.0})])
+    top = liberty.parse(liberty.library("sg13g2_inv_1__typ_1p20V_25C", kit, liberty.cell_group(data, 5.4432), "the test"))
+    assert top.complex["voltage_map"] == [["VDD", "1.2"], ["VSS", "0"]]
+    cell = top.one("cell", "sg13g2_inv_1")
+    assert [group.args[0] for group in cell.find("pg_pin")] == ["VDD", "VSS"]
+    assert cell.attributes["cell_leakage_power"] == "60"
+    assert [group.attributes["related_pg_pin"] for group in cell.one("pin", "Y").find("internal_power")] == ["VDD"]
+
+
 def test_templates_hold_the_grid():
     top = liberty.parse(text_of())
     for kind, name in (("lu_table_template", "delay_template_7x7"), ("power_lut_template", "energy_template_7x7")):

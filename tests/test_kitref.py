@@ -447,31 +447,41 @@ def test_energy_and_leakage_are_summed_over_supplies(tmp_path, capsys):
 # listed misses
 def test_listed_miss_passes(tmp_path, capsys):
     text = render(changed("cell_rise", (6, 6), "scale", 1.2))
-    code, output = run(tmp_path, capsys, text, rows=f"library:kitref:{CELL}/cell_rise    slow at large slews\n")
+    code, output = run(tmp_path, capsys, text, rows=f"library:kitref:{CELL}/cell_rise    1 of 49 points miss, slow at large slews\n")
     assert code == 0 and "listed miss (1 points; library:kitref:sg13g2_inv_1/cell_rise)" in output
     assert "PASS: kitref: 1 cells, 9 tables and figures within bounds, 1 listed misses" in output
 
 
 def test_listed_miss_with_the_pin_passes(tmp_path, capsys):
     text = render(changed("capacitance", None, "scale", 1.2))
-    code, output = run(tmp_path, capsys, text, rows=f"library:kitref:{CELL}/A/capacitance    wiring\n")
+    code, output = run(tmp_path, capsys, text, rows=f"library:kitref:{CELL}/A/capacitance    1 of 1 points miss, wiring\n")
     assert code == 0 and "listed miss" in line_of(output, "A/capacitance")
 
 
 def test_listed_row_without_a_miss_fails(tmp_path, capsys):
-    code, output = run(tmp_path, capsys, rows=f"library:kitref:{CELL}/cell_rise    slow at large slews\n")
+    code, output = run(tmp_path, capsys, rows=f"library:kitref:{CELL}/cell_rise    1 of 49 points miss, slow\n")
     assert code == 1 and f"library:kitref:{CELL}/cell_rise lists no miss; remove the row" in output
+
+
+@pytest.mark.parametrize("listed", [1, 3])
+def test_listed_count_other_than_the_misses_fails(tmp_path, capsys, listed):
+    print(f"two points miss, the row lists {listed}")
+    figures = changed("cell_rise", (6, 6), "scale", 1.2)
+    figures["tables"]["cell_rise"][5][5] *= 1.2
+    code, output = run(tmp_path, capsys, render(figures),
+                       rows=f"library:kitref:{CELL}/cell_rise    {listed} of 49 points miss, slow\n")
+    assert code == 1 and f"MISS (2 points, library:kitref:{CELL}/cell_rise lists {listed})" in output
 
 
 def test_unlisted_miss_fails(tmp_path, capsys):
     text = render(changed("cell_rise", (6, 6), "scale", 1.2))
-    code, output = run(tmp_path, capsys, text, rows=f"library:kitref:{CELL}/cell_fall    slow\n")
+    code, output = run(tmp_path, capsys, text, rows=f"library:kitref:{CELL}/cell_fall    1 of 49 points miss, slow\n")
     assert code == 1 and "MISS (1 points)" in line_of(output, "A/cell_rise")
     assert f"library:kitref:{CELL}/cell_fall lists no miss" in output
 
 
 def test_row_of_a_cell_not_compared_is_left_alone(tmp_path, capsys):
-    code, output = run(tmp_path, capsys, rows="library:kitref:sg13g2_buf_1/cell_rise    not run here\n")
+    code, output = run(tmp_path, capsys, rows="library:kitref:sg13g2_buf_1/cell_rise    2 of 49 points miss, not run here\n")
     assert code == 0 and "sg13g2_buf_1" not in output
 
 
@@ -479,6 +489,9 @@ def test_row_of_a_cell_not_compared_is_left_alone(tmp_path, capsys):
     (f"library:kitref:{CELL}    no figure\n", "is not library:kitref:CELL/FIGURE"),
     (f"library:kitref:{CELL}/cell_rsie    typo\n", "cell_rsie is not a figure of kitref"),
     (f"library:kitref:{CELL}/cell_rise\n", "gives no reason"),
+    (f"library:kitref:{CELL}/cell_rise    slow at large slews\n", "does not begin with 'N of M points miss'"),
+    (f"library:kitref:{CELL}/cell_rise    0 of 49 points miss\n", "does not begin with 'N of M points miss'"),
+    (f"library:kitref:{CELL}/cell_rise    50 of 49 points miss\n", "does not begin with 'N of M points miss'"),
 ])
 def test_malformed_row_fails(tmp_path, capsys, row, message):
     code, output = run(tmp_path, capsys, rows=row)

@@ -20,7 +20,7 @@ module ma_lsdvf4_1 (X, A
     buf (X, A);
 
     specify
-        (A => X) = (0.742, 1.422);
+        (A => X) = (0.769, 1.432);
     endspecify
 endmodule
 `endcelldefine

@@ -63,11 +63,12 @@ def check_pins(cell, directions, where):
                          f"characteriser's {sorted(expected.items())}")
 
 
-def liberty_command(arguments):
-    cell = cells.cell(arguments.cell)
+def liberty_command(arguments, cell):
     corner = corners.read(arguments.config, arguments.root).get(arguments.corner)
     if corner is None:
         raise UsageError(f"{arguments.config}: no corner {arguments.corner}")
+    for pin in cell.supplies:
+        corner.supply(pin)
     directions = cdl.pininfo(arguments.cdl, cell.name)
     check_pins(cell, directions, arguments.cdl)
     area = area_um2(arguments.lef, cell.name)
@@ -78,22 +79,22 @@ def liberty_command(arguments):
         ports = netlist_ports(arguments.netlist, cell.name)
         if sorted(ports) != sorted(directions):
             raise UsageError(f"{arguments.netlist}: ports {ports} differ from the CDL's {sorted(directions)}")
-        result = measure.characterise(cell, corner, arguments.netlist, ports, arguments.run, arguments.jobs)
+        waveform = corners.waveform(arguments.config, arguments.root)
+        result = measure.characterise(cell, corner, arguments.netlist, ports, arguments.run, waveform, arguments.jobs)
         group = liberty.cell_group(result, area)
     else:
         group = liberty.physical_group(cell, area)
 
     text = liberty.library(name, corner, group, GENERATOR)
-    liberty.parse(text)
     out = Path(arguments.out)
+    liberty.parse(text, str(out))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     minutes = (time.monotonic() - started) / 60
     print(f"characterisation {cell.name} {corner.name}: {minutes:.2f} min, wrote {out}")
 
 
-def verilog_command(arguments):
-    cell = cells.cell(arguments.cell)
+def verilog_command(arguments, cell):
     source = Path(arguments.lib)
     if not source.is_file():
         raise UsageError(f"Liberty file not found: {source}")
@@ -110,8 +111,10 @@ def main(argv=None):
 
     lib = commands.add_parser("liberty", help="characterise one cell at one corner and write its Liberty")
     lib.add_argument("--cell", required=True)
+    lib.add_argument("--cells", help="TOML description of cells that are not the project's, such as kit cells")
     lib.add_argument("--corner", required=True)
-    lib.add_argument("--config", default="signoff/malift.toml", help="signoff configuration that holds the corners")
+    lib.add_argument("--config", default="signoff/malift.toml",
+                     help="signoff configuration that holds the corners and the input waveform")
     lib.add_argument("--root", default=".", help="the project's top folder, from which included files are read")
     lib.add_argument("--netlist", help="netlist that signoff extract wrote")
     lib.add_argument("--cdl", required=True)
@@ -122,18 +125,20 @@ def main(argv=None):
 
     model = commands.add_parser("verilog", help="write a cell's Verilog with delays from its Liberty")
     model.add_argument("--cell", required=True)
+    model.add_argument("--cells", help="TOML description of cells that are not the project's")
     model.add_argument("--lib", required=True)
     model.add_argument("--out", required=True)
 
     arguments = parser.parse_args(argv)
     try:
+        cell = cells.cell(arguments.cell, cells.read(arguments.cells) if arguments.cells else None)
         if arguments.command == "liberty":
-            if cells.cell(arguments.cell).combinational and not arguments.netlist:
+            if cell.combinational and not arguments.netlist:
                 raise UsageError(f"{arguments.cell} has logic, so --netlist is needed")
-            liberty_command(arguments)
+            liberty_command(arguments, cell)
         else:
-            verilog_command(arguments)
-    except (UsageError, KeyError, cdl.CdlError, corners.CornerError, measure.CharError,
+            verilog_command(arguments, cell)
+    except (UsageError, KeyError, cells.CellError, cdl.CdlError, corners.CornerError, measure.CharError,
             liberty.LibertyError, verilog.VerilogError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1

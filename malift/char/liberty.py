@@ -67,7 +67,10 @@ def header(name, corner, generator):
         f"  nom_temperature : {corner.temp:g};",
         f"  nom_voltage : {corner.vdd:g};",
         f"  voltage_map (VDD, {corner.vdd:g});",
-        f"  voltage_map (VDDH, {corner.vddh:g});",
+    ]
+    if corner.vddh is not None:
+        lines.append(f"  voltage_map (VDDH, {corner.vddh:g});")
+    lines += [
         "  voltage_map (VSS, 0);",
         f"  operating_conditions ({corner.name}) {{",
         "    process : 1;",

@@ -22,6 +22,17 @@ RAIL_SHARE = 0.01
 # the first and last crossing of a threshold may differ by this much, or the output crossed it twice
 CROSSING_S = 0.1e-12
 
+# an internal energy below minus this bound is no rounding but a wrong window or
+# sign; it is five times the largest charge imbalance times VDD seen on the kit's
+# inv_1 and buf_1 (0.009 fJ)
+ENERGY_NOISE_PJ = 0.05e-3
+
+# the ground's charge must equal the charge that the supplies and inputs delivered,
+# less the load's, within this share of the largest of them, or a source was
+# missed; at the fastest slew the kit's buf_1 showed 0.18 % with the configured
+# edge and inv_1 0.92 % with a straight ramp, from the 5 ps step
+BALANCE_SHARE = 0.02
+
 
 class CharError(RuntimeError):
     pass
@@ -60,7 +71,7 @@ class Result:
     corner: object
     arcs: list
     capacitance: dict      # pin: {"rise": (mean, least, greatest), "fall": ...} in pF
-    leakage: list          # (levels, {supply: pW})
+    leakage: list          # (levels, {power pin: pW}), inputs counted with their related power pin
     transient_s: float = 0.0
 
 
@@ -102,14 +113,24 @@ def read_points(text, figures, shape, where):
     return points
 
 
-def point_figures(raw, input_edge, output_edge, swing_out, load_pf, supplies, output_supply,
-                  leakage_before_w, leakage_after_w, where):
+def point_figures(raw, arc, input_edge, cell, corner, load_pf, static_before, static_after, where):
     """Delay, transition, energy per supply and input charge of one point, with their checks.
 
-    The window starts with the input's ramp. Each supply's leakage is taken off
-    at the state before the edge up to the input's 50 % crossing, and at the
-    state after it from there to the end of the run.
+    static_before and static_after are the currents that each supply and input
+    delivers into the cell at the operating points before and after the edge, in A.
+    Each is taken off from the start of the edge up to the input's 50 % crossing
+    and from there to the end of the run.
+
+    The internal energy of a supply is the mean of what it delivers and what its
+    domain returns through the ground, less half the load's C V^2 where it drives
+    the output. Its domain's ground charge is its own charge plus that of the
+    inputs related to it, less the charge into its outputs' load. With one supply
+    this is the kit's (E_VDD + E_VSS) / 2 - C V^2 / 2, where the load's charge
+    and C V^2 are taken from the output's swing in the run.
     """
+    output_edge = arc.output_edge(input_edge)
+    output_supply = cell.outputs[arc.output][0]
+    swing_out = corner.supply(output_supply)
     rising = output_edge == "rise"
     start_rail, end_rail = (0.0, swing_out) if rising else (swing_out, 0.0)
     for name, rail in (("vstart", start_rail), ("vend", end_rail)):
@@ -121,8 +142,8 @@ def point_figures(raw, input_edge, output_edge, swing_out, load_pf, supplies, ou
             raise CharError(f"{where}: the output crosses {share:.0%} of its swing more than once on its "
                             f"{output_edge} ({raw[name]:.4g} s and {raw[name + '_last']:.4g} s)")
     before_s = raw["tin"] - decks.START_S
-    if not 0 < before_s < raw["window"]:
-        raise CharError(f"{where}: the input crossed 50 % at {raw['tin']:.4g} s, outside the window")
+    if not 0 < before_s < raw["edge"] < raw["window"]:
+        raise CharError(f"{where}: the input crossed 50 % at {raw['tin']:.4g} s, outside its edge")
     if not raw["tin"] < raw["tout"]:
         raise CharError(f"{where}: output crossed 50 % at {raw['tout']:.4g} s, "
                         f"before the input did at {raw['tin']:.4g} s")
@@ -130,16 +151,34 @@ def point_figures(raw, input_edge, output_edge, swing_out, load_pf, supplies, ou
     if not transition > 0:
         raise CharError(f"{where}: the output's 20 % and 80 % crossings are out of order")
 
-    # energy from each supply, less its leakage and the load's charge
-    energy = {}
-    for supply, volts in supplies.items():
-        leaked = leakage_before_w[supply] * before_s + leakage_after_w[supply] * (raw["window"] - before_s)
-        joules = -raw[decks.charge_name(supply)] * volts - leaked
-        if supply == output_supply and rising:
-            joules -= load_pf * 1e-12 * volts * volts
-        energy[supply] = joules * 1e12
+    # charge that each source delivers, less its static current
+    def delivered(source, coulombs, until_s):
+        return -coulombs - static_before[source] * before_s - static_after[source] * (until_s - before_s)
 
-    charge = -raw["qin"] if input_edge == "rise" else raw["qin"]
+    inputs = {arc.pin: raw["qin"], **{pin: raw[decks.charge_name(pin)] for pin in cell.inputs if pin != arc.pin}}
+    load_charge = load_pf * 1e-12 * (raw["vend"] - raw["vstart"])
+    sources = [-raw[decks.charge_name(supply)] for supply in cell.supplies] + [-q for q in inputs.values()]
+    balance = sum(sources) - load_charge - raw[decks.charge_name(cell.ground)]
+    if abs(balance) > BALANCE_SHARE * max(abs(q) for q in sources + [load_charge]):
+        raise CharError(f"{where}: the ground took {raw[decks.charge_name(cell.ground)]:.4g} C, "
+                        f"{balance:.3g} C short of what the supplies and inputs delivered less the load's")
+
+    # internal energy per supply
+    energy = {}
+    for supply in cell.supplies:
+        volts = corner.supply(supply)
+        own = delivered(supply, raw[decks.charge_name(supply)], raw["window"])
+        related = sum(delivered(pin, q, raw["window"]) for pin, q in inputs.items() if cell.inputs[pin] == supply)
+        into_load = load_charge if supply == output_supply else 0.0
+        joules = volts * (own + (related - into_load) / 2) - volts * abs(into_load) / 2
+        energy[supply] = joules * 1e12
+        if energy[supply] < -ENERGY_NOISE_PJ:
+            raise CharError(f"{where}: internal energy from {supply} on the {output_edge} of {arc.output} is "
+                            f"{energy[supply] * 1e3:.4g} fJ, below -{ENERGY_NOISE_PJ * 1e3:g} fJ")
+
+    # input charge while the input moves
+    moved = delivered(arc.pin, raw["qin_edge"], raw["edge"])
+    charge = moved if input_edge == "rise" else -moved
     if not charge > 0:
         raise CharError(f"{where}: the input took no charge ({charge:.4g} C) on its {input_edge}")
     return Point(
@@ -176,7 +215,7 @@ def spread(values):
 
 
 def read_states(text, states, cell, corner, where):
-    """Leakage power per supply of each input state, in pW, with the output checked."""
+    """Currents delivered by each supply and input in each input state, in A, with the output checked."""
     found = {}
     for line in text.splitlines():
         match = STATE_LINE.match(line)
@@ -194,12 +233,13 @@ def read_states(text, states, cell, corner, where):
         figure[name] = number(value, here)
 
     function = {pin: logic.Function(text) for pin, (_, text) in cell.outputs.items()}
-    names = [f"v_{pin.lower()}" for pin in cell.outputs] + [f"i_{supply.lower()}" for supply in cell.supplies]
+    currents = dict(decks.current_names(cell))
+    names = [f"v_{pin.lower()}" for pin in cell.outputs] + list(currents)
     for k, figure in found.items():
         unknown = sorted(set(figure) - set(names))
         if unknown:
             raise CharError(f"{where}, state {k}: {', '.join(unknown)} is not a figure of this deck")
-    leakage = []
+    static = []
     for k, levels in enumerate(states, 1):
         here = f"{where}, state {logic.when(levels)}"
         figure = found.get(k, {})
@@ -211,7 +251,21 @@ def read_states(text, states, cell, corner, where):
             volts = figure[f"v_{pin.lower()}"]
             if abs(volts - rail) > RAIL_SHARE * corner.supply(supply):
                 raise CharError(f"{here}: {pin} at {volts:.4g} V, not within {RAIL_SHARE:.0%} of {rail:g} V")
-        power = {supply: -figure[f"i_{supply.lower()}"] * corner.supply(supply) * 1e12 for supply in cell.supplies}
+        amps = {supply: -figure[f"i_{supply.lower()}"] for supply in cell.supplies}
+        amps.update({pin: -figure[f"iin_{pin.lower()}"] for pin in cell.inputs})
+        static.append((levels, amps))
+    return static
+
+
+def leakage_power(static, cell, corner):
+    """(levels, {power pin: pW}) of each state: what every supply and input draws, inputs with their power pin."""
+    leakage = []
+    for levels, amps in static:
+        power = {}
+        for supply in cell.supplies:
+            inputs = [amps[pin] * (corner.supply(supply) if levels[pin] else 0.0)
+                      for pin in cell.inputs if cell.inputs[pin] == supply]
+            power[supply] = (amps[supply] * corner.supply(supply) + sum(inputs)) * 1e12
         leakage.append((levels, power))
     return leakage
 
@@ -229,15 +283,18 @@ def cores_available():
         return os.cpu_count() or 1
 
 
-def leakage_at(levels, leakage):
-    for state, power in leakage:
+def static_at(levels, static):
+    for state, amps in static:
         if state == levels:
-            return power
-    raise CharError(f"no leakage figure for state {logic.when(levels)}")
+            return amps
+    raise CharError(f"no static currents for state {logic.when(levels)}")
 
 
-def characterise(cell, corner, netlist, ports, folder, jobs=None, progress=print):
-    """Every table, capacitance and leakage figure of a combinational cell at one corner."""
+def characterise(cell, corner, netlist, ports, folder, waveform, jobs=None, progress=print):
+    """Every table, capacitance and leakage figure of a combinational cell at one corner.
+
+    waveform is the input edge, (times, shares), as [models] waveform gives it.
+    """
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharError(f"{cell.name} at {corner.name}: no extracted netlist {netlist}")
@@ -245,10 +302,10 @@ def characterise(cell, corner, netlist, ports, folder, jobs=None, progress=print
     where = f"{cell.name} at {corner.name}"
     states = states_of(cell)
 
-    # leakage first: the energies are taken less the leakage of the state after the edge
+    # static currents first: the energies are taken less them
     deck = decks.leakage_deck(cell, corner, netlist, ports, states)
     output = run_deck(deck, folder / "leakage", "leakage.cir", f"{where}, leakage")
-    leakage = read_states(output.text, states, cell, corner, f"{where}, leakage")
+    static = read_states(output.text, states, cell, corner, f"{where}, leakage")
     check_output(output, f"{where}, leakage")
 
     # one timing transient, for the budget
@@ -257,7 +314,7 @@ def characterise(cell, corner, netlist, ports, folder, jobs=None, progress=print
     for pin, (_, text) in sorted(cell.outputs.items()):
         arcs += logic.arcs(sorted(cell.inputs), pin, logic.Function(text))
     probe_arc = arcs[0]
-    probe = decks.table_deck(cell, corner, netlist, ports, probe_arc, "rise", probe_arc.sides[0],
+    probe = decks.table_deck(cell, corner, netlist, ports, probe_arc, "rise", probe_arc.sides[0], waveform,
                              slews_ns=(decks.SLEWS_NS[3],), loads_pf=(decks.LOADS_PF[3],))
     check_output(run_deck(probe, folder / "transient", "transient.cir", f"{where}, one transient"),
                  f"{where}, one transient")
@@ -278,24 +335,18 @@ def characterise(cell, corner, netlist, ports, folder, jobs=None, progress=print
         arc, input_edge, index, sides = job
         name = f"{arc.pin}_{input_edge}_{arc.output}_{index}"
         here = f"{where}, {arc.pin} {input_edge} to {arc.output}" + (f" when {logic.when(sides)}" if sides else "")
-        deck = decks.table_deck(cell, corner, netlist, ports, arc, input_edge, sides)
+        deck = decks.table_deck(cell, corner, netlist, ports, arc, input_edge, sides, waveform)
         output = run_deck(deck, folder / name, name + ".cir", here)
-        figures = decks.TABLE_FIGURES + tuple(decks.charge_name(supply) for supply in cell.supplies)
-        raw = read_points(output.text, figures, (len(decks.SLEWS_NS), len(decks.LOADS_PF)), here)
+        raw = read_points(output.text, decks.figures(cell, sides), (len(decks.SLEWS_NS), len(decks.LOADS_PF)), here)
         check_output(output, here)
-        output_edge = arc.output_edge(input_edge)
-        before = dict(sides, **{arc.pin: 0 if input_edge == "rise" else 1})
-        after = dict(sides, **{arc.pin: 1 if input_edge == "rise" else 0})
-        leak_before = {supply: watts * 1e-12 for supply, watts in leakage_at(before, leakage).items()}
-        leak_after = {supply: watts * 1e-12 for supply, watts in leakage_at(after, leakage).items()}
-        supply_out = cell.outputs[arc.output][0]
+        before = static_at(dict(sides, **{arc.pin: 0 if input_edge == "rise" else 1}), static)
+        after = static_at(dict(sides, **{arc.pin: 1 if input_edge == "rise" else 0}), static)
         points = []
         for i, slew in enumerate(decks.SLEWS_NS, 1):
             for j, load in enumerate(decks.LOADS_PF, 1):
                 points.append(point_figures(
-                    raw[(i, j)], input_edge, output_edge, corner.supply(supply_out), load,
-                    {supply: corner.supply(supply) for supply in cell.supplies}, supply_out,
-                    leak_before, leak_after, f"{here}, point {i} {j} (slew {slew} ns, load {load} pF)"))
+                    raw[(i, j)], arc, input_edge, cell, corner, load, before, after,
+                    f"{here}, point {i} {j} (slew {slew} ns, load {load} pF)"))
         progress(f"{here}: done")
         return job, points
 
@@ -320,7 +371,7 @@ def characterise(cell, corner, netlist, ports, folder, jobs=None, progress=print
             farads = [p.input_charge / swing * 1e12 for p in chosen]
             capacitance.setdefault(arc.pin, {}).setdefault(input_edge, spread(farads))
         results.append(tables)
-    return Result(cell, corner, results, capacitance, leakage, transient_s)
+    return Result(cell, corner, results, capacitance, leakage_power(static, cell, corner), transient_s)
 
 
 def run_deck(deck, folder, name, where):

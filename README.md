@@ -26,14 +26,18 @@ On a fresh machine two commands do all the set-up and the work:
   and runs `signoff`.
 - `make test` runs the unit tests, rebuilds the layouts, their LEF views (each
   after the template check), the Liberty files and the Verilog models, runs the
-  cross-checks of the Liberty files' supply split and of the margins bench,
-  prints the long-channel comparison, and runs the whole `signoff run`. That
+  cross-checks of the Liberty files' supply split (at every corner) and of the
+  margins bench, runs the kit reference test (`make kitref`), prints the
+  long-channel comparison, and runs the whole `signoff run`. That
   run compares the committed views with the rebuilt ones, runs the project's
   benches (contention, margins and stress) against the specification's rows,
   and plants each fault of `tests/faults/` in a copy.
 
 The characteriser uses as many workers as the machine has cores. Set `JOBS`
-to use fewer (`make test JOBS=2`). How it measures is described in
+to use fewer (`make test JOBS=2`). It measures the way the kit's own Liberty
+does, and `make kitref` shows this: it characterises the kit's `sg13g2_inv_1`
+and `sg13g2_buf_1` the project's way and compares every point with the kit's
+Liberty. How it measures, and what still differs from the kit, is described in
 `doc/characterisation.rst`.
 
 While you design, `signoff sim signoff/malift.toml contention` runs one of the
@@ -67,7 +71,7 @@ ngspice needs `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck.
 | `malift/char/` | characteriser, Liberty writer and Verilog writer |
 | `cells/NAME/` | the views of one cell: hand-written CDL, generated LEF, Liberty per corner (`NAME__CORNER.lib`) and Verilog |
 | `cells/ma_dh.lef` | the site `ma_dh`, 0.48 by 7.56 um |
-| `benches/` | the benches that signoff runs (contention, margins, stress), the sizing study of ma_lsdvf4_1, the sequencing report, the long-channel comparison and the cross-checks |
+| `benches/` | the benches that signoff runs (contention, margins, stress), the sizing study of ma_lsdvf4_1, the sequencing report, the long-channel comparison, the cross-checks, the kit reference test and the input waveform study |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | template, sizing study and sequencing, characterisation, the contention, margins and stress benches, the long-channel comparison, design review |
 | `tests/` | unit tests, own inputs (`cases/`), deliberate-bug patches (`faults/`) |

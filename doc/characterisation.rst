@@ -311,7 +311,19 @@ pulls ``out`` up alone once M2 and M2C have pulled ``xi`` down against M4.
 Most of the energy from VDDH is spent in these ratioed fights, not in the
 load.
 
-CHARACTERISATION_MINUTES
+The driven edge lasts longer than a ramp of the same slew, so each run is
+longer. Both characterisers, that of commit a2761f5 and this one, were run
+with ``make libs JOBS=2`` at the same time on 2026-12-22, each pinned to two
+cores of its own with ``taskset``. ma_lsdvf4_1 took 0.44, 0.49 and 0.46 min
+before and 0.49, 0.54 and 0.55 min now at typ, slow and cold (two tables on two
+workers each). In a run of ``.ci/run`` on a clean clone of commit 16ac8fd on
+2026-12-22, pinned to two cores with ``taskset -c 0,1`` while other jobs ran
+on the machine's other cores, ma_lsdvf4_1 took 0.52, 0.51 and 0.54 min, and
+one transient deck of one point took 0.60, 0.73 and 0.61 s, ngspice's start-up
+included. The kit reference test characterised ``sg13g2_inv_1`` in 0.08 min
+and ``sg13g2_buf_1`` in 0.11 min. The whole CI run took 10.9 min, of which the
+faults check of ``signoff run`` took 5.4 min and its spec check 2.3 min. CI
+prints these lines on every run.
 
 What signoff compared
 ---------------------

@@ -37,7 +37,6 @@ def deck(corner, start_high, slew_ns, load_pf, netlist, waveform):
     low, high = (vdd, 0.0) if start_high else (0.0, vdd)
     edge = "fall" if start_high else "rise"
     times, shares = decks.edge(waveform, slew_ns)
-    points = " ".join(f"{EDGE_S + time:.9g} {low + share * (high - low):.9g}" for time, share in zip(times, shares))
     end = EDGE_S + WINDOW_S
     lines = [
         f"* {CELL} supply split cross-check, A {edge}, {corner.name}",
@@ -48,7 +47,7 @@ def deck(corner, start_high, slew_ns, load_pf, netlist, waveform):
         f"vvdd VDD 0 {vdd:g}",
         f"vvddh VDDH 0 {vddh:g}",
         "vvss VSS 0 0",
-        f"va A 0 pwl(0 {low:g} {points})",
+        f"va A 0 pwl({decks.pwl(times, shares, low, high, at=EDGE_S)})",
         f"cl X 0 {load_pf}p",
         f"xdut X A VDD VDDH VSS {CELL}",
         ".control",

@@ -192,24 +192,25 @@ def test_static_currents_before_and_after_the_crossing_in_both_orders(order):
     assert point.energy["VDDH"] != pytest.approx(swapped.energy["VDDH"])
 
 
-# ground charge balance
-@pytest.mark.parametrize("sign", [1, -1], ids=["ground-over", "ground-under"])
-@pytest.mark.parametrize("raw, input_edge, load_pf, largest", [
+# ground charge balance, with the largest charge in each place
+BALANCE_CASES = [
     (dict(RISE, qvdd=-12e-15, qvddh=-100e-15), "rise", 0.001, 100e-15),
     (dict(RISE, qvdd=-100e-15, qvddh=-12e-15), "rise", 0.001, 100e-15),
     (dict(FALL, qvdd=-10e-15, qvddh=-12e-15), "fall", 0.1, 330e-15),
-], ids=["vddh-largest", "vdd-largest", "load-largest"])
+]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["ground-over", "ground-under"])
+@pytest.mark.parametrize("raw, input_edge, load_pf, largest", BALANCE_CASES,
+                         ids=["vddh-largest", "vdd-largest", "load-largest"])
 def test_ground_balance_just_inside_passes(raw, input_edge, load_pf, largest, sign):
     exact = balanced(raw, load_pf)
     figures(dict(exact, qvss=exact["qvss"] + sign * 0.99 * measure.BALANCE_SHARE * largest), input_edge, load_pf)
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["ground-over", "ground-under"])
-@pytest.mark.parametrize("raw, input_edge, load_pf, largest", [
-    (dict(RISE, qvdd=-12e-15, qvddh=-100e-15), "rise", 0.001, 100e-15),
-    (dict(RISE, qvdd=-100e-15, qvddh=-12e-15), "rise", 0.001, 100e-15),
-    (dict(FALL, qvdd=-10e-15, qvddh=-12e-15), "fall", 0.1, 330e-15),
-], ids=["vddh-largest", "vdd-largest", "load-largest"])
+@pytest.mark.parametrize("raw, input_edge, load_pf, largest", BALANCE_CASES,
+                         ids=["vddh-largest", "vdd-largest", "load-largest"])
 def test_ground_balance_just_past_fails(raw, input_edge, load_pf, largest, sign):
     print(f"the ground's charge off by 1.01 times {measure.BALANCE_SHARE:.0%} of {largest:.3g} C")
     exact = balanced(raw, load_pf)

@@ -79,9 +79,9 @@ def instance(cell, ports):
     return f"xdut {' '.join(ports)} {cell.name}"
 
 
-def pwl(times, shares, start, end):
-    """PWL points of an input edge that begins at START_S."""
-    points = [(0.0, start)] + [(START_S + time, start + share * (end - start)) for time, share in zip(times, shares)]
+def pwl(times, shares, start, end, at=START_S):
+    """PWL points of an input edge from start to end volts that begins at time at."""
+    points = [(0.0, start)] + [(at + time, start + share * (end - start)) for time, share in zip(times, shares)]
     return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
 
 
@@ -129,7 +129,7 @@ def table_deck(cell, corner, netlist, ports, arc, input_edge, sides, waveform,
             f"  meas tran tlow_last when v({arc.output})={SLEW_LOW * out_supply:g} {output_edge}=last",
             f"  meas tran thigh_last when v({arc.output})={SLEW_HIGH * out_supply:g} {output_edge}=last",
             f"  meas tran vstart find v({arc.output}) at={0.9 * START_S:g}",
-            "  meas tran vend find v({}) at=$&tlast".format(arc.output),
+            f"  meas tran vend find v({arc.output}) at=$&tlast",
             f"  meas tran qin integ i(vin) from={START_S:g} to=$&tstop",
             f"  meas tran qin_edge integ i(vin) from={START_S:g} to={START_S + times[-1]:.9g}",
         ]

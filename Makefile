@@ -1,12 +1,16 @@
 # malift
 
 PYTHON := .venv/bin/python
-CELLS := ma_tapdh ma_lsdvf4_1
-LOGIC := ma_lsdvf4_1
+CELLS := ma_tapdh ma_lsdvf4_1 ma_dfrls_1
+LOGIC := ma_lsdvf4_1 ma_dfrls_1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ma_dh.lef
-LIBS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/lib/$(cell)__$(corner).lib))
+# the flip-flop's Liberty at the specification's corners only: its cold corner
+# would take the CI budget (signoff/pending)
+FLOP_CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
+corners_of = $(if $(filter ma_dfrls_1,$(1)),$(FLOP_CORNERS),$(CORNERS))
+LIBS := $(foreach cell,$(CELLS),$(foreach corner,$(call corners_of,$(cell)),build/lib/$(cell)__$(corner).lib))
 VERILOG := $(LOGIC:%=build/verilog/%.v)
 SOURCES := $(wildcard malift/*.py) malift/cells/__init__.py
 CHAR_SOURCES := $(wildcard malift/char/*.py) malift/spice.py malift/cdl.py signoff/malift.limits.toml signoff/malift.toml
@@ -73,7 +77,7 @@ build/lib/$(1)__$(2).lib: build/extracted/$(1).spice build/lef/$(1).lef cells/$(
 	$(PYTHON) -m malift.char liberty --cell $(1) --corner $(2) --netlist build/extracted/$(1).spice \
 		--cdl cells/$(1)/$(1).cdl --lef build/lef/$(1).lef --run build/char/$(1)/$(2) --jobs $(JOBS) --out $$@
 endef
-$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
+$(foreach cell,$(CELLS),$(foreach corner,$(call corners_of,$(cell)),$(eval $(call characterise,$(cell),$(corner)))))
 
 verilog: $(VERILOG)
 
@@ -82,10 +86,11 @@ build/verilog/%.v: build/lib/%__typ_1p20V_3p30V_25C.lib $(CHAR_SOURCES)
 	@mkdir -p build/verilog
 	$(PYTHON) -m malift.char verilog --cell $* --lib $< --out $@
 
-# the supply split of the committed Liberty at every corner and the margins bench's delays against second simulations
-crosscheck: build/extracted/ma_lsdvf4_1.spice | $(PYTHON)
+# the supply split of the committed Liberty at every corner, and the margins and race benches' figures against second simulations
+crosscheck: build/extracted/ma_lsdvf4_1.spice build/extracted/ma_dfrls_1.spice | $(PYTHON)
 	$(PYTHON) benches/char_crosscheck.py
 	$(PYTHON) benches/margins_crosscheck.py
+	$(PYTHON) benches/race_crosscheck.py
 
 # kit cells, extracted as signoff extracts the project's own
 build/kitref/extracted/%.spice: | $(PYTHON)

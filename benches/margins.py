@@ -1,9 +1,15 @@
 """Margins bench"""
 
+import contextlib
+import fcntl
+import hashlib
 import itertools
+import json
 import math
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,12 +17,17 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from malift import benchenv, cdl, extracted, spice  # noqa: E402
+import dfrls_sizing as flop  # noqa: E402
 import lsdvf4_sizing as sizing  # noqa: E402
 
 SIGMAS = 3.0
 PORTS = ["X", "A", "VDD", "VDDH", "VSS"]
+# results by the content of what they depend on; signoff runs the bench once per
+# corner, and the sweep is the same at each
+STORE = ROOT / "build" / "bench_store" / "margins"
+SOURCES = ("benches/margins.py", "benches/lsdvf4_sizing.py", "benches/dfrls_sizing.py", "malift/spice.py",
+           "malift/extracted.py", "malift/cdl.py", "malift/benchenv.py")
 REFERENCE = ((1.80, 0.45), (2.80, 0.40))
-CONVERTERS = {"ma_lsdvf4_1": "lsdvf4_1"}
 
 
 class MarginsError(RuntimeError):
@@ -64,10 +75,10 @@ def device_sigma(name, model, width, gate_length):
     return sigma
 
 
-def offsets(cell, schematic, edge, sigmas=SIGMAS):
+def offsets(cell, schematic, edge, sigmas=SIGMAS, fights=None):
     """Gate offset in volts for each extracted finger of one edge's fight, and the shift per device."""
     shifts, per_finger = {}, {}
-    for name, direction in sizing.FIGHTS[edge].items():
+    for name, direction in (fights or sizing.FIGHTS)[edge].items():
         fingers = role_devices(cell, schematic, name)
         model = fingers[0].model
         # a lower gate weakens an NMOS and strengthens a PMOS
@@ -110,6 +121,28 @@ def simulate(folder, cell_text, combo, edge, label):
     return result
 
 
+def simulate_flop(folder, cell_text, combo, fight, label):
+    result = flop.simulate(Path(folder) / fight, cell_text, combo, f"{label} margins, {fight} fight shifted")
+    result.update(case=f"{label}/{fight}")
+    return result
+
+
+@dataclass(frozen=True)
+class Subject:
+    """A cell that the bench sweeps: its label, ports, fights, run and kinds of delay."""
+    label: str
+    ports: list
+    fights: dict
+    simulate: object
+    kinds: tuple
+
+
+SUBJECTS = {
+    "ma_lsdvf4_1": Subject("lsdvf4_1", PORTS, sizing.FIGHTS, simulate, ("rise", "fall")),
+    "ma_dfrls_1": Subject("dfrls_1", flop.PORTS, flop.FIGHTS, simulate_flop, flop.KINDS),
+}
+
+
 def count_failures(results):
     """Combinations in which any run failed, and the number of runs per combination."""
     by_combo = {}
@@ -129,49 +162,142 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def bench(netlist, folder, jobs, cdl_path=None):
+def report(name, label, kinds, results):
+    """The summary line and the figures of one cell."""
+    slow = {kind: sizing.worst(results, kind) for kind in kinds}
+    leaky = sizing.worst(results, "share")
+    if kinds == ("rise", "fall"):
+        print(f"{name}: slowest rise {sizing.delay_text(slow['rise']['rise'])} ns at {slow['rise']['combo']} "
+              f"({slow['rise']['case']}), slowest fall {sizing.delay_text(slow['fall']['fall'])} ns at "
+              f"{slow['fall']['combo']} ({slow['fall']['case']}), largest static share "
+              f"{leaky['share'] * 100:.4f} % at {leaky['combo']} ({leaky['case']})", flush=True)
+    else:
+        print(f"{name}: " + ", ".join(f"slowest {kind} {flop.delay_text(slow[kind][kind])} ns at "
+                                      f"{slow[kind]['combo']} ({slow[kind]['case']})" for kind in kinds)
+              + f", largest static share {leaky['share'] * 100:.4f} % at {leaky['combo']} ({leaky['case']})",
+              flush=True)
+    figure(f"{label}_failures", count_failures(results))
+    for kind in kinds:
+        if slow[kind][kind] is not None:
+            figure(f"{label}_slowest_{kind}_ns", slow[kind][kind] * 1e9)
+    figure(f"{label}_static_pct", leaky["share"] * 100)
+
+
+def content_key(name, netlist_text, schematic_text, sources=None):
+    """A digest of everything a cell's sweep depends on: its netlist and schematic, the bench's code,
+    the kit's folder with its .spiceinit, model corner libraries and mismatch libraries, and ngspice's version."""
+    parts = [name, netlist_text, schematic_text]
+    parts += [(ROOT / source).read_text() for source in (sources or SOURCES)]
+    kit = spice.kit()
+    parts.append(str(kit))
+    parts.append(spice.spiceinit_path(kit).read_text())
+    models = spice.models()
+    for library in sorted(set(sizing.MISMATCH_FILES.values())) + ["cornerMOSlv.lib", "cornerMOShv.lib"]:
+        parts.append((models / library).read_text())
+    parts.append(ngspice_version())
+    digest = hashlib.sha256()
+    for part in parts:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def ngspice_version():
+    try:
+        return subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.SubprocessError) as error:
+        raise MarginsError(f"cannot ask ngspice for its version: {error}") from None
+
+
+def stored(key, runs, store=None):
+    """The results kept under key, or None; a file that does not hold runs well-formed results is redone."""
+    path = Path(store or STORE) / f"{key}.json"
+    if not path.is_file():
+        return None
+    try:
+        results = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+        print(f"{path}: unreadable, so the sweep runs again", flush=True)
+        return None
+    if not (isinstance(results, list) and len(results) == runs and all(
+            isinstance(result, dict) and isinstance(result.get("passed"), bool)
+            and isinstance(result.get("combo"), list) and len(result["combo"]) == 4 for result in results)):
+        print(f"{path}: does not hold {runs} results, so the sweep runs again", flush=True)
+        return None
+    return results
+
+
+@contextlib.contextmanager
+def held(key, store=None):
+    """The key's lock: signoff starts the bench at every corner at once, and the
+    first to take the lock runs the sweep while the others wait to read it."""
+    folder = Path(store or STORE)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def keep(key, results, store=None):
+    folder = Path(store or STORE)
+    folder.mkdir(parents=True, exist_ok=True)
+    partial = folder / f"{key}.json.part"
+    partial.write_text(json.dumps(results))
+    partial.replace(folder / f"{key}.json")
+
+
+def bench(netlist, folder, jobs, cdl_paths=None, store=None):
     cells = extracted.read(netlist)
-    converters = {name: label for name, label in CONVERTERS.items() if name in cells}
-    if not converters:
-        raise MarginsError(f"{netlist}: holds none of {', '.join(CONVERTERS)}")
+    found = {name: subject for name, subject in SUBJECTS.items() if name in cells}
+    if not found:
+        raise MarginsError(f"{netlist}: holds none of {', '.join(SUBJECTS)}")
     combos = combinations()
-    for name, label in converters.items():
+    for name, subject in found.items():
         cell = cells[name]
-        if cell.ports != PORTS:
-            raise MarginsError(f"{name} has the ports {' '.join(cell.ports)}, the bench connects {' '.join(PORTS)}")
-        path = Path(cdl_path or ROOT / "cells" / name / f"{name}.cdl")
+        if cell.ports != subject.ports:
+            raise MarginsError(f"{name} has the ports {' '.join(cell.ports)}, the bench connects "
+                               f"{' '.join(subject.ports)}")
+        path = Path((cdl_paths or {}).get(name) or ROOT / "cells" / name / f"{name}.cdl")
         try:
             schematic = cdl.read(path, name)
         except cdl.CdlError as error:
             raise MarginsError(str(error)) from None
+        key = content_key(name, Path(netlist).read_text(), path.read_text())
+        with held(key, store):
+            results = stored(key, len(subject.fights) * len(combos), store)
+            if results is not None:
+                print(f"{name}: the sweep of this netlist, schematic and bench ran before in this build "
+                      f"({len(results)} transients, {Path(store or STORE) / key}.json); its results are reported "
+                      "again", flush=True)
+                report(name, subject.label, subject.kinds, results)
+                continue
+            sweep(name, subject, cell, schematic, combos, folder, jobs, key, store)
 
-        # one run per combination and fight, that fight shifted the adverse way
-        jobs_list = []
-        for edge in sizing.FIGHTS:
-            shifts, per_finger = offsets(cell, schematic, edge)
-            print(f"{name} {edge} fight, {SIGMAS:g} sigma: " + ", ".join(
-                f"{device} {shift * 1e3:.1f} mV" for device, shift in shifts.items()), flush=True)
-            text = shifted_text(cell, per_finger)
-            jobs_list += [(Path(folder) / label, text, combo, edge, label) for combo in combos]
-        print(f"{name}: {len(jobs_list)} transients over {len(combos)} combinations", flush=True)
-        results = []
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            for result in pool.map(lambda job: simulate(*job), jobs_list):
-                print(sizing.describe(result), flush=True)
-                results.append(result)
 
-        # count and report
-        slow_rise, slow_fall = sizing.worst(results, "rise"), sizing.worst(results, "fall")
-        leaky = sizing.worst(results, "share")
-        print(f"{name}: slowest rise {sizing.delay_text(slow_rise['rise'])} ns at {slow_rise['combo']} "
-              f"({slow_rise['case']}), slowest fall {sizing.delay_text(slow_fall['fall'])} ns at "
-              f"{slow_fall['combo']} ({slow_fall['case']}), largest static share "
-              f"{leaky['share'] * 100:.4f} % at {leaky['combo']} ({leaky['case']})", flush=True)
-        figure(f"{label}_failures", count_failures(results))
-        for key, result in (("rise", slow_rise), ("fall", slow_fall)):
-            if result[key] is not None:
-                figure(f"{label}_slowest_{key}_ns", result[key] * 1e9)
-        figure(f"{label}_static_pct", leaky["share"] * 100)
+def sweep(name, subject, cell, schematic, combos, folder, jobs, key, store):
+    """Every combination and fight of one cell, reported and kept under key."""
+    # one run per combination and fight, that fight shifted the adverse way
+    jobs_list = []
+    for edge in subject.fights:
+        shifts, per_finger = offsets(cell, schematic, edge, fights=subject.fights)
+        print(f"{name} {edge} fight, {SIGMAS:g} sigma: " + ", ".join(
+            f"{device} {shift * 1e3:.1f} mV" for device, shift in shifts.items()), flush=True)
+        text = shifted_text(cell, per_finger)
+        jobs_list += [(Path(folder) / subject.label, text, combo, edge, subject.label) for combo in combos]
+    print(f"{name}: {len(jobs_list)} transients over {len(combos)} combinations", flush=True)
+    results = []
+    describe = sizing.describe if subject.kinds == ("rise", "fall") else flop.describe
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for result in pool.map(lambda job: job[0](*job[1:]), [(subject.simulate, *job) for job in jobs_list]):
+            print(describe(result), flush=True)
+            results.append(result)
+
+    # count, keep and report
+    report(name, subject.label, subject.kinds, results)
+    keep(key, results, store)
 
 
 def main():
@@ -179,7 +305,7 @@ def main():
         netlist, folder = benchenv.netlist_only()
         bench(netlist, folder, jobs=max(1, min(4, len(benchenv.cores()))))
     except (benchenv.BenchEnvError, extracted.NetlistError, spice.SpiceError, sizing.JudgeError,
-            MarginsError, OSError) as error:
+            flop.JudgeError, MarginsError, OSError) as error:
         print(f"FAIL {error}", flush=True)
         return 1
     return 0

@@ -72,9 +72,51 @@ class Supplies:
 
 @dataclass(frozen=True)
 class Step:
-    """One input state, reached by ramps of the given slew from the state before."""
+    """One input state, reached by ramps of the given slew from the state before.
+
+    A flip-flop's step also gives the level of each output after it, since its
+    outputs depend on the steps before."""
     levels: dict
     slew_ns: float = None
+    outputs: dict = None
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A flip-flop's own stimulus: input states in order with the outputs after each.
+
+    held lists the input states whose outputs the inputs alone fix, so that the
+    state can be held from its operating point, and models the device classes
+    that every run of the cell must show."""
+    name: str
+    inputs: dict
+    outputs: dict
+    sequence: tuple
+    held: tuple
+    models: tuple
+    supplies: tuple = ("VDD", "VDDH")
+    ground: str = "VSS"
+
+
+def flop_state(d, clk, reset_b, q):
+    return {"D": d, "CLK": clk, "RESET_B": reset_b}, {"Q": q}
+
+
+# flip-flop sequences
+FLOPS = {
+    "ma_dfrls_1": Flop(
+        name="ma_dfrls_1",
+        inputs={"D": "VDD", "CLK": "VDD", "RESET_B": "VDD"},
+        outputs={"Q": ("VDDH", None)},
+        sequence=tuple(flop_state(*levels) for levels in (
+            (0, 0, 0, 0), (0, 0, 1, 0), (1, 0, 1, 0), (1, 1, 1, 1), (1, 0, 1, 1), (0, 0, 1, 1),
+            (0, 1, 1, 0), (1, 1, 1, 0), (1, 0, 1, 0), (1, 1, 1, 1), (1, 1, 0, 0), (1, 0, 0, 0),
+            (1, 0, 1, 0), (1, 1, 1, 1), (1, 0, 1, 1), (1, 0, 0, 0), (0, 0, 0, 0),
+        )),
+        held=tuple(flop_state(d, clk, 0, 0) for d, clk in ((0, 0), (1, 0), (0, 1), (1, 1))),
+        models=("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"),
+    ),
+}
 
 
 @dataclass(frozen=True)
@@ -116,8 +158,28 @@ class Waves:
 
 
 # stimulus
+def flop_steps(flop):
+    """The flip-flop's sequence once at each slew, from its first state."""
+    levels = [levels for levels, _ in flop.sequence]
+    if not levels or levels[0] != levels[-1]:
+        raise StressError(f"{flop.name}: the sequence does not end in its first state, so it cannot repeat")
+    for (before, _), (after, _) in zip(flop.sequence, flop.sequence[1:]):
+        changed = [pin for pin in flop.inputs if before[pin] != after[pin]]
+        if len(changed) != 1:
+            raise StressError(f"{flop.name}: {describe_state(before)} to {describe_state(after)} changes "
+                              f"{len(changed)} inputs, not one")
+    first, outputs = flop.sequence[0]
+    found = [Step(dict(first), None, dict(outputs))]
+    for slew in SLEWS_NS:
+        for levels, outputs in flop.sequence[1:]:
+            found.append(Step(dict(levels), slew, dict(outputs)))
+    return found
+
+
 def steps(cell):
     """Input states in order: from all inputs low, every arc's pin rises and falls at each slew."""
+    if isinstance(cell, Flop):
+        return flop_steps(cell)
     inputs = sorted(cell.inputs)
     if not inputs or not cell.outputs:
         raise StressError(f"{cell.name} has no inputs or outputs in the cell table, so the bench has no "
@@ -149,6 +211,26 @@ def states(stimulus):
     for step in stimulus:
         if step.levels not in found:
             found.append(dict(step.levels))
+    return found
+
+
+def held_states(table, stimulus):
+    """The input states held from their operating points, each with its outputs (None: from the function)."""
+    if isinstance(table, Flop):
+        return [(dict(levels), dict(outputs)) for levels, outputs in table.held]
+    return [(levels, None) for levels in states(stimulus)]
+
+
+def targets(table, levels, outputs=None):
+    """Each output's supply and whether it must be high: from the flip-flop's step or the cell's function."""
+    found = {}
+    for pin, (supply, text) in sorted(table.outputs.items()):
+        if outputs is not None:
+            found[pin] = (supply, bool(outputs[pin]))
+        elif text is None:
+            raise StressError(f"{table.name}: output {pin} has no function and the step gives no level")
+        else:
+            found[pin] = (supply, bool(Function(text).value(levels)))
     return found
 
 
@@ -229,7 +311,7 @@ def deck(cell, table, stimulus, supplies, corner, header, netlist):
         TRAN.format(stop=stop),
         f"wrdata {WAVES} {saved}",
     ]
-    for k, levels in enumerate(states(stimulus)):
+    for k, (levels, _) in enumerate(held_states(table, stimulus)):
         lines.append(f"* hold {describe_state(levels)} from its operating point")
         for pin in sorted(table.inputs):
             level = levels[pin] * supplies.level(table.inputs[pin])
@@ -304,7 +386,6 @@ def settle(table, stimulus, waves, supplies, label):
 
     Returns the largest drift of a net in the last SETTLE_WINDOW_S of a state."""
     largest = 0.0
-    functions = {pin: (supply, Function(text)) for pin, (supply, text) in table.outputs.items()}
     for k, step in enumerate(stimulus):
         end = (k + 1) * STEP_S
         window = (waves.times >= end - SETTLE_WINDOW_S) & (waves.times <= end)
@@ -316,9 +397,9 @@ def settle(table, stimulus, waves, supplies, label):
                 raise StressError(f"{label}: {name} moves {drift * 1e3:.1f} mV in the last "
                                   f"{SETTLE_WINDOW_S * 1e9:g} ns after {describe_step(stimulus, k)}, so it has not settled")
             largest = max(largest, drift)
-        for pin, (supply, function) in sorted(functions.items()):
+        for pin, (supply, high) in targets(table, step.levels, step.outputs).items():
             rail = supplies.level(supply)
-            target = rail if function.value(step.levels) else 0.0
+            target = rail if high else 0.0
             level = float(waves.columns[f"v({pin.lower()})"][window][-1])
             if abs(level - target) > LEVEL_SHARE * rail:
                 raise StressError(f"{label}: {pin} is {level:.3f} V after {describe_step(stimulus, k)}, "
@@ -326,7 +407,7 @@ def settle(table, stimulus, waves, supplies, label):
     return largest
 
 
-def hold(table, levels, waves, supplies, label):
+def hold(table, levels, waves, supplies, label, outputs=None):
     """Check that a held state stays put and its outputs follow their functions; returns the drift."""
     largest = 0.0
     for name, values in waves.columns.items():
@@ -335,9 +416,9 @@ def hold(table, levels, waves, supplies, label):
             raise StressError(f"{label}: {name} moves {drift * 1e3:.1f} mV while {describe_state(levels)} is held "
                               "from its operating point")
         largest = max(largest, drift)
-    for pin, (supply, text) in sorted(table.outputs.items()):
+    for pin, (supply, high) in targets(table, levels, outputs).items():
         rail = supplies.level(supply)
-        target = rail if Function(text).value(levels) else 0.0
+        target = rail if high else 0.0
         level = float(waves.columns[f"v({pin.lower()})"][-1])
         if abs(level - target) > LEVEL_SHARE * rail:
             raise StressError(f"{label}: {pin} is {level:.3f} V with {describe_state(levels)} held, "
@@ -381,10 +462,10 @@ def figures(peaks, runs):
 # runs
 def simulate(cell, run, supplies):
     """One functional transient of a cell: the peak of every device, and the largest drift."""
-    table = CELLS[cell.name]
+    table = table_of(cell.name)
     stimulus = steps(table)
     folder = Path(run.folder) / f"{cell.name}_{supplies.name}"
-    held = states(stimulus)
+    held = held_states(table, stimulus)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in [WAVES] + [HELD.format(k=k) for k in range(len(held))]:
         (folder / stale).unlink(missing_ok=True)
@@ -397,9 +478,9 @@ def simulate(cell, run, supplies):
     waves = read_waves(folder / WAVES, columns(cell))
     drift = settle(table, stimulus, waves, supplies, label)
     parts = [(("edges", 0), waves)]
-    for k, levels in enumerate(held):
+    for k, (levels, outputs) in enumerate(held):
         own = read_waves(folder / HELD.format(k=k), columns(cell))
-        drift = max(drift, hold(table, levels, own, supplies, label))
+        drift = max(drift, hold(table, levels, own, supplies, label, outputs))
         parts.append((("held", k), own))
 
     peaks = []
@@ -410,10 +491,27 @@ def simulate(cell, run, supplies):
                 k = min(int(time / STEP_S), len(stimulus) - 1)
                 part, phase = ("edges", k), f"at {time * 1e9:.4f} ns, after {describe_step(stimulus, k)}"
             else:
-                part, phase = ("held", index), f"held with {describe_state(held[index])} from its operating point"
+                part, phase = ("held", index), f"held with {describe_state(held[index][0])} from its operating point"
             peaks.append(Peak(value, cell.name, device.name, device.model, device.nets, pair, time, supplies,
                               part, phase))
     return peaks, drift, len(stimulus), len(held)
+
+
+def table_of(name):
+    """The stimulus table of a cell: a flip-flop's own, else the characteriser's cell table."""
+    if name in FLOPS:
+        return FLOPS[name]
+    if name in CELLS:
+        return CELLS[name]
+    raise StressError(f"{name} holds MOS devices, but the cell table gives no function for it")
+
+
+def check_models(table, peaks, label):
+    """Every device class that a flip-flop must hold shows up among the peaks of one run."""
+    found = {peak.model for peak in peaks}
+    missing = [model for model in getattr(table, "models", ()) if model not in found]
+    if missing:
+        raise StressError(f"{label}: no {', '.join(missing)} device, so the run misses a device class")
 
 
 def measure(run, cells):
@@ -424,8 +522,7 @@ def measure(run, cells):
         if not cell.devices:
             print(f"{name}: no MOS device, so no transient", flush=True)
             continue
-        if name not in CELLS:
-            raise StressError(f"{name} holds MOS devices, but the cell table gives no function for it")
+        table_of(name)
         simulated.append(cell)
     if not simulated:
         raise StressError("no cell of the netlist holds a MOS device, so every run is empty")
@@ -437,6 +534,7 @@ def measure(run, cells):
 
     peaks = []
     for (cell, supplies), (own, drift, count, held) in zip(jobs, results):
+        check_models(table_of(cell.name), own, f"{cell.name}, {supplies.describe()}")
         print(f"{cell.name}, {supplies.describe()}: {count} input states settled and {held} held, largest drift "
               f"{drift * 1e3:.2f} mV", flush=True)
         for oxide in CLASSES:

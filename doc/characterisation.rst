@@ -414,11 +414,176 @@ The probe found the loop's handling of a failed measurement, an aborted
 transient, the units and senses of energy, and the digits that ngspice prints
 sound. The largest rounding from its six digits was 0.009 ps.
 
+Flip-flops
+----------
+
+The characteriser measures a flip-flop (ma_dfrls_1, and the kit's
+``sg13g2_dfrbp_1`` from ``tests/cases/kitref/dfrbp.toml``) from the ``ff``
+group of its description: one data pin as ``next_state``, one rising clock as
+``clocked_on`` and an active-low ``clear``. Its outputs' functions name the
+state, ``IQ`` or ``IQN``. The code is in ``malift/char/sequential.py``.
+
+Every run starts at the operating point with the clear asserted, which gives
+one state. A lead-in then brings the flop to the state that the measurement
+needs (clear released, a clock pulse to store a 1, the clock and data levels),
+with edges at the quickest index slew, one gap apart. A first deck, the
+lead-in probe, stores a 1 and a 0 at the lightest and the heaviest load, and
+the gap is 1.5 times the slowest output's time to its 80 % point plus 0.2 ns.
+A table deck takes the gap at its load, interpolated between the two. Each
+input is driven by two sources in series, one for its fixed edges and one for
+the edge that a search moves, so that two edges of one pin add as signoff's
+arcs check adds them.
+
+============================ =============================================== ====================
+figure                       how it is measured                              table
+============================ =============================================== ====================
+clock to output              CLK rises with D set up a lead-in gap before,   7 by 7, per output
+                             as the combinational delay                      edge
+clear to output              RESET_B falls from a stored 1                   7 by 7
+setup, hold                  D against CLK, the search below                 3 by 3, D rising and
+                                                                             falling
+recovery, removal            RESET_B rising against CLK, D high              3 by 3
+pulse width                  CLK high, CLK low, RESET_B low                  3 slews
+energy of an output edge     the clock or clear edge that switches it,       7 by 7
+                             two-supply convention and checks as above
+an input's own energy        CLK with D low, D with CLK low and with CLK     7 slews
+                             high, RESET_B with the flop cleared; the
+                             outputs stand
+pin capacitance              charge over swing while the input moves, from   mean, least and
+                             the own-energy runs                             greatest
+leakage                      12 states of CLK, D, RESET_B and the stored     when names Q
+                             value, each held 1 ms after its lead-in, mean
+                             of the last 0.2 ms, largest step 10 us
+============================ =============================================== ====================
+
+The energy of an output edge is the whole energy of the clock edge that makes
+it, with the clock's own share left in. Signoff's energy check accepts this and
+the form with the clock's own energy taken out.
+
+An input's own energy is given on each edge as half of its rise and its fall
+together, and the negative bound is checked on that sum. A falling input
+returns half of its charge under the two-supply convention, which can exceed
+what the supply delivers on that edge. In the first run on ``sg13g2_dfrbp_1``
+the fall of RESET_B came out at -0.11 fJ from VDD by itself. The sum of the two
+edges is what signoff's energy check compares.
+
+Constraint definition
+~~~~~~~~~~~~~~~~~~~~~
+
+A setup, hold, recovery or removal figure, and a pulse width, is the least
+offset between the 50 % points of the two edges at which the flop still works
+as follows, at a load of 1 fF on every output.
+
+- Every output that must switch crosses 50 % of its swing no later than 10 %
+  past its delay with the moving edge far away (the same slews), stays past
+  50 % to the end of the run and ends within 10 % of its rail.
+- An output that must stand (removal) keeps within 10 % of its rail.
+
+The offset is found by a search with a fixed count of runs, in one ngspice
+process per table. The first point runs 10 times from 0 s (a pulse from
+0.2 ns), and every other point runs 6 times from the answer of its neighbour
+(the point before it in the row, and for the first column the point above).
+The first step from the seed is 0.6 times the last change along the same
+axis, scaled by the ratio of the slew steps, plus 5 ps. A pulse width starts
+0.5 times the slew step above the answer at the faster slew, with a first step
+of 0.2 times the slew step plus 5 ps, because the answers at the first two
+slews can be equal (the slave's write sets both) and a pulse still grows with
+the slew. The step doubles until both a pass and a fail are seen, and then the
+interval is halved. The answer is the least offset that passed. Each point
+also runs once with the moving edge far away, for the outputs' delays.
+
+The characteriser fails when a point ran another count of runs, began
+elsewhere than at its seed, took a first step of another size, saw no pass or
+no fail, passed below a fail, printed a line twice or for a point that the
+table does not have, or when an output was off its rail before the edges. It
+also fails when the last pass and the last fail lie further apart than half of
+the shortfall at which signoff's arcs check expects the flop disturbed (the
+largest of 30 % of the answer, 10 % of the outputs' delay, 5 % of the length of
+the slower edge and 2 ps), so that an answer is never coarser than what
+signoff can tell apart.
+
+The transient step is 5 ps or less over every run, as in the combinational
+tables. Every run goes on 20 ps past its last measured time. ngspice 45 at
+times aborts a repeated ``tran`` at its very stop time with "timestep too
+small" (a hold table at tt did, at 19.065 ns, in its last step), which leaves
+the measured part whole. Such an abort is accepted only within the last 20 ps
+of a run that the deck announced, and only with its "tran simulation(s)
+aborted" line. Any other abort fails the deck.
+
+The leakage of a state is held 1 ms, because the inner nodes of the write
+stacks settle as 1/t. A hold of 20 ns read 13 nA from VDDH in the state
+``CLK&!D&!Q&RESET_B`` at tt, 36 times the 0.33 nA of the operating point that
+signoff's arcs check takes, and the 1 ms hold agrees with it. The largest step
+over the hold is 10 us, so the leakage deck of ma_dfrls_1 takes about 2 s.
+
+Constraint tables are 3 by 3, on the first, second and last points of the
+kit's constraint index (0.0186, 0.51636 and 2.5074 ns), as the malift
+architecture allows where the CI budget demands it (section "Views"). With the
+4 by 4 grid the typical corner of ma_dfrls_1 took 13.4 minutes on two cores
+before its last table failed, and the constraint tables took about 1250 of its
+CPU seconds. The 3 by 3 grid roughly halves them.
+
+signoff's arcs check judges each constraint at one grid point: the flop must
+store its value at the stated value plus a margin and be disturbed 30 % short
+of it. With the 10 % push-out above, the delay at 30 % short has pushed out
+further, which is more than the 1 % push-out that the check needs. In the full
+``signoff run`` of 23 December 2026 on the compacted layout of ma_dfrls_1, the
+arcs check passed every delay, slew, constraint, pulse width, capacitance,
+energy and leakage item of the cell at tt and ss. An earlier run with the
+leakage held 20 ns had failed four leakage states.
+
+Kit comparison
+~~~~~~~~~~~~~~
+
+The kit's ``sg13g2_dfrbp_1`` was characterised the project's way at the kit's
+typical corner (``tests/cases/kitref/kit.toml``) on its ``signoff extract``
+netlist, with 4 by 4 constraint tables, in a run outside the Makefile that
+took 7.3 minutes on two cores. It is not part of ``make kitref`` for that
+reason. The ratios below are its figures over the kit's Liberty, with
+constraint values within 20 ps of zero left out of the ratios.
+
+=================================== ============== ==============
+table                               median ratio   worst ratio
+=================================== ============== ==============
+Q cell_rise, cell_fall              0.961, 0.985   0.863, 0.945
+Q rise_transition, fall_transition  0.995, 0.992   0.966, 1.026
+Q_N cell_rise, cell_fall            0.983, 0.943   0.958, 0.856
+RESET_B to Q cell_fall, transition  0.907, 0.993   0.774, 1.150
+setup rise, fall                    1.365, 1.221   2.008, 1.602
+hold rise, fall                     0.861, 1.059   0.448, 0.495
+recovery                            1.265          0.092
+removal                             1.148          1.254
+pulse width CLK high, CLK low,      0.572, 0.515,
+RESET_B low                         0.627
+=================================== ============== ==============
+
+Delays and slews agree with the kit's within a few per cent at the median.
+Setup and recovery come out 70 to 80 ps longer at the median, because the
+10 % push-out is a stricter definition than the kit's, which is not stated in
+its Liberty. The kit's pulse widths are about 1.65 times the slew, about the
+length of the input edge itself, while the project's are the least pulse with
+which the flop still works, so they agree only at the first slew (0.102 ns
+against 0.112 ns). That comparison was run before the pulse seeding, the
+resolution check and the 1 ms leakage hold above were added.
+
 Not done yet
 ------------
 
-The characteriser handles combinational cells with unate arcs. Constraint
-tables, minimum pulse widths and sequential arcs come with the flip-flops. The
-fast corner is not characterised, and the converter comparison with
-``sg13g2_LevelUp`` is not built. Each of these stands in ``signoff/pending``,
-as does every table of the kit reference test that still misses.
+The characteriser handles combinational cells with unate arcs and flip-flops
+of the form above. The Liberty of ma_dfrls_1 is built at the two corners of the
+specification only, since its cold corner would take the CI budget (it is a
+row of ``signoff/pending``). The fast corner is not characterised, and the
+converter comparison with ``sg13g2_LevelUp`` is not built. Each of these stands
+in ``signoff/pending``, as does every table of the kit reference test that
+still misses.
+
+Further gaps of the flip-flop's characterisation, found by a probe of the code:
+
+* An input pin's own energy is given only under the conditions that were
+  measured (CLK with D low, D with RESET_B high, RESET_B with CLK and D low),
+  with no group without a ``when``, so a power tool finds no energy for CLK
+  toggling while D is high. The fall of CLK is measured with Q at 0 only.
+* A pulse width is searched for storing a 1 only. In a trial at tt, storing a
+  0 needed 10 ps (1.6 %) more for the CLK low pulse at the two slower slews.
+* The Verilog model's timing checks print a message but never set the state
+  to X.

@@ -70,8 +70,18 @@ architecture (sections "Serious" and "Minor").
        slowest rise 1.70 ns at ss and 1.43 ns at sf (Margins bench, section
        "Results"). The contention bench (``benches/contention.py``) runs at
        -40 C and 125 C and VDDH of 3.0 V and 3.6 V at every corner, and its
-       three rows pass (Contention bench, section "Results"). The slave
-       write, reset and scan out cases come with the flops (part 3).
+       three rows pass (Contention bench, section "Results").
+
+       For ma_dfrls_1, the schematic sizing study chose the write stacks,
+       MRS, MPS and MPSB at ss and sf, -40 C and 125 C, 1.08 V, and 3.0 V and
+       3.6 V, with each fight shifted by 3 sigma, and its fixed undersized
+       case fails at ss and sf, -40 C, 1.08 V and 3.6 V (ma_dfrls_1 sizes
+       and runs, section "Sizing study"). The margins bench on the extracted
+       cell judges the write of both values, the reset and Q at all 40
+       combinations against the row ``dfrls_1_margins`` (Margins bench,
+       section "Results of the flip-flop"). Its tests are in
+       ``tests/test_margins.py`` and ``tests/test_dfrls_sizing.py``. The
+       scan out case comes with ma_sdfrls_1 (part 3).
    * - DR-3
      - A thick PMOS supplied from VDD inside the VDDH-tied NWell barely
        conducts at ss and 125 C, so SO takes 482 ns to rise into 5 fF. With
@@ -125,9 +135,14 @@ architecture (sections "Serious" and "Minor").
        neighbouring point, a step of 5 ps or less near edges, upset runs of
        about 5 ns, 3 by 3 constraint grids where needed, and a project budget
        of 50 minutes.
-     - Not built yet (the characteriser, part 2, and CI timing). CI prints the
-       minutes of every stage and the seconds of one transient of the
-       extracted ma_sdfrls_1 (part 3).
+     - The characteriser runs one ngspice process per table with a step of
+       5 ps or less, and seeds each constraint search of ma_dfrls_1 from its
+       neighbour with a fixed count of 6 runs (10 at the first point). Its
+       constraint tables are 3 by 3, and its Liberty is built at tt and ss
+       only, because the 4 by 4 grid and the cold corner would not fit the
+       budget (Characterisation, section "Flip-flops"). CI prints the
+       minutes of every characterisation and stage. The seconds of one
+       transient of the extracted ma_sdfrls_1 come with that cell (part 3).
    * - DR-7
      - ThickGateOx 0.27 um from each side left 0.54 um between two abutted
        malift cells, below the 0.86 um of TGO.e.
@@ -135,9 +150,13 @@ architecture (sections "Serious" and "Minor").
      - A ThickGateOx side margin of 0.43 um, and 0.86 um for thick N+Activ
        within the NWell band (NW.d1 against a kit neighbour's NWell).
      - The abutment check of ``signoff run signoff/malift.toml`` covers
-       ma_tapdh and ma_lsdvf4_1. It abuts every pair of the two cells in every
-       flip, and each of them with the kit cells sg13g2_inv_1, sg13g2_nand2_1
-       and sg13g2_dfrbp_1. The flops join it with their parts.
+       ma_tapdh, ma_lsdvf4_1 and ma_dfrls_1. It abuts every pair of the three
+       cells in every flip, and each of them with the kit cells sg13g2_inv_1,
+       sg13g2_nand2_1 and sg13g2_dfrbp_1, and found no violation on 57
+       side-by-side junctions in 10 rows in a run with ``--only`` on 23
+       December 2026. ma_dfrls_1 keeps its ThickGateOx 0.43 um and its thick
+       N+Activ 0.86 um from its sides, which ``malift.templatecheck`` checks.
+       The later flops join it with their parts.
    * - DR-8
      - The longchannel table set raw factors beside normalised delays, so 1.48
        stood next to a normalised 1.00.

@@ -6,7 +6,9 @@ worst case is slow NMOS at -40 C, VDD 1.08 V and VDDH 3.6 V, which neither
 corner of the specification reaches (malift architecture, section "Supplies,
 corners and devices", and DR-2 of the design review). The margins bench
 therefore sweeps process, temperature and both supplies on the extracted cell,
-and counts the combinations in which the cell fails.
+and counts the combinations in which the cell fails. It sweeps the converter
+ma_lsdvf4_1 and the flip-flop ma_dfrls_1, each when the netlist holds it, so a
+netlist with only one of them is swept for that one.
 
 How the bench works
 -------------------
@@ -69,6 +71,57 @@ count as ``lsdvf4_1_failures``, which the specification's row
 ``lsdvf4_margins`` bounds at zero. It also prints the slowest rise and fall in
 ns and the largest static share in percent.
 
+The flip-flop
+~~~~~~~~~~~~~
+
+ma_dfrls_1 has three fights, each a 1.2 V NMOS pull-down against a thick PMOS
+of the slave at VDDH. Each combination runs three times, once for each fight,
+with that fight's devices shifted by three sigma in the same way as the
+converter's:
+
+* for the write of 1, MW1C and MW1D weaker and MPSB stronger,
+* for the write of 0, MW0C and MW0D weaker and MPS stronger,
+* for the reset, MRS weaker and MPS stronger.
+
+=================== ========= ========
+device (W/L in um)  3 sigma   fight
+=================== ========= ========
+MW1C (3.00/0.45)    18.1 mV   write 1
+MW1D (3.00/0.45)    18.1 mV   write 1
+MPSB (0.30/1.00)    24.6 mV   write 1
+MW0C (3.00/0.45)    18.1 mV   write 0
+MW0D (3.00/0.45)    18.1 mV   write 0
+MPS (0.30/1.50)     20.1 mV   write 0 and reset
+MRS (2.00/0.45)     22.1 mV   reset
+=================== ========= ========
+
+The shifts are those of the schematic's sizes. On an extracted netlist the
+width is summed over the fingers, as for the converter.
+
+Every run is the transient of the flip-flop's sizing study
+(``cells/ma_dfrls_1/README.rst``, section "The transient"), written by
+``benches/dfrls_sizing.py``. It writes 1, writes 0, writes 1 again and resets
+while CLK is high, then writes 1 and resets while CLK is low, with 100 ps
+input edges and 10 fF on Q, beside the same reference inverter. A run passes
+when all of the following hold:
+
+* Q is within 10 % of its old rail at each of the six judged edges,
+* Q comes within 10 % of its new rail within 10 ns of the 50 % point of CLK
+  or RESET_B, and before the next judged edge,
+* Q stays within 10 % of its rail from each crossing to the next judged edge
+  or the end of the run,
+* the cell's VDDH current, averaged from 20 ns to 21 ns after each of five
+  edges (both writes and both resets), is below 1 % of the reference
+  inverter's.
+
+A combination fails when any of its three runs fails. The bench prints the
+count as ``dfrls_1_failures``, which the specification's row
+``dfrls_1_margins`` bounds at zero, and the slowest CLK-to-Q rise and fall, the
+slowest RESET_B-to-Q fall (``dfrls_1_slowest_rise_ns``,
+``dfrls_1_slowest_fall_ns`` and ``dfrls_1_slowest_reset_ns``) and the largest
+static share (``dfrls_1_static_pct``). A slowest delay is not printed when an
+edge of that kind never came, since the count already fails.
+
 Results
 -------
 
@@ -103,6 +156,87 @@ sf, -40 C, 1.08 V and 3.6 V fails between 10 and 12 sigma of the shift, where
 the cell before the revision still passed at 12 sigma (see Design review,
 section "Review of the revision"). The row asks for 3 sigma.
 
+Results of the flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the layout existed, the bench ran on a netlist of the schematic, in
+which each device line of ``cells/ma_dfrls_1/ma_dfrls_1.cdl`` became a call of
+the kit's subcircuit (an ``X`` before the device name), with no wiring
+capacitance::
+
+   SIGNOFF_NETLIST=build/dfrls_margins/cdl/ma_dfrls_1.spice \
+       SIGNOFF_DIR=build/dfrls_margins/margins_cdl/run taskset -c 0,1 .venv/bin/python benches/margins.py
+
+The 120 runs took 3 min 44 s on 2 cores.
+
+======== ======================== ======================== ======================== ============
+process  slowest rise (ns)        slowest fall (ns)        slowest reset (ns)       largest
+                                                                                    static share
+======== ======================== ======================== ======================== ============
+ss       3.16 (-40 C, 1.08/3.6 V) 2.41 (125 C, 1.08/3.0 V) 2.03 (125 C, 1.08/3.0 V) 0.0205 %
+sf       2.61 (125 C, 1.08/3.6 V) 2.12 (125 C, 1.08/3.0 V) 1.80 (125 C, 1.08/3.0 V) 0.0169 %
+tt       1.75 (125 C, 1.08/3.6 V) 2.05 (125 C, 1.08/3.0 V) 1.83 (125 C, 1.32/3.0 V) 0.0141 %
+fs       1.38 (125 C, 1.08/3.6 V) 2.01 (125 C, 1.08/3.0 V) 1.88 (125 C, 1.32/3.0 V) 0.0124 %
+ff       1.19 (125 C, 1.08/3.6 V) 1.80 (125 C, 1.08/3.0 V) 1.70 (125 C, 1.32/3.0 V) 0.0110 %
+======== ======================== ======================== ======================== ============
+
+All 120 runs pass, so ``dfrls_1_failures = 0``. The slowest edge is the write
+of 1 at ss, -40 C, 1.08 V and 3.6 V, 3.16 ns against the limit of 10 ns. The
+sizing study found that this write fails there between 5.5 and 6 sigma of
+its shift.
+
+The bench then ran on the extracted netlist of the first LVS-clean layout
+(``build/extracted/ma_dfrls_1.spice``, written at 01:21 UTC on 23 December
+2026)::
+
+   SIGNOFF_NETLIST=build/extracted/ma_dfrls_1.spice \
+       SIGNOFF_DIR=build/dfrls_margins/extracted/margins taskset -c 0,1 .venv/bin/python benches/margins.py
+
+The 120 runs took 5 min 24 s on 2 cores.
+
+======== ======================== ======================== ======================== ============
+process  slowest rise (ns)        slowest fall (ns)        slowest reset (ns)       largest
+                                                                                    static share
+======== ======================== ======================== ======================== ============
+ss       5.46 (-40 C, 1.08/3.6 V) 3.76 (125 C, 1.08/3.6 V) 2.92 (125 C, 1.08/3.0 V) 0.0078 %
+sf       4.17 (-40 C, 1.08/3.6 V) 3.23 (125 C, 1.08/3.6 V) 2.52 (125 C, 1.08/3.0 V) 0.0074 %
+tt       2.58 (125 C, 1.08/3.6 V) 2.97 (125 C, 1.08/3.0 V) 2.53 (125 C, 1.08/3.0 V) 0.0061 %
+fs       2.02 (125 C, 1.08/3.6 V) 2.87 (125 C, 1.08/3.0 V) 2.56 (125 C, 1.08/3.0 V) 0.0052 %
+ff       1.72 (125 C, 1.08/3.6 V) 2.54 (125 C, 1.08/3.0 V) 2.26 (125 C, 1.08/3.0 V) 0.0053 %
+======== ======================== ======================== ======================== ============
+
+All 120 runs pass, so ``dfrls_1_failures = 0``. Every edge is slower than on
+the schematic, because the extracted netlist adds the wiring capacitance and
+the drain and source junctions that the CDL leaves out. The slowest edge is
+still the write of 1 at ss, -40 C, 1.08 V and 3.6 V, now 5.46 ns against
+3.16 ns. The margin of that write shrinks with it. The write-1 fight alone
+was run again on the extracted netlist at larger shifts, with the bench's own
+functions, by the script ``build/dfrls_margins/extracted/margin_probe.py``
+(not part of the repository):
+
+========== ============================= =============================
+shift      ss, -40 C, 1.08 V, 3.6 V      sf, -40 C, 1.08 V, 3.6 V
+========== ============================= =============================
+3 sigma    5.46 ns                       4.17 ns
+3.5 sigma  6.40 ns                       4.74 ns
+4 sigma    7.91 ns                       5.57 ns
+4.5 sigma  10.86 ns, fails (late)        6.92 ns
+5 sigma    never, fails                  9.60 ns
+========== ============================= =============================
+
+On the layout, the write of 1 therefore fails between 4 and 4.5 sigma, where
+the schematic failed between 5.5 and 6 sigma. The row asks for 3 sigma.
+
+In the full ``signoff run`` of 23 December 2026 on the compacted layout (73
+sites), the bench gave ``dfrls_1_failures = 0`` with the slowest write of 1 at
+5.57 ns, the slowest write of 0 at 3.89 ns, the slowest reset at 2.98 ns and a
+largest static share of 0.0081 %. signoff starts the bench at every corner,
+and its sweep is the same at each, so the bench keeps its results under a
+digest of the netlist, the schematic, its own code and the kit's files
+(``build/bench_store/margins/``), and a later corner of the same build reports
+them again. A lock on the digest makes the other corners wait for the first
+one's sweep. A changed netlist, such as a fault's, gives another digest.
+
 Second method
 -------------
 
@@ -132,6 +266,51 @@ simulator. The static share was not compared with a second method here. Its
 denominator is the reference inverter of the contention bench, whose current
 the contention bench compares with the square law.
 
+For ma_dfrls_1 the same script times the two CLK-to-Q edges once more at ss,
+-40 C, 1.08 V and 3.6 V, where the write of 1 is slowest. Its own deck drives
+RESET_B, D and CLK from pulse sources (reset until 2 ns, D high from 3 ns to
+33 ns, CLK rising at 10 ns and 50 ns), measures with ``meas`` from CLK's 50 %
+level to Q at 90 % or 10 % of VDDH, and reads the same times from its own
+waveform file with the crossing code of ``benches/lsdvf4_crosscheck.py``. The
+rise is compared with the bench's first write of 1 under the shift of the
+write-1 fight, and the fall with the bench's write of 0 under the shift of the
+write-0 fight. The tolerance and the check of the shift's sense are those of
+the converter. Because the rise and the fall differ by about a factor of two,
+a bench that swapped the edges, or doubled or halved one, fails the check, and
+the tests in ``tests/test_margins_crosscheck.py`` show both. The netlist is
+``build/extracted/ma_dfrls_1.spice``, and the option ``--flop-netlist`` names
+another. Before the layout existed it ran on the netlist of the schematic::
+
+   .venv/bin/python benches/margins_crosscheck.py --flop-netlist build/dfrls_margins/cdl/ma_dfrls_1.spice
+
+with its run folder moved to ``build/dfrls_margins/crosscheck_cdl``. The
+whole check took 22 s on one core.
+
+=========================== ==== ========== ========= ========= ============
+point                       edge bench (ns) own deck  meas (ns) bench
+                                            (ns)                unshifted
+                                                                (ns)
+=========================== ==== ========== ========= ========= ============
+ss, -40 C, 1.08 V, 3.6 V    rise 3.161      3.161     3.161     2.040
+ss, -40 C, 1.08 V, 3.6 V    fall 1.612      1.611     1.611     1.490
+=========================== ==== ========== ========= ========= ============
+
+The own deck uses a time step of at most 10 ps against the bench's 20 ps,
+which accounts for the difference in the last digit.
+
+On the extracted netlist of the first layout, the same script, with its run
+folder moved to ``build/dfrls_margins/extracted/crosscheck``, gave the
+following. The whole check took 33 s on one core and printed "agrees".
+
+=========================== ==== ========== ========= ========= ============
+point                       edge bench (ns) own deck  meas (ns) bench
+                                            (ns)                unshifted
+                                                                (ns)
+=========================== ==== ========== ========= ========= ============
+ss, -40 C, 1.08 V, 3.6 V    rise 5.460      5.461     5.461     3.209
+ss, -40 C, 1.08 V, 3.6 V    fall 2.635      2.634     2.634     2.392
+=========================== ==== ========== ========= ========= ============
+
 Planted fault
 -------------
 
@@ -155,8 +334,14 @@ runs of the bench by hand on each patched copy's extracted netlist.
 What is left out
 ----------------
 
-* Only ma_lsdvf4_1 is swept. The rows of ma_lsdcvs_1, ma_dfrls_1 and
+* Only ma_lsdvf4_1 and ma_dfrls_1 are swept. The rows of ma_lsdcvs_1 and
   ma_sdfrls_1 stay pending until those cells are built.
+* No planted fault guards ``dfrls_1_margins`` yet. The undersized case of the
+  flip-flop's sizing study (stacks at 3.60/0.45 um, MPSB at 0.30/0.80 um)
+  fails the write of 1 at ss and sf, -40 C, 1.08 V and 3.6 V on the
+  schematic, and is the size that such a fault would plant.
+* The flip-flop's runs judge the write within a CLK high phase of 24 ns. The
+  shortest CLK pulse that writes is left to the characterisation.
 * The shift moves the threshold only, not the current factor, width or
   length, and only of the fighting devices. The input and output inverters
   are not shifted.

@@ -19,7 +19,7 @@ the project's root. Its entry in the signoff configuration is::
    [[bench]]
    name = "stress"
    command = ".venv/bin/python benches/stress.py"
-   cell = ["ma_lsdvf4_1", "ma_tapdh"]
+   cell = ["ma_lsdvf4_1", "ma_dfrls_1", "ma_tapdh"]
 
 ``signoff`` passes the corner, its supplies and temperature, the extracted
 netlists of the listed cells and a header with the kit's model sections in the
@@ -35,7 +35,10 @@ MOS device is named on a plain line and gets no transient. This applies to
 ma_tapdh, whose extracted netlist holds only wiring capacitance. The pins and
 the logic function of each cell come from the characteriser's cell table
 (``malift/char/cells.py``), so a new combinational cell is stressed once it
-has an entry there. A cell with devices but no entry fails the bench.
+has an entry there. A flip-flop needs a clock sequence, which the bench holds
+itself (``FLOPS`` in ``benches/stress.py``), and this sequence is used even
+when the cell table also names the flip-flop. Today ma_dfrls_1 has one. A cell
+with devices but neither entry fails the bench.
 
 Stimulus
 --------
@@ -61,6 +64,43 @@ with 300 fF, the last point of the kit's load grid. The time step is at most
 20 ps. Every net must move by less than 10 mV in the last 2 ns of each state,
 and every output must lie within 10 % of the rail that its function gives,
 or the bench fails.
+
+The flip-flop
+~~~~~~~~~~~~~
+
+ma_dfrls_1 runs its own sequence of 17 states, in which exactly one input
+changes from one state to the next and the last state is the first. Q's level
+after each state is part of the sequence, because it depends on the states
+before. The sequence runs once at each of the two slews, so the transient has
+33 states of 40 ns (1.32 us).
+
+===== ======================== === === ======= ===
+state change                   D   CLK RESET_B Q
+===== ======================== === === ======= ===
+0     start, held in reset     0   0   0       0
+1     RESET_B rises            0   0   1       0
+2     D rises                  1   0   1       0
+3     CLK rises (write 1)      1   1   1       1
+4     CLK falls                1   0   1       1
+5     D falls                  0   0   1       1
+6     CLK rises (write 0)      0   1   1       0
+7     D rises while CLK high   1   1   1       0
+8     CLK falls                1   0   1       0
+9     CLK rises (write 1)      1   1   1       1
+10    RESET_B falls, CLK high  1   1   0       0
+11    CLK falls in reset       1   0   0       0
+12    RESET_B rises            1   0   1       0
+13    CLK rises (write 1)      1   1   1       1
+14    CLK falls                1   0   1       1
+15    RESET_B falls, CLK low   1   0   0       0
+16    D falls                  0   0   0       0
+===== ======================== === === ======= ===
+
+Q must lie within 10 % of its level in the table at the end of every state.
+A latch that holds a stored value has two operating points, so only the four
+states with RESET_B low, in which the inputs alone fix Q at 0, are held from
+their operating points. A stored 1 or 0 with RESET_B high is seen only in the
+transient.
 
 Some inner nets reach their DC level only through leakage. At -40 C, p of
 ma_lsdvf4_1 rises over milliseconds and longer once A has gone low (see the
@@ -90,7 +130,9 @@ figure                   value                                        row       
 After each figure a line starting with ``worst`` names the device, its
 terminal pair, the cell, the run and the time or held state of the worst value.
 The bench exits non-zero without printing figures when a class has no device in
-any cell, when a run has no rows, lacks a column or misses a device's net,
+any cell, when a run of a flip-flop lacks one of the four device classes
+(``sg13_lv_nmos``, ``sg13_lv_pmos``, ``sg13_hv_nmos`` and ``sg13_hv_pmos``),
+when a run has no rows, lacks a column or misses a device's net,
 when ngspice reports an error, and when a waveform value is garbled or not
 finite. A class that was not seen is never reported as 0.
 
@@ -122,6 +164,96 @@ the source and bulk of M1 (extracted as X0) and is the margin that is left to
 the row (0.7 % at the cold corner). The thick-oxide worst case is ``xi``
 overshooting VDDH by 0.5 to 0.7 % when A falls, seen between the terminal of
 M2C (extracted as X5) on ``xi`` and its bulk.
+
+Results of the flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the layout existed, the bench ran on a netlist of the schematic of
+ma_dfrls_1, in which each device line of its CDL became a call of the kit's
+subcircuit, with no wiring capacitance. The variables were set by hand, with
+the header in the form above, for example at the typical corner::
+
+   SIGNOFF_CORNER=typ_1p20V_3p30V_25C SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.2 SIGNOFF_VDDH=3.3 \
+       SIGNOFF_TEMP=25 SIGNOFF_NETLIST=build/dfrls_margins/cdl/ma_dfrls_1.spice \
+       SIGNOFF_HEADER=build/dfrls_margins/stress_cdl/typ_1p20V_3p30V_25C/header.spice \
+       SIGNOFF_DIR=build/dfrls_margins/stress_cdl/typ_1p20V_3p30V_25C/run \
+       taskset -c 0,1 .venv/bin/python benches/stress.py
+
+Each corner took 21 s on 2 cores. Every state settled, and Q followed the
+sequence at every corner and in both runs.
+
+======================== =================== ===================== ===================== =======
+figure                   typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C limit
+======================== =================== ===================== ===================== =======
+``lv_max_over_vdd_pct``  109.31              108.98                109.90                105
+``hv_max_over_vddh_pct`` 108.96              107.77                109.14                105
+``lv_max_v``             1.4429              1.4382                1.4437                1.39
+``hv_max_v``             3.9018              3.8420                3.9290                3.78
+======================== =================== ===================== ===================== =======
+
+The schematic fails all four rows at every corner. There are two causes.
+
+* The middle nodes of the write stacks, ``w1`` and ``w0``, float whenever
+  ``clki`` is low. When the data gate below (``m`` for MW1D, ``mb`` for MW0D)
+  falls, it couples the floating node below VSS, to between -0.29 V and
+  -0.36 V. This happens whenever D changes or RESET_B moves while CLK is low,
+  at either slew, because the charge is shared rather than driven. MW1C or
+  MW0C, with its drain on a slave node at VDDH, then sees VDDH plus the
+  undershoot from drain to source. The worst value is MW1C when RESET_B falls
+  with CLK low (state 15), 3.93 V at the cold corner's rating run.
+* Thin nodes of the master overshoot VDD. ``ma`` rises 0.10 V to 0.12 V
+  above VDD when RESET_B falls in 18.6 ps while CLK is high (state 10), as
+  ``mb`` rises and couples into it through MNA1 and MPA1 before the feedback
+  gate brings ``ma`` down with ``m``. ``en`` and the NOR's middle node ``e1``
+  overshoot by up to 0.10 V and 0.11 V. The worst value is ``ma`` against
+  ``en`` across MNT1, 1.44 V in the rating runs.
+
+Both causes lie in the schematic, which this work does not change. They are
+reported to the schematic's owner.
+
+The bench then ran on the extracted netlist of the first LVS-clean layout
+(``build/extracted/ma_dfrls_1.spice``, written at 01:21 UTC on 23 December
+2026), with the same variables and ``SIGNOFF_NETLIST`` set to that file. Each
+corner took 29 s to 31 s on 2 cores. Every state settled, and Q followed the
+sequence at every corner and in both runs.
+
+======================== =================== ===================== ===================== =======
+figure                   typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C limit
+======================== =================== ===================== ===================== =======
+``lv_max_over_vdd_pct``  112.67              112.54                113.09                105
+``hv_max_over_vddh_pct`` 104.92              104.87                104.28                105
+``lv_max_v``             1.4867              1.4851                1.4928                1.39
+``hv_max_v``             3.7771              3.7754                3.7540                3.78
+======================== =================== ===================== ===================== =======
+
+The layout fails both thin-oxide rows at every corner and passes both
+thick-oxide rows by less than 0.1 % and 3 mV.
+
+* The thin-oxide worst case is ``ma`` once more, now when CLK rises in
+  18.6 ps to write 1 (state 13). It rises 0.135 V to 0.173 V above VDD, seen
+  between the source and bulk of MNT2 (extracted as X4), and still 0.10 V to
+  0.11 V above VDD at the slow slew. On the schematic it rose at most 0.12 V
+  above VDD.
+* The stack nodes ``w1`` and ``w0`` still fall below VSS, to between -0.22 V
+  and -0.29 V, which is less than on the schematic, and their stress on MW1C
+  and MW0C no longer sets the thick-oxide figure. The thick-oxide worst
+  case is now MPQ (extracted as X0) from Q to ``sb`` when RESET_B falls while
+  CLK is high (state 10). ``s`` falls fast and couples ``sb`` to about
+  -0.18 V before it rises, while Q is still at VDDH. This gives 3.777 V in
+  the rating run of the typical corner.
+
+Since the figures are the largest over every cell of the netlist, the
+flip-flop's set them once it is in the bench's list of cells. A run at the
+typical corner on one netlist of the three extracted cells
+(``build/dfrls_margins/extracted/stress_all/cells.spice``) took 33 s on 2
+cores and printed the flip-flop's four figures above.
+
+The layout was then compacted from 99 to 73 sites. On its extracted netlist
+the bench gives 109.96 % of VDD and 105.83 % of VDDH at the typical corner,
+so the thick-oxide row now fails too, by the same case of MPQ. The values of
+every corner, and the changes that were tried, are in ma_dfrls_1 sizes and
+runs, section "Device stress of the compacted layout". Both rows stand in
+``signoff/pending`` until the flip-flop is revised.
 
 The first version of the bench ran on the cell before the revision (M4 at
 0.30/2.00 um, no clamps), in the run ``signoff sim
@@ -259,8 +391,9 @@ Not covered
 * ma_tapdh has no MOS device, so it has no transient and no figure.
 * The bench does not see upset strikes, the contention bench's overdrive or
   any other bench's waveforms. This is by design (DR-4).
-* Only combinational cells have a stimulus. A flip-flop needs a clock sequence
-  in the cell table before the bench can stress it.
+* A flip-flop's stored states with RESET_B high are not held from an
+  operating point, so an inner net that drifts by leakage in those states
+  over more than 40 ns is not seen at its DC level.
 * The fast corner (``fast_1p32V_3p60V_m40C``) is not defined in the signoff
   configuration yet and was not run.
 * Supply ramps and sequencing, where one supply is at 0 V, are not part of

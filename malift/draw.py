@@ -1,6 +1,7 @@
 """Drawing primitives on klayout.db"""
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -105,3 +106,101 @@ class Drawing:
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+class SpacingError(Exception):
+    pass
+
+
+def _read_cell(gds_path, cell_name):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise SpacingError(f"GDS file not found: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise SpacingError(f"cannot read GDS file {path}: {error}") from None
+    if not layout.has_cell(cell_name):
+        raise SpacingError(f"{path}: no cell named {cell_name}")
+    return layout, layout.cell(cell_name)
+
+
+def net_diffusions(gds_path, cell_name, probes):
+    """Source and drain diffusion of the net under each probe point, in um.
+
+    Diffusion is Activ less GatPoly; it is joined through Cont, Metal1, Via1,
+    Metal2, Via2 and Metal3, and gate poly through Cont. probes maps a name to
+    an (x, y) point on a piece of diffusion; returns name -> Region and the
+    database unit of the Regions."""
+    layout, cell = _read_cell(gds_path, cell_name)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        index = layout.find_layer(*tech.LAYERS[name])
+        layers[name] = l2n.make_layer(index if index is not None else layout.layer(*tech.LAYERS[name]), name)
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    l2n.register(diffusion, "diffusion")
+    order = [diffusion, layers["Cont"], layers["Metal1"], layers["Via1"], layers["Metal2"], layers["Via2"], layers["Metal3"]]
+    for region in order + [layers["GatPoly"]]:
+        l2n.connect(region)
+    for lower, upper in zip(order, order[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layers["GatPoly"], layers["Cont"])
+    l2n.extract_netlist()
+
+    # one net per probe, and its diffusion
+    found = {}
+    nets = {}
+    for name, (x, y) in probes.items():
+        point = db.DPoint(x, y)
+        if (diffusion & db.Region(db.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(layout.dbu))).is_empty():
+            raise SpacingError(f"probe {name} at {x:.3f}, {y:.3f} um lies on no source or drain diffusion")
+        net = l2n.probe_net(diffusion, point)
+        if net is None:
+            raise SpacingError(f"probe {name} at {x:.3f}, {y:.3f} um finds no net")
+        for other, other_net in nets.items():
+            if other_net.cluster_id == net.cluster_id:
+                raise SpacingError(f"probes {other} and {name} lie on one net")
+        nets[name] = net
+        found[name] = l2n.shapes_of_net(net, diffusion, True)
+    return found, layout.dbu
+
+
+def _polygon_distance(first, second):
+    """Least distance between two polygons, in database units, as a float."""
+    if not (db.Region(first) & db.Region(second)).is_empty():
+        return 0.0
+    best = None
+    for a in first.each_edge():
+        for b in second.each_edge():
+            for point, edge in ((b.p1, a), (b.p2, a), (a.p1, b), (a.p2, b)):
+                dx, dy = edge.dx(), edge.dy()
+                length = dx * dx + dy * dy
+                t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
+                distance = math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy)
+                if best is None or distance < best:
+                    best = distance
+    return best
+
+
+def diffusion_spacing(gds_path, cell_name, first, second):
+    """Least distance in um between the diffusion of any net probed in first
+    and of any net probed in second (each a dict name -> (x, y) in um).
+
+    Returns (distance, name in first, name in second)."""
+    if not first or not second:
+        raise SpacingError("both groups of probes need at least one point")
+    overlap = set(first) & set(second)
+    if overlap:
+        raise SpacingError(f"probe names in both groups: {', '.join(sorted(overlap))}")
+    regions, dbu = net_diffusions(gds_path, cell_name, {**first, **second})
+    best = None
+    for a in sorted(first):
+        for b in sorted(second):
+            for pa in regions[a].each():
+                for pb in regions[b].each():
+                    distance = _polygon_distance(pa, pb)
+                    if best is None or distance < best[0]:
+                        best = (distance, a, b)
+    return best[0] * dbu, best[1], best[2]

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from malift.cells import ma_lsdvf4_1, ma_tapdh, main
+from malift.cells import ma_dfrls_1, ma_lsdvf4_1, ma_tapdh, main
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -17,7 +17,7 @@ def generate(name, out):
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
-@pytest.mark.parametrize("name", ["ma_tapdh", "ma_lsdvf4_1"])
+@pytest.mark.parametrize("name", ["ma_tapdh", "ma_lsdvf4_1", "ma_dfrls_1"])
 def test_writes_gds_into_a_new_folder(tmp_path, name):
     print(f"generating {name}")
     out = tmp_path / "new" / f"{name}.gds"
@@ -58,3 +58,14 @@ def test_missing_out_is_a_usage_error():
     with pytest.raises(SystemExit) as exit_info:
         main(ma_lsdvf4_1.NAME, ma_lsdvf4_1.build, [])
     assert exit_info.value.code == 2
+
+
+def test_dfrls_master_and_slave_nodes_apart(tmp_path):
+    print("generating ma_dfrls_1 and measuring its master-slave node spacing")
+    out = tmp_path / "ma_dfrls_1.gds"
+    run = generate("ma_dfrls_1", out)
+    assert run.returncode == 0, run.stderr
+    distance, master, slave = ma_dfrls_1.master_slave_spacing(out)
+    print(f"nearest pair: {master} and {slave}, {distance:.3f} um")
+    assert master in ("ma", "mb", "m") and slave in ("s", "sb")
+    assert distance > 0

@@ -31,6 +31,12 @@ Cw0 out VSS 1f
 """
 
 
+
+@pytest.fixture(autouse=True)
+def own_store(tmp_path, monkeypatch):
+    monkeypatch.setattr(margins, "STORE", tmp_path / "store")
+
+
 def netlist(tmp_path, text=EXTRACTED):
     path = tmp_path / "cells.spice"
     path.write_text(text)
@@ -252,3 +258,276 @@ def test_main_fails_naming_the_device_whose_mismatch_library_fails(tmp_path, mon
     fail = [line for line in out.splitlines() if line.startswith("FAIL")]
     assert len(fail) == 1 and re.search(rf"\b{device}\b.*delvto_mm not found", fail[0]), out
     assert " = " not in out
+
+
+# the flip-flop, on a netlist of its CDL with each device as a kit subcircuit call
+import dfrls_sizing as flop  # noqa: E402
+
+FLOP_CDL = ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl"
+
+
+def flop_netlist_text():
+    lines = [f"X{line}" if line.startswith("M") else line
+             for line in FLOP_CDL.read_text().splitlines() if not line.startswith("*")]
+    return "* ma_dfrls_1 from its CDL\n" + "\n".join(lines) + "\n"
+
+
+def flop_cell(tmp_path):
+    path = tmp_path / "flop.spice"
+    path.write_text(flop_netlist_text())
+    return extracted.cell(path, "ma_dfrls_1")
+
+
+def flop_schematic():
+    return cdl.read(FLOP_CDL, "ma_dfrls_1")
+
+
+@pytest.mark.parametrize("fight, devices", [
+    ("write1", {"MW1C", "MW1D", "MPSB"}), ("write0", {"MW0C", "MW0D", "MPS"}), ("reset", {"MRS", "MPS"}),
+])
+def test_flop_fights_are_found_and_shifted_three_sigma(tmp_path, fight, devices):
+    print(f"{fight} fight of ma_dfrls_1")
+    shifts, per_finger = margins.offsets(flop_cell(tmp_path), flop_schematic(), fight, fights=flop.FIGHTS)
+    assert set(shifts) == devices and set(per_finger) == {f"X{name}" for name in devices}
+    stack = "MRS" if fight == "reset" else "MW1C" if fight == "write1" else "MW0C"
+    width = 2.0 if fight == "reset" else 3.0
+    assert shifts[stack] == pytest.approx(3 * 0.007 / (width * 0.45) ** 0.5, rel=1e-6)
+
+
+def test_flop_with_a_missing_stack_device_fails(tmp_path):
+    path = tmp_path / "flop.spice"
+    path.write_text("".join(line + "\n" for line in flop_netlist_text().splitlines()
+                            if not line.startswith("XMW0D")))
+    with pytest.raises(margins.MarginsError, match="schematic's MW0D"):
+        margins.offsets(extracted.cell(path, "ma_dfrls_1"), flop_schematic(), "write0", fights=flop.FIGHTS)
+
+
+def flop_wave(vddh, stuck=False):
+    """Q of a flop run whose edges come 1 ns after their inputs, or that stays low after write 0 when stuck."""
+    rows, level = [(0.0, 0.0)], 0.0
+    for name, time, after, _, _ in flop.JUDGED:
+        start = time + flop.EDGE_TIME / 2
+        new = vddh if after else 0.0
+        if stuck and name != "write1_first" and name != "write0":
+            new = level
+        rows += [(start, level), (start + 1e-9, new)]
+        level = new
+    rows.append((flop.STOP, level))
+    return "time v(q)\n" + "".join(f"{time:.6e} {value:.6e}\n" for time, value in rows)
+
+
+def fake_run(stuck_fight=None):
+    """ngspice for both cells: a run of each deck that passes, or that sticks for one flop fight."""
+    def run(text, folder, names, deck_name, timeout):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        vddh = float(re.search(r"VDDH (\S+) V", text.splitlines()[0])[1])
+        if deck_name == "dfrls.cir":
+            stuck = stuck_fight is not None and f"{stuck_fight} fight" in text.splitlines()[0]
+            (folder / "wave.txt").write_text(flop_wave(vddh, stuck))
+            return {name: -1e-4 if name == "i_ref" else -1e-9 for name in names}
+        times, values = waveform(2e-9, 2e-9)
+        (folder / "wave.txt").write_text("time v(x)\n" + "".join(
+            f"{time:.6e} {value * vddh / 3.3:.6e}\n" for time, value in zip(times, values)))
+        return measured(0.001)
+    return run
+
+
+def figures(out):
+    return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("cells, labels", [
+    (("ma_dfrls_1",), ["dfrls_1"]), (("ma_lsdvf4_1",), ["lsdvf4_1"]), (("ma_lsdvf4_1", "ma_dfrls_1"),
+                                                                        ["lsdvf4_1", "dfrls_1"]),
+], ids=["flop-only", "converter-only", "both"])
+def test_bench_sweeps_the_cells_that_the_netlist_holds(tmp_path, monkeypatch, capsys, cells, labels):
+    print(f"a netlist with {', '.join(cells)}")
+    text = {"ma_dfrls_1": flop_netlist_text(), "ma_lsdvf4_1": EXTRACTED}
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(text[name] for name in cells))
+    monkeypatch.setattr(margins.spice, "run", fake_run())
+    margins.bench(path, tmp_path / "run", jobs=2)
+    out = capsys.readouterr().out
+    found = figures(out)
+    names = {"lsdvf4_1": ["failures", "slowest_rise_ns", "slowest_fall_ns", "static_pct"],
+             "dfrls_1": ["failures", "slowest_rise_ns", "slowest_fall_ns", "slowest_reset_ns", "static_pct"]}
+    assert sorted(found) == sorted(f"{label}_{name}" for label in labels for name in names[label])
+    for label in labels:
+        assert found[f"{label}_failures"] == 0
+    if "dfrls_1" in labels:
+        assert found["dfrls_1_slowest_rise_ns"] == pytest.approx(0.9, rel=1e-3)
+        assert found["dfrls_1_static_pct"] == pytest.approx(0.001)
+        assert "ma_dfrls_1: 120 transients over 40 combinations" in out
+
+
+@pytest.mark.parametrize("fight", ["write1", "reset"])
+def test_flop_failing_in_one_fight_fails_every_combination(tmp_path, monkeypatch, capsys, fight):
+    print(f"the {fight} fight sticks at every combination")
+    path = tmp_path / "cells.spice"
+    path.write_text(flop_netlist_text())
+    monkeypatch.setattr(margins.spice, "run", fake_run(fight))
+    margins.bench(path, tmp_path / "run", jobs=2)
+    found = figures(capsys.readouterr().out)
+    assert found["dfrls_1_failures"] == 40 and "dfrls_1_slowest_reset_ns" not in found
+
+
+def test_flop_with_other_ports_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(flop_netlist_text().replace("ma_dfrls_1 Q D CLK", "ma_dfrls_1 D Q CLK"))
+    with pytest.raises(margins.MarginsError, match="ma_dfrls_1 has the ports D Q CLK"):
+        margins.bench(path, tmp_path, jobs=1)
+
+
+def test_flop_run_with_a_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
+    def run(text, folder, names, deck_name, timeout):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "wave.txt").write_text("time v(q)\n0 0\n1e-9 oops\n")
+        return {name: -1e-4 for name in names}
+
+    path = tmp_path / "cells.spice"
+    path.write_text(flop_netlist_text())
+    monkeypatch.setattr(margins.benchenv, "netlist_only", lambda: (path, tmp_path / "run"))
+    monkeypatch.setattr(margins.spice, "run", run)
+    assert margins.main() == 1
+    out = capsys.readouterr().out
+    assert "FAIL" in out and "cannot read" in out and "dfrls_1_failures" not in out
+
+
+def test_flop_run_with_a_missing_measurement_fails(tmp_path, monkeypatch):
+    def run(text, folder, names, deck_name, timeout):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "wave.txt").write_text(flop_wave(3.6))
+        return {name: -1e-4 for name in names if name != "i_write0"}
+
+    monkeypatch.setattr(margins.spice, "run", run)
+    with pytest.raises(flop.JudgeError, match="i_write0"):
+        margins.simulate_flop(tmp_path, flop_netlist_text(), A, "write0", "dfrls_1")
+
+
+def flop_result(combo, fight, rise, fall, reset, share, passed=True):
+    return {"combo": list(combo), "case": f"dfrls_1/{fight}", "passed": passed, "rise": rise, "fall": fall,
+            "reset": reset, "share": share}
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_flop_report_picks_the_slowest_of_each_kind_in_both_orders(capsys, order):
+    results = [flop_result(A, "write1", 3.2e-9, 1.0e-9, 1.1e-9, 2e-4), flop_result(A, "reset", 1.0e-9, 1.2e-9, 2.1e-9, 1e-4),
+               flop_result(B, "write1", 1.0e-9, 2.4e-9, 1.0e-9, 3e-4), flop_result(B, "reset", 1.0e-9, 1.0e-9, 1.0e-9, 1e-4)]
+    if order == "reversed":
+        results.reverse()
+    margins.report("ma_dfrls_1", "dfrls_1", flop.KINDS, results)
+    out = capsys.readouterr().out
+    print(out)
+    found = figures(out)
+    assert found["dfrls_1_slowest_rise_ns"] == pytest.approx(3.2) and found["dfrls_1_slowest_fall_ns"] == pytest.approx(2.4)
+    assert found["dfrls_1_slowest_reset_ns"] == pytest.approx(2.1) and found["dfrls_1_static_pct"] == pytest.approx(0.03)
+    assert found["dfrls_1_failures"] == 0
+    assert "slowest reset 2.10 ns at ['ss', -40, 1.08, 3.6] (dfrls_1/reset)" in out
+
+
+# results kept by content, since signoff runs the bench once per corner
+
+def test_stored_results_are_reported_again_without_simulating(tmp_path, monkeypatch, capsys):
+    print("a second run on the same netlist reports the kept results")
+    path = tmp_path / "cells.spice"
+    path.write_text(flop_netlist_text())
+    monkeypatch.setattr(margins.spice, "run", fake_run("write1"))
+    margins.bench(path, tmp_path / "run", jobs=2)
+    first = figures(capsys.readouterr().out)
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("simulated although the results were kept")
+    monkeypatch.setattr(margins.spice, "run", no_run)
+    margins.bench(path, tmp_path / "run2", jobs=2)
+    out = capsys.readouterr().out
+    assert "ran before in this build" in out
+    assert figures(out) == first and first["dfrls_1_failures"] == 40
+
+
+def test_a_changed_netlist_is_swept_again(tmp_path, monkeypatch, capsys):
+    print("a netlist that differs by one character misses the kept results")
+    path = tmp_path / "cells.spice"
+    path.write_text(flop_netlist_text())
+    monkeypatch.setattr(margins.spice, "run", fake_run())
+    margins.bench(path, tmp_path / "run", jobs=2)
+    capsys.readouterr()
+    path.write_text(flop_netlist_text() + "* changed\n")
+    monkeypatch.setattr(margins.spice, "run", fake_run("reset"))
+    margins.bench(path, tmp_path / "run2", jobs=2)
+    out = capsys.readouterr().out
+    assert "ran before" not in out and figures(out)["dfrls_1_failures"] == 40
+
+
+def test_key_depends_on_every_part():
+    base = margins.content_key("ma_dfrls_1", "netlist", "schematic")
+    assert base == margins.content_key("ma_dfrls_1", "netlist", "schematic")
+    assert len({base, margins.content_key("ma_lsdvf4_1", "netlist", "schematic"),
+                margins.content_key("ma_dfrls_1", "netlist2", "schematic"),
+                margins.content_key("ma_dfrls_1", "netlist", "schematic2"),
+                margins.content_key("ma_dfrls_1", "netlistschematic", "")}) == 5
+
+
+GOOD = {"passed": True, "combo": ["tt", 125, 1.08, 3.0], "rise": 1e-9, "case": "dfrls_1/write1"}
+
+
+@pytest.mark.parametrize("text", ["{not json", "[]", '{"passed": true}', '[{"passed": true}]', "\xff",
+                                  '[{"passed": "false", "combo": ["tt", 125, 1.08, 3.0]}]',
+                                  '[{"passed": true, "combo": ["tt", 125, 1.08]}]'])
+def test_garbled_store_is_not_used(tmp_path, capsys, text):
+    print(f"a kept file holding {text!r} is ignored")
+    (tmp_path / "k.json").write_bytes(text.encode("latin-1"))
+    assert margins.stored("k", 1, tmp_path) is None
+    assert "runs again" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("kept, runs", [(2, 3), (3, 2)], ids=["fewer", "more"])
+def test_store_with_another_count_is_not_used(tmp_path, capsys, kept, runs):
+    margins.keep("k", [GOOD] * kept, tmp_path)
+    assert margins.stored("k", runs, tmp_path) is None
+    assert f"does not hold {runs} results" in capsys.readouterr().out
+
+
+def test_kept_results_read_back(tmp_path):
+    margins.keep("k", [GOOD, GOOD], tmp_path)
+    assert margins.stored("k", 2, tmp_path) == [GOOD, GOOD]
+    assert margins.stored("other", 2, tmp_path) is None
+
+
+def test_key_follows_the_kit_and_the_code(monkeypatch, tmp_path):
+    base = margins.content_key("ma_dfrls_1", "netlist", "schematic")
+    copy = tmp_path / "kit"
+    copy.mkdir()
+    (copy / "ihp-sg13g2").symlink_to(margins.spice.kit())
+    monkeypatch.setenv("PDK_ROOT", str(copy))
+    assert margins.content_key("ma_dfrls_1", "netlist", "schematic") != base
+    monkeypatch.undo()
+    assert margins.content_key("ma_dfrls_1", "netlist", "schematic", sources=margins.SOURCES[:-1]) != base
+
+
+def test_key_without_a_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(margins.spice.SpiceError, match="no ihp-sg13g2 kit"):
+        margins.content_key("ma_dfrls_1", "netlist", "schematic")
+
+
+def test_a_second_run_waits_for_the_first_to_keep_its_results(tmp_path):
+    print("two runs of one key: the second enters only after the first has left")
+    import threading
+    import time
+    times = {}
+
+    def first():
+        with margins.held("k", tmp_path):
+            times["first in"] = time.monotonic()
+            time.sleep(0.3)
+            times["first out"] = time.monotonic()
+
+    thread = threading.Thread(target=first)
+    thread.start()
+    while "first in" not in times:
+        time.sleep(0.01)
+    with margins.held("k", tmp_path):
+        times["second in"] = time.monotonic()
+    thread.join()
+    assert times["second in"] >= times["first out"]

@@ -467,3 +467,146 @@ def held_peak(value=1.5028):
 def test_crosscheck_long_hold(peak, operating, held, misses):
     print(f"op {operating} V, hold {held}")
     assert crosscheck.compare_hold(held_peak(peak), operating, held)[1] == misses
+
+
+# the flip-flop's own sequence
+FLOP = stress.FLOPS["ma_dfrls_1"]
+FLOP_CDL = ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl"
+
+
+def flop_netlist(tmp_path):
+    """The CDL of ma_dfrls_1 with each device as a kit subcircuit call, as extraction writes it."""
+    lines = [f"X{line}" if line.startswith("M") else line
+             for line in FLOP_CDL.read_text().splitlines() if not line.startswith("*")]
+    path = tmp_path / "ma_dfrls_1.spice"
+    path.write_text("* ma_dfrls_1 from its CDL\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_flop_steps_write_both_values_and_reset_in_both_clock_phases():
+    print("stimulus of ma_dfrls_1")
+    found = stress.steps(FLOP)
+    assert len(found) == 1 + 2 * (len(FLOP.sequence) - 1)
+    assert [step.slew_ns for step in found[1:]] == [stress.SLEWS_NS[0]] * 16 + [stress.SLEWS_NS[1]] * 16
+    pairs = [(stress.describe_step(found, k), found[k].outputs["Q"], found[k].levels["CLK"]) for k in range(1, 17)]
+    assert ("CLK rises at 18.6 ps", 1, 1) in pairs and ("CLK rises at 18.6 ps", 0, 1) in pairs
+    assert ("RESET_B falls at 18.6 ps", 0, 1) in pairs and ("RESET_B falls at 18.6 ps", 0, 0) in pairs
+    # a reset in each clock phase comes from Q high
+    for k in range(1, len(found)):
+        if found[k].levels["RESET_B"] < found[k - 1].levels["RESET_B"]:
+            assert found[k - 1].outputs["Q"] == 1 and found[k].outputs["Q"] == 0
+
+
+@pytest.mark.parametrize("sequence, message", [
+    (FLOP.sequence[:-1], "does not end in its first state"),
+    (FLOP.sequence[:2] + (stress.flop_state(1, 1, 1, 1),) + FLOP.sequence[3:], "changes 2 inputs"),
+], ids=["open", "two-inputs"])
+def test_flop_sequence_that_cannot_repeat_or_moves_two_inputs_fails(sequence, message):
+    import dataclasses
+    with pytest.raises(stress.StressError, match=message):
+        stress.steps(dataclasses.replace(FLOP, sequence=sequence))
+
+
+def flop_waves(q_levels, drift=0.0):
+    """Samples at the ends of each flop state, with Q at the given levels and moving by drift in the last one."""
+    stimulus = stress.steps(FLOP)
+    times, q = [], []
+    for k, level in enumerate(q_levels):
+        end = (k + 1) * stress.STEP_S
+        times += [end - stress.SETTLE_WINDOW_S, end]
+        q += [level, level + (drift if k == len(q_levels) - 1 else 0.0)]
+    columns = {"v(q)": numpy.array(q)}
+    for pin in FLOP.inputs:
+        columns[f"v({pin.lower()})"] = numpy.array([step.levels[pin] * 1.2 for step in stimulus for _ in (0, 1)])
+    return stress.Waves(numpy.array(times), columns), stimulus
+
+
+def test_flop_following_its_sequence_settles():
+    stimulus = stress.steps(FLOP)
+    found, _ = flop_waves([3.3 * step.outputs["Q"] for step in stimulus], 0.0099)
+    assert stress.settle(FLOP, stimulus, found, CORNER, "test") == pytest.approx(0.0099)
+
+
+@pytest.mark.parametrize("k, level", [(4, 0.0), (11, 3.3), (11, 0.34)], ids=["write-lost", "reset-lost", "reset-short"])
+def test_flop_off_its_sequence_fails(k, level):
+    stimulus = stress.steps(FLOP)
+    levels = [3.3 * step.outputs["Q"] for step in stimulus]
+    print(f"Q at {level} V after {stress.describe_step(stimulus, k)}, expected {levels[k]} V")
+    levels[k] = level
+    found, _ = flop_waves(levels)
+    with pytest.raises(stress.StressError, match="does not follow its function"):
+        stress.settle(FLOP, stimulus, found, CORNER, "test")
+
+
+def test_flop_holds_only_states_that_its_inputs_fix():
+    held = stress.held_states(FLOP, stress.steps(FLOP))
+    assert len(held) == 4 and all(levels["RESET_B"] == 0 and outputs == {"Q": 0} for levels, outputs in held)
+
+
+@pytest.mark.parametrize("q, message", [([0.0, 0.0], None), ([3.3, 3.3], "does not follow")], ids=["low", "high"])
+def test_flop_held_in_reset(q, message):
+    found = stress.Waves(numpy.array([0.0, 1e-9]), {"v(q)": numpy.array(q)})
+    levels, outputs = FLOP.held[0]
+    if message is None:
+        assert stress.hold(FLOP, levels, found, CORNER, "test", outputs) == 0.0
+    else:
+        with pytest.raises(stress.StressError, match=message):
+            stress.hold(FLOP, levels, found, CORNER, "test", outputs)
+
+
+def test_flop_deck_holds_the_reset_states(tmp_path):
+    cell = extracted.cell(flop_netlist(tmp_path), "ma_dfrls_1")
+    text = stress.deck(cell, FLOP, stress.steps(FLOP), CORNER, "typ", "header.spice", "cells.spice")
+    assert "xdut q d clk reset_b vdd vddh vss ma_dfrls_1" in text
+    assert text.count("from its operating point") == 4 and "wrdata held_3.txt" in text
+    assert "vin_clk clk vss pwl(0 0 1.2e-07 0 1.20031e-07 1.2 " in text
+    saved = re.search(r"^wrdata waves.txt (.*)$", text, re.MULTILINE)[1].split()
+    assert {"v(xdut.s)", "v(xdut.sb)", "v(xdut.w1)", "v(xdut.clki)"} <= set(saved)
+
+
+@pytest.mark.parametrize("missing", ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"])
+def test_flop_run_without_a_device_class_fails(missing):
+    peaks = [peak(1.0, model, device=f"X{k}") for k, model in enumerate(FLOP.models) if model != missing]
+    with pytest.raises(stress.StressError, match=f"no {missing} device"):
+        stress.check_models(FLOP, peaks, "ma_dfrls_1, corner run")
+
+
+def test_flop_run_with_every_device_class_passes():
+    stress.check_models(FLOP, [peak(1.0, model) for model in reversed(FLOP.models)], "ma_dfrls_1, corner run")
+
+
+def test_cell_without_a_table_fails():
+    with pytest.raises(stress.StressError, match="ma_nothing holds MOS devices"):
+        stress.table_of("ma_nothing")
+
+
+def test_flop_missing_a_class_in_the_netlist_fails_the_bench(tmp_path, monkeypatch, capsys):
+    print("ma_dfrls_1 whose extracted netlist lost its lv PMOS")
+    path = flop_netlist(tmp_path)
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "sg13_lv_pmos" not in line))
+
+    def simulate(cell, run, supplies):
+        return [stress.Peak(1.0, cell.name, device.name, device.model, device.nets, ("d", "s"), 0.0, supplies)
+                for device in cell.devices], 0.0, 33, 4
+
+    for key, value in environment(tmp_path, path).items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setattr(stress, "simulate", simulate)
+    assert stress.main() == 1
+    assert "no sg13_lv_pmos device, so the run misses a device class" in capsys.readouterr().out
+
+
+def test_real_bench_on_the_flop_schematic(tmp_path, monkeypatch, capsys):
+    print("running the stress bench on a netlist of the ma_dfrls_1 CDL at tt")
+    for key, value in environment(tmp_path, flop_netlist(tmp_path)).items():
+        monkeypatch.setenv(key, value)
+    code = stress.main()
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(out)
+    assert code == 0
+    values = {match[1]: float(match[2]) for match in map(FIGURE_LINE.match, out.splitlines()) if match}
+    assert sorted(values) == sorted(LIMITS)
+    assert out.count("33 input states settled and 4 held") == 2
+    # settled stress is the supply itself
+    assert values["lv_max_v"] >= 1.32 and values["hv_max_v"] >= 3.6

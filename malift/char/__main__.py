@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from malift import cdl
-from malift.char import cells, corners, liberty, measure, verilog
+from malift.char import cells, corners, liberty, measure, sequential, verilog
 
 GENERATOR = "python -m malift.char (malift/char)"
 SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
@@ -75,17 +75,26 @@ def liberty_command(arguments, cell):
     name = f"{cell.name}__{corner.name}"
     started = time.monotonic()
 
-    if cell.combinational:
+    templates = ()
+    if cell.combinational or cell.sequential:
         ports = netlist_ports(arguments.netlist, cell.name)
         if sorted(ports) != sorted(directions):
             raise UsageError(f"{arguments.netlist}: ports {ports} differ from the CDL's {sorted(directions)}")
         waveform = corners.waveform(arguments.config, arguments.root)
+    if cell.sequential:
+        result = sequential.characterise(cell, corner, arguments.netlist, ports, arguments.run, waveform,
+                                         arguments.jobs)
+        group = liberty.sequential_group(result, area)
+        templates = liberty.sequential_templates(result)
+        print(f"characterisation {cell.name} {corner.name}: minutes of ngspice per kind of deck, summed over "
+              "workers: " + ", ".join(f"{kind} {minutes:.2f}" for kind, minutes in sorted(result.minutes.items())))
+    elif cell.combinational:
         result = measure.characterise(cell, corner, arguments.netlist, ports, arguments.run, waveform, arguments.jobs)
         group = liberty.cell_group(result, area)
     else:
         group = liberty.physical_group(cell, area)
 
-    text = liberty.library(name, corner, group, GENERATOR)
+    text = liberty.library(name, corner, group, GENERATOR, templates)
     out = Path(arguments.out)
     liberty.parse(text, str(out))
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -98,7 +107,10 @@ def verilog_command(arguments, cell):
     source = Path(arguments.lib)
     if not source.is_file():
         raise UsageError(f"Liberty file not found: {source}")
-    text = verilog.module(cell, source.read_text(), source.name)
+    if cell.sequential:
+        text = verilog.sequential_module(cell, source.read_text(), source.name)
+    else:
+        text = verilog.module(cell, source.read_text(), source.name)
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -133,7 +145,7 @@ def main(argv=None):
     try:
         cell = cells.cell(arguments.cell, cells.read(arguments.cells) if arguments.cells else None)
         if arguments.command == "liberty":
-            if cell.combinational and not arguments.netlist:
+            if (cell.combinational or cell.sequential) and not arguments.netlist:
                 raise UsageError(f"{arguments.cell} has logic, so --netlist is needed")
             liberty_command(arguments, cell)
         else:

@@ -22,10 +22,21 @@ class Cell:
     max_capacitance_pf: float = 0.3
     description: str = ""
     physical: dict = field(default_factory=dict)  # Liberty flags of a cell with no logic
+    ff: dict = field(default_factory=dict)        # Liberty ff group of a flip-flop: next_state, clocked_on, clear
+    clock: str = ""                               # the clock pin of a flip-flop
 
     @property
     def combinational(self):
-        return bool(self.outputs)
+        return bool(self.outputs) and not self.ff
+
+    @property
+    def sequential(self):
+        return bool(self.ff)
+
+
+# the stored state and its complement, as the kit's Liberty names them
+STATE = ("IQ", "IQN")
+FF_KEYS = ("next_state", "clocked_on", "clear")
 
 
 CELLS = {
@@ -35,6 +46,14 @@ CELLS = {
         outputs={"X": ("VDDH", "A")},
         level_shifter="LH",
         description="X = A, DVF4 level converter from VDD to VDDH",
+    ),
+    "ma_dfrls_1": Cell(
+        name="ma_dfrls_1",
+        inputs={"CLK": "VDD", "D": "VDD", "RESET_B": "VDD"},
+        outputs={"Q": ("VDDH", "IQ")},
+        description="D flip-flop with an active-low asynchronous reset, Q at VDDH",
+        ff={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"},
+        clock="CLK",
     ),
     "ma_tapdh": Cell(
         name="ma_tapdh",
@@ -55,11 +74,38 @@ def cell(name, described=None):
     return known[name]
 
 
+def flop(cell):
+    """(data, clock, clear) pins of a flip-flop whose ff group the characteriser handles.
+
+    It handles one data pin as next_state, one rising clock and an active-low
+    clear, the form of ma_dfrls_1 and the kit's sg13g2_dfrbp_1.
+    """
+    where = f"cell {cell.name}"
+    if sorted(cell.ff) != sorted(FF_KEYS):
+        raise CellError(f"{where}: the ff group must give {', '.join(FF_KEYS)} and nothing else")
+    data, clock, clear = (str(cell.ff[key]).strip() for key in FF_KEYS)
+    if data not in cell.inputs:
+        raise CellError(f"{where}: next_state must be one input pin, not {data!r}")
+    if clock not in cell.inputs or clock != cell.clock:
+        raise CellError(f"{where}: clocked_on must be the clock pin {cell.clock!r}, not {clock!r}")
+    if not clear.startswith("!") or clear[1:] not in cell.inputs:
+        raise CellError(f"{where}: clear must be an active-low input pin, !PIN, not {clear!r}")
+    pins = (data, clock, clear[1:])
+    if len(set(pins)) != 3 or set(pins) != set(cell.inputs):
+        raise CellError(f"{where}: the data, clock and clear pins must be three different pins and all the inputs")
+    for pin, (_, function) in cell.outputs.items():
+        if function not in STATE:
+            raise CellError(f"{where}: output {pin} must give the state, {' or '.join(STATE)}, not {function!r}")
+    return pins
+
+
 def read(path):
     """Cells described in a TOML file, by name: a kit cell that the characteriser is to measure.
 
     Each [[cell]] gives name, supplies (power pins), ground, inputs (pin: related
     power pin) and outputs (pin: {supply, function}), and may give description.
+    A flip-flop also gives clock (its clock pin) and ff (next_state, clocked_on,
+    clear), and its outputs' functions name the state, IQ or IQN.
     """
     path = Path(path)
     try:
@@ -76,7 +122,7 @@ def read(path):
     for entry in listed:
         name = entry.get("name")
         where = f"{path}: cell {name or '(no name)'}"
-        unknown = sorted(set(entry) - {"name", "description", "supplies", "ground", "inputs", "outputs"})
+        unknown = sorted(set(entry) - {"name", "description", "supplies", "ground", "inputs", "outputs", "ff", "clock"})
         if unknown:
             raise CellError(f"{where}: unknown keys {', '.join(unknown)}")
         if not isinstance(name, str) or not name:
@@ -101,6 +147,9 @@ def read(path):
         for pin, supply in inputs.items():
             if supply not in supplies:
                 raise CellError(f"{where}: input {pin} is related to {supply!r}, which is no supply of the cell")
+        ff, clock = entry.get("ff", {}), entry.get("clock", "")
+        if not isinstance(ff, dict) or not isinstance(clock, str) or bool(ff) != bool(clock):
+            raise CellError(f"{where}: a flip-flop gives both clock and an ff table, and neither is given otherwise")
         pins = {}
         for pin, output in outputs.items():
             if not isinstance(output, dict) or set(output) != {"supply", "function"}:
@@ -111,10 +160,15 @@ def read(path):
                 names = logic.Function(str(output["function"])).pins
             except logic.FunctionError as error:
                 raise CellError(f"{where}: output {pin}: {error}") from None
-            if not set(names) <= set(inputs):
+            if ff:
+                if str(output["function"]) not in STATE:
+                    raise CellError(f"{where}: output {pin} of a flip-flop must give {' or '.join(STATE)}")
+            elif not set(names) <= set(inputs):
                 raise CellError(f"{where}: the function of {pin} names {', '.join(sorted(set(names) - set(inputs)))}, "
                                 "which is no input")
             pins[pin] = (output["supply"], str(output["function"]))
         found[name] = Cell(name=name, inputs=dict(inputs), outputs=pins, supplies=tuple(supplies), ground=ground,
-                           description=str(entry.get("description", "")))
+                           description=str(entry.get("description", "")), ff=dict(ff), clock=clock)
+        if ff:
+            flop(found[name])
     return found

@@ -4,13 +4,16 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from malift.char import decks, logic
+from malift.char import cells, decks, logic, sequential
 
 # the library's supply ranges, slow to fast
 RANGES = {"VDD": (1.08, 1.32), "VDDH": (3.0, 3.6)}
 
 DELAY_TEMPLATE = "delay_template_7x7"
 ENERGY_TEMPLATE = "energy_template_7x7"
+CONSTRAINT_TEMPLATE = "constraint_template_3x3"
+PULSE_TEMPLATE = "pulse_template_3"
+PASSIVE_TEMPLATE = "passive_energy_template_7"
 
 
 class LibertyError(ValueError):
@@ -39,7 +42,7 @@ def table(kind, template, grid, indent):
     ]
 
 
-def header(name, corner, generator):
+def header(name, corner, generator, templates=()):
     lines = [
         "/*",
         f" * {name}: Liberty of malift at {corner.name}.",
@@ -92,7 +95,25 @@ def header(name, corner, generator):
         f"    index_2 ({index(decks.LOADS_PF)});",
         "  }",
     ]
+    for template in templates:
+        lines += template_lines(template)
     return lines
+
+
+def template_lines(name):
+    """A template of the flip-flops' tables: constraints, pulse widths and an input's own energy."""
+    slews = sequential.CONSTRAINT_SLEWS_NS
+    if name == CONSTRAINT_TEMPLATE:
+        return [f"  lu_table_template ({name}) {{", "    variable_1 : constrained_pin_transition;",
+                "    variable_2 : related_pin_transition;", f"    index_1 ({index(slews)});",
+                f"    index_2 ({index(slews)});", "  }"]
+    if name == PULSE_TEMPLATE:
+        return [f"  lu_table_template ({name}) {{", "    variable_1 : constrained_pin_transition;",
+                f"    index_1 ({index(slews)});", "  }"]
+    if name == PASSIVE_TEMPLATE:
+        return [f"  power_lut_template ({name}) {{", "    variable_1 : input_transition_time;",
+                f"    index_1 ({index(decks.SLEWS_NS)});", "  }"]
+    raise LibertyError(f"no template {name}")
 
 
 def pg_pins(cell):
@@ -188,8 +209,128 @@ def physical_group(cell, area):
     return lines
 
 
-def library(name, corner, cell_lines, generator):
-    return "\n".join(header(name, corner, generator) + cell_lines + ["}", ""])
+def library(name, corner, cell_lines, generator, templates=()):
+    return "\n".join(header(name, corner, generator, templates) + cell_lines + ["}", ""])
+
+
+def row(kind, template, slews, values, indent):
+    """A table of one index: a row of values over slews."""
+    pad = " " * indent
+    return [
+        f"{pad}{kind} ({template}) {{",
+        f"{pad}  index_1 ({index(slews)});",
+        f'{pad}  values ("{", ".join(fmt(value) for value in values)}");',
+        f"{pad}}}",
+    ]
+
+
+def leakage_lines(cell, leakage):
+    if not leakage:
+        raise LibertyError(f"{cell.name}: no leakage state was measured")
+    totals = [sum(power.values()) for _, power in leakage]
+    lines = [f"    cell_leakage_power : {fmt(sum(totals) / len(totals))};"]
+    for levels, power in leakage:
+        for supply in cell.supplies:
+            lines += ["    leakage_power () {", f'      when : "{logic.when(levels)}";',
+                      f"      related_pg_pin : {supply};", f"      value : {fmt(power[supply])};", "    }"]
+    return lines
+
+
+def capacitance_lines(result, pin):
+    rise, fall = result.capacitance[pin]["rise"], result.capacitance[pin]["fall"]
+    return [
+        f"      capacitance : {fmt((rise[0] + fall[0]) / 2)};",
+        f"      rise_capacitance : {fmt(rise[0])};",
+        f"      rise_capacitance_range ({fmt(rise[1])}, {fmt(rise[2])});",
+        f"      fall_capacitance : {fmt(fall[0])};",
+        f"      fall_capacitance_range ({fmt(fall[1])}, {fmt(fall[2])});",
+        f"      max_transition : {fmt(decks.SLEWS_NS[-1])};",
+    ]
+
+
+def sequential_templates(result):
+    """The templates that a flip-flop's cell group uses, in the order of the header."""
+    used = []
+    if any(search.family == "constraint" for search, _ in result.constraints):
+        used.append(CONSTRAINT_TEMPLATE)
+    if any(search.family == "pulse" for search, _ in result.constraints):
+        used.append(PULSE_TEMPLATE)
+    if any(result.passive.values()):
+        used.append(PASSIVE_TEMPLATE)
+    return used
+
+
+def sequential_group(result, area):
+    """The cell group of a characterised flip-flop, in the form of the kit's sg13g2_dfrbp_1."""
+    cell = result.cell
+    flop = sequential.Flop.of(cell)
+    lines = [f"  cell ({cell.name}) {{", f"    area : {fmt(area)};"]
+    lines += leakage_lines(cell, result.leakage)
+    lines += pg_pins(cell)
+    lines += [f"    ff ({', '.join(cells.STATE)}) {{", f'      next_state : "{cell.ff["next_state"]}";',
+              f'      clocked_on : "{cell.ff["clocked_on"]}";', f'      clear : "{cell.ff["clear"]}";', "    }"]
+
+    for pin in sorted(cell.inputs):
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == flop.clock:
+            lines.append("      clock : true;")
+        if pin == flop.data:
+            lines.append("      nextstate_type : data;")
+        lines += [f"      related_power_pin : {cell.inputs[pin]};", f"      related_ground_pin : {cell.ground};"]
+        lines += capacitance_lines(result, pin)
+        groups = {}
+        for search, grid in result.constraints:
+            if search.pin == pin:
+                groups.setdefault((search.kind, search.related), []).append((search, grid))
+        for (kind, related), tables in groups.items():
+            lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+            for search, grid in sorted(tables, key=lambda entry: entry[0].edge != "rise"):
+                if search.family == "pulse":
+                    lines += row(f"{search.edge}_constraint", PULSE_TEMPLATE, grid.slews,
+                                 [values[0] for values in grid.values], 8)
+                else:
+                    lines += table(f"{search.edge}_constraint", CONSTRAINT_TEMPLATE, grid, 8)
+            lines.append("      }")
+        for when, edges in result.passive.get(pin, []):
+            for supply in cell.supplies:
+                lines += ["      internal_power () {", f'        when : "{when}";', f"        related_pg_pin : {supply};"]
+                for edge in ("rise", "fall"):
+                    lines += row(f"{edge}_power", PASSIVE_TEMPLATE, decks.SLEWS_NS, edges[edge][supply], 8)
+                lines.append("      }")
+        lines.append("    }")
+
+    for pin, (supply, function) in sorted(cell.outputs.items()):
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : output;",
+            f'      function : "{function}";',
+            f"      related_power_pin : {supply};",
+            f"      related_ground_pin : {cell.ground};",
+            f'      power_down_function : "!{supply} + {cell.ground}";',
+            f"      max_capacitance : {fmt(cell.max_capacitance_pf)};",
+        ]
+        arcs = [(arc, "rising_edge") for arc in result.clocked if arc.output == pin]
+        arcs += [(arc, "clear" if arc.sense == "positive_unate" else "preset")
+                 for arc in result.cleared if arc.output == pin]
+        for arc, kind in arcs:
+            lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
+                      f"        timing_sense : {arc.sense};", f"        timing_type : {kind};"]
+            for edge in ("rise", "fall"):
+                if edge in arc.delay:
+                    lines += table(f"cell_{edge}", DELAY_TEMPLATE, arc.delay[edge], 8)
+                    lines += table(f"{edge}_transition", DELAY_TEMPLATE, arc.transition[edge], 8)
+            lines.append("      }")
+        for arc, _ in arcs:
+            for supply_name in cell.supplies:
+                lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";',
+                          f"        related_pg_pin : {supply_name};"]
+                for edge in ("rise", "fall"):
+                    if edge in arc.energy:
+                        lines += table(f"{edge}_power", ENERGY_TEMPLATE, arc.energy[edge][supply_name], 8)
+                lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
 
 
 # reader: groups, simple and complex attributes

@@ -113,7 +113,8 @@ def read_points(text, figures, shape, where):
     return points
 
 
-def point_figures(raw, arc, input_edge, cell, corner, load_pf, static_before, static_after, where):
+def point_figures(raw, arc, input_edge, cell, corner, load_pf, static_before, static_after, where,
+                  start_s=decks.START_S):
     """Delay, transition, energy per supply and input charge of one point, with their checks.
 
     static_before and static_after are the currents that each supply and input
@@ -127,6 +128,9 @@ def point_figures(raw, arc, input_edge, cell, corner, load_pf, static_before, st
     inputs related to it, less the charge into its outputs' load. With one supply
     this is the kit's (E_VDD + E_VSS) / 2 - C V^2 / 2, where the load's charge
     and C V^2 are taken from the output's swing in the run.
+
+    start_s is the start of the input's edge and of the window, after the run's
+    lead-in where a flip-flop is brought to its state.
     """
     output_edge = arc.output_edge(input_edge)
     output_supply = cell.outputs[arc.output][0]
@@ -141,7 +145,7 @@ def point_figures(raw, arc, input_edge, cell, corner, load_pf, static_before, st
         if abs(raw[name + "_last"] - raw[name]) > CROSSING_S:
             raise CharError(f"{where}: the output crosses {share:.0%} of its swing more than once on its "
                             f"{output_edge} ({raw[name]:.4g} s and {raw[name + '_last']:.4g} s)")
-    before_s = raw["tin"] - decks.START_S
+    before_s = raw["tin"] - start_s
     if not 0 < before_s < raw["edge"] < raw["window"]:
         raise CharError(f"{where}: the input crossed 50 % at {raw['tin']:.4g} s, outside its edge")
     if not raw["tin"] < raw["tout"]:

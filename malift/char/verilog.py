@@ -1,6 +1,8 @@
 """Verilog writer with specify delays from Liberty"""
 
-from malift.char import liberty, logic
+import re
+
+from malift.char import cells, liberty, logic
 
 
 class VerilogError(ValueError):
@@ -84,5 +86,145 @@ def module(cell, liberty_text, source):
     lines += ["", "    specify"]
     for related, pin, rise, fall in arcs:
         lines.append(f"        ({related} => {pin}) = ({rise[0]:.3f}, {fall[0]:.3f});")
+    lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def constraint_middle(timing, kind, where):
+    """The middle point of a constraint table, with its two slews, as (ns, constrained slew, related slew)."""
+    group = timing.one(kind)
+    if "index_2" in group.complex:
+        constrained, related, rows = liberty.grid(group, f"{where} {kind}")
+        return middle(middle(rows)), middle(constrained), middle(related)
+    given = group.complex.get("index_1", [])
+    values = group.complex.get("values", [])
+    if len(given) != 1 or len(values) != 1:
+        raise VerilogError(f"{where} {kind}: a one-index table needs one index_1 and one values")
+    slews = liberty.numbers(" ".join(given[0]), f"{where} {kind}")
+    row = liberty.numbers(" ".join(values[0]), f"{where} {kind}")
+    if len(row) != len(slews):
+        raise VerilogError(f"{where} {kind}: {len(row)} values for {len(slews)} slews")
+    return middle(row), middle(slews), None
+
+
+def checks(top, cell, where):
+    """{(timing_type, pin, related, edge): (ns, constrained slew, related slew)} of every constraint at its middle point."""
+    found = {}
+    group = top.one("cell", cell.name)
+    for pin in group.find("pin"):
+        for timing in pin.find("timing"):
+            kind = timing.attributes.get("timing_type", "")
+            if not re.match(r"(setup|hold|recovery|removal)_rising$|min_pulse_width$", kind):
+                continue
+            related = timing.attributes.get("related_pin")
+            if not related:
+                raise VerilogError(f"{where}: a {kind} group of pin {pin.args[0]} names no related_pin")
+            for edge in ("rise", "fall"):
+                if timing.find(f"{edge}_constraint"):
+                    found[(kind, pin.args[0], related, edge)] = constraint_middle(
+                        timing, f"{edge}_constraint", f"{where}: {pin.args[0]} {kind}")
+    return found
+
+
+def longest(found, kind, pin, related):
+    """The longest of a constraint's tables over the constrained pin's edges, at their middle points."""
+    values = [found[key] for key in found if key[:3] == (kind, pin, related)]
+    if not values:
+        raise VerilogError(f"no {kind} of {pin} against {related} in the Liberty")
+    return max(values, key=lambda value: value[0])
+
+
+def sequential_module(cell, liberty_text, source):
+    """A Verilog model of a flip-flop: a behavioural always block, with delays and timing checks from its Liberty."""
+    top = liberty.parse(liberty_text, source)
+    data, clock, clear = cells.flop(cell)
+    paths = {}
+    group = top.one("cell", cell.name)
+    for pin in group.find("pin"):
+        for timing in pin.find("timing"):
+            related = timing.attributes.get("related_pin")
+            if timing.attributes.get("timing_type") not in ("rising_edge", "clear", "preset"):
+                continue
+            figures = {}
+            for edge in ("rise", "fall"):
+                if timing.find(f"cell_{edge}"):
+                    slews, loads, rows = liberty.grid(timing.one(f"cell_{edge}"), f"{source}: {pin.args[0]} cell_{edge}")
+                    figures[edge] = (middle(middle(rows)), middle(slews), middle(loads))
+            if not figures:
+                raise VerilogError(f"{source}: the {related} arc of {pin.args[0]} has no cell_rise or cell_fall")
+            paths[(related, pin.args[0])] = figures
+    for output in cell.outputs:
+        for related in (clock, clear):
+            if (related, output) not in paths:
+                raise VerilogError(f"{source}: no arc from {related} to {output}")
+    found = checks(top, cell, source)
+    setup = longest(found, "setup_rising", data, clock)
+    hold = longest(found, "hold_rising", data, clock)
+    recovery = longest(found, "recovery_rising", clear, clock)
+    removal = longest(found, "removal_rising", clear, clock)
+    widths = [(f"posedge {clock}", found.get(("min_pulse_width", clock, clock, "rise"))),
+              (f"negedge {clock}", found.get(("min_pulse_width", clock, clock, "fall"))),
+              (f"negedge {clear}", found.get(("min_pulse_width", clear, clear, "fall")))]
+    missing = [edge for edge, value in widths if value is None]
+    if missing:
+        raise VerilogError(f"{source}: no min_pulse_width for {', '.join(missing)}")
+
+    ports = sorted(cell.outputs) + sorted(cell.inputs)
+    supplies = list(cell.supplies) + [cell.ground]
+    lines = [
+        f"// {cell.name}: {cell.description}",
+        f"// Generated by python -m malift.char verilog from {source}; do not edit.",
+        "// The specify delays and timing checks are the Liberty tables' middle point:",
+    ]
+    for (related, pin), figures in sorted(paths.items()):
+        lines.append(f"// {related} to {pin} at " + ", ".join(
+            f"input slew {slew:g} ns and load {load:g} pF ({edge})" for edge, (_, slew, load) in figures.items()) + ".")
+    for name, (_, constrained, related) in (("setup", setup), ("hold", hold), ("recovery", recovery),
+                                            ("removal", removal)):
+        lines.append(f"// {name} at slews {constrained:g} ns (constrained) and {related:g} ns (related), the longest "
+                     "over the constrained pin's edges.")
+    lines.append(f"// pulse widths at slew {widths[0][1][1]:g} ns.")
+    lines += [
+        "`timescale 1ns/10ps",
+        "`celldefine",
+        f"module {cell.name} ({', '.join(ports)}",
+        "`ifdef USE_POWER_PINS",
+        f"    , {', '.join(supplies)}",
+        "`endif",
+        ");",
+    ]
+    lines += [f"    output {pin};" for pin in sorted(cell.outputs)]
+    lines += [f"    input {pin};" for pin in sorted(cell.inputs)]
+    lines.append("`ifdef USE_POWER_PINS")
+    lines += [f"    inout {pin};" for pin in supplies]
+    lines += [
+        "`endif",
+        "",
+        "    reg IQ;",
+        "    reg notifier;",
+        "",
+        f"    always @(posedge {clock} or negedge {clear})",
+        f"        if (!{clear})",
+        "            IQ <= 1'b0;",
+        "        else",
+        f"            IQ <= {data};",
+        "",
+    ]
+    for pin, (_, function) in sorted(cell.outputs.items()):
+        lines.append(f"    buf ({pin}, IQ);" if function == cells.STATE[0] else f"    not ({pin}, IQ);")
+    lines += ["", "    specify"]
+    for (related, pin), figures in sorted(paths.items()):
+        rise = figures.get("rise", figures.get("fall"))[0]
+        fall = figures.get("fall", figures.get("rise"))[0]
+        if related == clock:
+            lines.append(f"        (posedge {clock} => ({pin} : {data})) = ({rise:.3f}, {fall:.3f});")
+        else:
+            level = "1'b0" if cell.outputs[pin][1] == cells.STATE[0] else "1'b1"
+            lines.append(f"        (negedge {clear} => ({pin} : {level})) = ({rise:.3f}, {fall:.3f});")
+    lines += [
+        f"        $setuphold (posedge {clock}, {data}, {setup[0]:.3f}, {hold[0]:.3f}, notifier);",
+        f"        $recrem (posedge {clear}, posedge {clock}, {recovery[0]:.3f}, {removal[0]:.3f}, notifier);",
+    ]
+    lines += [f"        $width ({edge}, {value[0]:.3f}, 0, notifier);" for edge, value in widths]
     lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -10,6 +10,7 @@ upsets.
 | cell | function | state |
 |---|---|---|
 | `ma_lsdvf4_1` | X = A, DVF4 up-converter from VDD (1.2 V) to VDDH (3.3 V) | layout, CDL, LEF, Liberty at three corners, Verilog with specify delays; contention, margins and stress benches and a sequencing report |
+| `ma_dfrls_1` | D flip-flop with active-low reset, D, CLK and RESET_B at VDD, Q at VDDH | layout, CDL, LEF, Liberty with sequential arcs at three corners, Verilog with specify delays and timing checks; margins, race and stress benches (`cells/ma_dfrls_1/README.rst`) |
 | `ma_tapdh` | double-height well tap and row end | layout, CDL, LEF, Liberty at three corners, Verilog |
 
 Every other cell of the plan, and every view, bench and fault not built yet,
@@ -30,7 +31,7 @@ On a fresh machine two commands do all the set-up and the work:
   margins bench, runs the kit reference test (`make kitref`), prints the
   long-channel comparison, and runs the whole `signoff run`. That
   run compares the committed views with the rebuilt ones, runs the project's
-  benches (contention, margins and stress) against the specification's rows,
+  benches (contention, margins, race and stress) against the specification's rows,
   and plants each fault of `tests/faults/` in a copy.
 
 The characteriser uses as many workers as the machine has cores. Set `JOBS`
@@ -42,7 +43,7 @@ Liberty. How it measures, and what still differs from the kit, is described in
 
 While you design, `signoff sim signoff/malift.toml contention` runs one of the
 project's benches over the corners and prints its figures (the benches are
-`contention`, `margins` and `stress`). `make sequencing` prints the supply
+`contention`, `margins`, `race` and `stress`). `make sequencing` prints the supply
 sequencing report of ma_lsdvf4_1. It exits with an error today, because the
 cell has no defined state with VDD at 0 V, and `signoff/pending` lists this.
 
@@ -71,9 +72,9 @@ ngspice needs `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck.
 | `malift/char/` | characteriser, Liberty writer and Verilog writer |
 | `cells/NAME/` | the views of one cell: hand-written CDL, generated LEF, Liberty per corner (`NAME__CORNER.lib`) and Verilog |
 | `cells/ma_dh.lef` | the site `ma_dh`, 0.48 by 7.56 um |
-| `benches/` | the benches that signoff runs (contention, margins, stress), the sizing study of ma_lsdvf4_1, the sequencing report, the long-channel comparison, the cross-checks, the kit reference test and the input waveform study |
+| `benches/` | the benches that signoff runs (contention, margins, race, stress), the sizing studies of ma_lsdvf4_1 and ma_dfrls_1, the sequencing report, the long-channel comparison, the cross-checks, the kit reference test and the input waveform study |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | template, sizing study and sequencing, characterisation, the contention, margins and stress benches, the long-channel comparison, design review |
+| `doc/` | template, sizing study and sequencing, characterisation, the contention, margins, race and stress benches, the long-channel comparison, design review |
 | `tests/` | unit tests, own inputs (`cases/`), deliberate-bug patches (`faults/`) |
 
 GDS, extraction output and waveforms stay in `build/` and are never committed.

@@ -24,7 +24,7 @@ KITLIBS := $(KITCELLS:%=build/kitref/%__$(KITCORNER).lib)
 
 .SECONDEXPANSION:
 
-.PHONY: all venv gds views lef libs verilog crosscheck kitref longchannel sequencing templatecheck signoff test unit clean
+.PHONY: all venv gds views lef libs verilog crosscheck kitref kitstress longchannel sequencing templatecheck signoff test unit clean
 
 all: views signoff
 
@@ -110,6 +110,10 @@ $(foreach cell,$(KITCELLS),$(eval $(call kitcell,$(cell))))
 kitref: $(KITLIBS) | $(PYTHON)
 	$(PYTHON) benches/driver_waveform.py --netlist build/kitref/extracted/sg13g2_inv_1.spice --check signoff/malift.toml
 	$(PYTHON) benches/kitref.py $(KITLIBS) --kit $(KIT)/lib/sg13g2_stdcell_$(KITCORNER).lib
+
+# thin-oxide stress of the kit's flip-flop under the stress bench's own sequence, a report
+kitstress: build/kitref/extracted/sg13g2_dfrbp_1.spice | $(PYTHON)
+	$(PYTHON) benches/stress_kit.py --netlist $< $(CORNERS:%=--corner %) --run build/stress_kit
 
 # supply currents of ma_lsdvf4_1 with one supply at 0 V, a report; it fails
 # today, because the cell has no defined state with VDD at 0 V (signoff/pending)

@@ -145,28 +145,11 @@ def check_chosen(devices, path=None):
 
 def gate_offsets(devices, fight, sigmas=SIGMAS):
     """Gate offsets in volts that move each device of one fight the adverse way."""
-    offsets = {}
-    for name, direction in FIGHTS[fight].items():
-        device = devices[name]
-        # a lower gate weakens an NMOS and strengthens a PMOS
-        if (direction == "weak") != device["model"].endswith("nmos"):
-            raise JudgeError(f"{name}: a gate offset cannot make a {device['model']} {direction}")
-        offsets[name] = sigmas * converter.mismatch_sigma(device["model"], device["w"], device["l"])
-    return offsets
+    return converter.gate_offsets(devices, fight, sigmas, FIGHTS)
 
 
 def subckt(devices, offsets=None):
-    offsets = offsets or {}
-    lines = [f".subckt {CELL} {' '.join(PORTS)}"]
-    for name, device in devices.items():
-        drain, gate, source, bulk = device["nets"]
-        if name in offsets:
-            lines.append(f"V{name}_mm {gate} {name}_g dc {offsets[name]:.6f}")
-            gate = f"{name}_g"
-        lines.append(f"X{name} {drain} {gate} {source} {bulk} {device['model']} "
-                     f"w={device['w']:.3f}u l={device['l']:.3f}u ng=1")
-    lines.append(".ends")
-    return "\n".join(lines)
+    return converter.subckt(devices, offsets, CELL, PORTS)
 
 
 # deck

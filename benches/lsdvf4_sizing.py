@@ -138,21 +138,21 @@ def mismatch_sigma(model, width, gate_length):
     return sigma / math.sqrt(width * gate_length)
 
 
-def gate_offsets(devices, edge, sigmas):
-    """Gate offsets that move each fighting device of one edge the adverse way."""
+def gate_offsets(devices, edge, sigmas, fights=None):
+    """Gate offsets in volts that move each device of one fight of fights (FIGHTS by default) the adverse way."""
     offsets = {}
-    for name, direction in FIGHTS[edge].items():
+    for name, direction in (fights or FIGHTS)[edge].items():
         device = devices[name]
         # lower the gate, which weakens an NMOS and strengthens a PMOS
         if (direction == "weak") != device["model"].endswith("nmos"):
-            raise JudgeError(f"{name}: a gate offset cannot make it {direction}")
+            raise JudgeError(f"{name}: a gate offset cannot make a {device['model']} {direction}")
         offsets[name] = sigmas * mismatch_sigma(device["model"], device["w"], device["l"])
     return offsets
 
 
-def subckt(devices, offsets=None):
+def subckt(devices, offsets=None, cell="ma_lsdvf4_1", ports=None):
     offsets = offsets or {}
-    lines = [f".subckt ma_lsdvf4_1 {' '.join(PORTS)}"]
+    lines = [f".subckt {cell} {' '.join(ports or PORTS)}"]
     for name, device in devices.items():
         drain, gate, source, bulk = device["nets"]
         if name in offsets:

@@ -1,6 +1,5 @@
 """Falling-edge race bench"""
 
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,9 +10,11 @@ import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from malift import benchenv, extracted, spice  # noqa: E402
 from malift.char import corners, decks  # noqa: E402
+import stress  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "malift.toml"
 
@@ -249,37 +250,12 @@ def threshold_deck(run):
 
 # waveforms
 def read_waves(path, wanted):
-    """Columns of a wrdata file: time, then the wanted vectors by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise RaceError(f"{path}: no waveform file, so the run has no measurement")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].split():
-        raise RaceError(f"{path}: the waveform file is empty")
-    header = [name.lower() for name in lines[0].split()]
-    if len(set(header)) != len(header):
-        raise RaceError(f"{path}: header {lines[0].strip()!r} repeats a vector")
-    missing = [name for name in wanted if name not in header[1:]]
-    if missing:
-        raise RaceError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise RaceError(f"{path}:{number}: cannot read {line.strip()!r}") from None
-        if len(row) != len(header) or not all(map(math.isfinite, row)):
-            raise RaceError(f"{path}:{number}: cannot read {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise RaceError(f"{path}: {len(rows)} waveform rows, so the run is empty")
-    table = numpy.array(rows)
-    if numpy.any(numpy.diff(table[:, 0]) < 0):
-        raise RaceError(f"{path}: the scale goes backwards")
-    return table[:, 0], {name: table[:, i] for i, name in enumerate(header) if i}
+    """Columns of a wrdata file: its scale, then the wanted vectors by name."""
+    try:
+        waves = stress.read_waves(path, wanted, scale=None)
+    except stress.StressError as error:
+        raise RaceError(str(error)) from None
+    return waves.times, waves.columns
 
 
 def crossing(times, values, level, start, falling):

@@ -322,8 +322,10 @@ def deck(cell, table, stimulus, supplies, corner, header, netlist):
 
 
 # waveforms
-def read_waves(path, wanted):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_waves(path, wanted, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, its first column named scale.
+
+    A scale of None takes any name, as a DC sweep's v-sweep."""
     path = Path(path)
     if not path.is_file():
         raise StressError(f"{path}: no waveform file, so the run is empty")
@@ -331,9 +333,9 @@ def read_waves(path, wanted):
     if not lines or not lines[0].strip():
         raise StressError(f"{path}: the waveform file is empty, so the run is empty")
     header = [name.lower() for name in lines[0].split()]
-    if header[0] != "time" or len(set(header)) != len(header):
-        raise StressError(f"{path}: header {lines[0].strip()!r} is not time and distinct vectors")
-    missing = [name for name in wanted if name not in header]
+    if (scale is not None and header[0] != scale) or len(set(header)) != len(header):
+        raise StressError(f"{path}: header {lines[0].strip()!r} is not {scale or 'a scale'} and distinct vectors")
+    missing = [name for name in wanted if name not in header[1:]]
     if missing:
         raise StressError(f"{path}: no column {', '.join(missing)}")
 
@@ -347,15 +349,16 @@ def read_waves(path, wanted):
         except ValueError:
             raise StressError(f"{path}:{number}: cannot read {line.strip()!r}") from None
         if len(row) != len(header):
-            raise StressError(f"{path}:{number}: {len(row)} values for {len(header)} columns in {line.strip()!r}")
+            raise StressError(f"{path}:{number}: cannot read {line.strip()!r}, {len(row)} values for "
+                              f"{len(header)} columns")
         if not all(map(math.isfinite, row)):
-            raise StressError(f"{path}:{number}: a value is not finite in {line.strip()!r}")
+            raise StressError(f"{path}:{number}: cannot read {line.strip()!r}, a value is not finite")
         rows.append(row)
     if len(rows) < 2:
         raise StressError(f"{path}: {len(rows)} waveform rows, so the run is empty")
     table = numpy.array(rows)
     if numpy.any(numpy.diff(table[:, 0]) < 0):
-        raise StressError(f"{path}: time goes backwards")
+        raise StressError(f"{path}: {header[0]} goes backwards")
     return Waves(table[:, 0], {name: table[:, i] for i, name in enumerate(header) if i})
 
 

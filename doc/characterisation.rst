@@ -520,7 +520,9 @@ Constraint tables are 3 by 3, on the first, second and last points of the
 kit's constraint index (0.0186, 0.51636 and 2.5074 ns), as the malift
 architecture allows where the CI budget demands it (section "Views"). With the
 4 by 4 grid the typical corner of ma_dfrls_1 took 13.4 minutes on two cores
-before its last table failed, and the constraint tables took about 1250 of its
+before its last table failed (a run by hand of ``python -m malift.char
+liberty`` on the extracted netlist of the first LVS-clean layout, 23 December
+2026), and the constraint tables took about 1250 of its
 CPU seconds. The 3 by 3 grid roughly halves them.
 
 signoff's arcs check judges each constraint at one grid point: the flop must
@@ -537,9 +539,11 @@ Kit comparison
 
 The kit's ``sg13g2_dfrbp_1`` was characterised the project's way at the kit's
 typical corner (``tests/cases/kitref/kit.toml``) on its ``signoff extract``
-netlist, with 4 by 4 constraint tables, in a run outside the Makefile that
-took 7.3 minutes on two cores. It is not part of ``make kitref`` for that
-reason. The ratios below are its figures over the kit's Liberty, with
+netlist, with 4 by 4 constraint tables, in a run by hand outside the Makefile
+on 23 December 2026 that took 7.3 minutes on two cores. It is not part of
+``make kitref`` for that reason. That run came before the pulse-width seeding,
+the search's resolution check and the 1 ms leakage hold above, and was not
+repeated with them. The ratios below are its figures over the kit's Liberty, with
 constraint values within 20 ps of zero left out of the ratios.
 
 =================================== ============== ==============

@@ -198,6 +198,12 @@ The slave margin at the slow corner is the level of ``s`` at 8.2 ns, 2.36 V,
 still rising after the slow clock edge. The slow corner took 2 minutes on 2
 cores beside another run.
 
+After MNSB, MPR and MPE3 were resized against device stress (ma_dfrls_1 sizes
+and runs, section "Stress sizing"), the full ``signoff run`` of 23 December
+2026 (started 06:09 UTC) ran the bench through ``signoff`` on the new extracted
+netlist. It counted no disturbed run of 96 at any corner, with least race
+margins of 211.5 ps (tt), 355.5 ps (slow) and 386.1 ps (cold).
+
 Second method
 -------------
 
@@ -295,12 +301,24 @@ smallest CLK slew would separate the two cells at each corner (the fault
 halves it), but it would be a limit of the project's own, not the
 specification's disturbance count, and none is proposed here.
 
+That the bench counts a real race is shown on a cell that has one. The unit
+test ``test_planted_race_is_counted_on_the_schematic`` applies
+``tests/faults/race_slave_clock_late.patch`` to a copy of the CDL. The patch
+moves the NOR's second input to CLK, as the fault above does, and also makes
+the clock buffer's MNC2 0.15/10.00 um, so that ``clki`` falls over several
+nanoseconds. At tt with both edges at 18.6 ps, the test runs D at -2000,
+-500, 0, 200 and 500 ps for both stored values. In its run of 23 December
+2026 every one of the 10 runs was disturbed (Q left its rail by 3.3 V and the
+slave flipped), with race margins of -4.39 to -4.94 ns. The patch is not a
+fault of ``signoff/malift.toml``, because it changes two things at once and
+the faults check would add three race runs to CI.
+
 What is left out
 ----------------
 
-* The figures above are of the schematic, apart from one run on the
-  extracted netlist at tt. The bench has not yet run through ``signoff``, nor
-  on the extracted netlist at the other corners.
+* The six-corner figures and the planted fault's figures are of the
+  schematic. The extracted netlist was run at the configuration's three
+  corners only (above).
 * The bench runs at the corners of the configuration, not over the margins
   bench's full sweep (the pending rule ``race_full_sweep``). Three
   combinations of that sweep were run by hand, see Results.

@@ -249,11 +249,49 @@ typical corner on one netlist of the three extracted cells
 cores and printed the flip-flop's four figures above.
 
 The layout was then compacted from 99 to 73 sites. On its extracted netlist
-the bench gives 109.96 % of VDD and 105.83 % of VDDH at the typical corner,
-so the thick-oxide row now fails too, by the same case of MPQ. The values of
-every corner, and the changes that were tried, are in ma_dfrls_1 sizes and
-runs, section "Device stress of the compacted layout". Both rows stand in
-``signoff/pending`` until the flip-flop is revised.
+the bench gave 109.96 % of VDD and 105.83 % of VDDH at the typical corner, so
+the thick-oxide row failed too, by the same case of MPQ. MNSB was then widened
+to 0.84 um, and MPR and MPE3 narrowed to 0.30 um (ma_dfrls_1 sizes and runs,
+section "Stress sizing"). The full ``signoff run`` of 23 December 2026 on that
+layout gives:
+
+======================== =================== ===================== ===================== =======
+figure                   typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C limit
+======================== =================== ===================== ===================== =======
+``lv_max_over_vdd_pct``  108.54              108.13                110.89                105
+``hv_max_over_vddh_pct`` 104.19              103.82                103.33                105
+``lv_max_v``             1.4328              1.4249                1.4251                1.39
+``hv_max_v``             3.7509              3.7374                3.7197                3.78
+======================== =================== ===================== ===================== =======
+
+Both thick-oxide rows pass at every corner, by at least 0.8 % and 29 mV. Both
+thin-oxide rows fail at every corner and stand in ``signoff/pending``. The
+worst cases are ``enb``, coupled 0.12 V below VSS by the fall of ``en`` when
+CLK rises (cold corner supplies), and ``e1`` and ``a1`` in the rating runs.
+
+The kit's flip-flop
+~~~~~~~~~~~~~~~~~~~
+
+The thin-oxide rows can be compared with a cell of the kit. ``make kitstress``
+extracts the kit's ``sg13g2_dfrbp_1`` as ``signoff extract`` extracts the
+project's cells, and ``benches/stress_kit.py`` runs it through the bench's own
+transient with ma_dfrls_1's sequence (Q_N beside Q, both at VDD) at each corner
+and at the rating supplies. The run of 23 December 2026 took 3.5 min on one
+core. Every state settled, and Q and Q_N followed the sequence in every run.
+
+=========================== ============================ ============================
+corner                      corner supplies              1.32 V
+=========================== ============================ ============================
+typ_1p20V_3p30V_25C         129.64 % (1.5556 V)          128.42 % (1.6951 V)
+slow_1p08V_3p00V_125C       128.44 % (1.3872 V)          126.60 % (1.6711 V)
+cold_1p08V_3p60V_m40C       131.54 % (1.4206 V)          130.76 % (1.7260 V)
+=========================== ============================ ============================
+
+In every run the worst case is the kit NMOS extracted as X31, from ``net9`` to
+``net6`` (the extracted names), when RESET_B falls in 18.6 ps. ``net6`` is
+coupled below VSS. The kit's own flip-flop therefore passes VDD by 26 to 32 %
+under this bench, against 108.13 to 110.89 % for ma_dfrls_1. The rows are the
+specification's and stay as they are.
 
 The first version of the bench ran on the cell before the revision (M4 at
 0.30/2.00 um, no clamps), in the run ``signoff sim

@@ -189,6 +189,12 @@ def test_offsets_weaken_the_stack_and_strengthen_the_pmos():
     assert "VMPSB_mm s MPSB_g dc" in text and "XMPSB sb MPSB_g VDDH VDDH sg13_hv_pmos" in text
 
 
+def test_subcircuit_carries_the_flops_name_and_ports():
+    lines = sizing.subckt(sizing.read_cdl()).splitlines()
+    print(lines[0])
+    assert lines[0] == ".subckt ma_dfrls_1 Q D CLK RESET_B VDD VDDH VSS" and lines[-1] == ".ends"
+
+
 def test_deck_drives_the_events_and_measures_every_window():
     text = sizing.cell_deck(sizing.subckt(sizing.read_cdl()), ("ss", -40, 1.08, 3.6), "test")
     assert text.startswith("* test, ss -40 C VDD 1.08 V VDDH 3.6 V")

@@ -349,6 +349,13 @@ def test_gate_offsets_cover_the_fight():
     assert all(shift > 0 for shift in offsets.values())
 
 
+def test_gate_offset_that_cannot_give_the_direction_fails():
+    devices = sizing.read_cdl()
+    print("M1C, an NMOS, made strong by a gate offset")
+    with pytest.raises(sizing.JudgeError, match="cannot make a sg13_hv_nmos strong"):
+        sizing.gate_offsets(devices, "odd", 3.0, fights={"odd": {"M1C": "strong"}})
+
+
 def test_ngspice_smoke(tmp_path, monkeypatch):
     print("running the chosen size at sf, -40 C, 1.08 V, 3.6 V")
     monkeypatch.setattr(sizing, "RUN", tmp_path)

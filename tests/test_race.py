@@ -1,6 +1,8 @@
 """Race bench tests"""
 
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +17,7 @@ from malift import benchenv, extracted, spice  # noqa: E402
 import race  # noqa: E402
 
 CDL = ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl"
+LATE_CLOCK = ROOT / "tests" / "faults" / "race_slave_clock_late.patch"
 FLOP = race.FLOPS["ma_dfrls_1"]
 MODE = FLOP.modes[0]
 VDD, VDDH, VTH = 1.2, 3.3, 0.58
@@ -231,6 +234,22 @@ def test_missing_or_garbled_measurement_fails(tmp_path, text, message):
         race.read_waves(path, ["v(q)", "v(xdut.s)"])
 
 
+def test_vector_named_twice_fails(tmp_path):
+    print("a waveform file that names v(q) twice")
+    path = tmp_path / "race_0.txt"
+    path.write_text(" time v(q) v(q)\n 0 0 0\n 1e-9 0 0\n")
+    with pytest.raises(race.RaceError, match="distinct vectors"):
+        race.read_waves(path, ["v(q)"])
+
+
+def test_sweep_scale_of_any_name_reads(tmp_path):
+    path = tmp_path / "threshold.txt"
+    path.write_text(" v-sweep -i(vdrain)\n 0 1e-12\n 0.1 2e-12\n")
+    volts, columns = race.read_waves(path, ["-i(vdrain)"])
+    print(f"v-sweep {list(volts)}, -i(vdrain) {list(columns['-i(vdrain)'])}")
+    assert list(volts) == [0.0, 0.1] and list(columns["-i(vdrain)"]) == [1e-12, 2e-12]
+
+
 # netlists
 def test_netlist_without_the_cell_fails(tmp_path, monkeypatch, capsys):
     netlist = tmp_path / "other.spice"
@@ -319,6 +338,27 @@ def test_real_runs_on_the_schematic(tmp_path, capsys):
         # D after the master has opened reaches the data gate later than D before it
         assert found[1].gate_time > found[0].gate_time + 1e-9
 
+
+
+def test_planted_race_is_counted_on_the_schematic(tmp_path):
+    print("running the race on a copy of the CDL with race_slave_clock_late.patch at tt, fast CLK")
+    tree = tmp_path / "tree"
+    (tree / "cells" / "ma_dfrls_1").mkdir(parents=True)
+    shutil.copy(CDL, tree / "cells" / "ma_dfrls_1")
+    subprocess.run(["git", "apply", str(LATE_CLOCK)], cwd=tree, check=True)
+    env = environment(tmp_path, cdl_netlist(tmp_path, (tree / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl").read_text()))
+    run = benchenv.read(env)
+    cell = race.check_cell(extracted.read(run.netlist), "ma_dfrls_1")
+    vth = race.measure_threshold(run)
+    runs = []
+    for stored in (0, 1):
+        group = race.Group("ma_dfrls_1", MODE, stored, 0.0186, 0.0186)
+        for item in race.simulate(cell, group, run, race.corners_waveform(), vth, (-2000, -500, 0, 200, 500)):
+            print(f"stored {stored}, D at {item.offset_ps:+d} ps: disturbed {item.disturbed}, race margin "
+                  f"{item.race_margin * 1e12:.1f} ps, {item.reasons or 'undisturbed'}")
+            runs.append(item)
+    assert len(runs) == 10
+    assert all(item.disturbed and item.race_margin < 0 for item in runs)
 
 @pytest.mark.parametrize("stored", [0, 1])
 @pytest.mark.parametrize("at_ns, judged", [(6.2, False), (9.0, True)], ids=["before the store check", "before CLK falls"])

@@ -13,14 +13,14 @@ MNC2 clki clkb VSS VSS sg13_lv_nmos w=1.00u l=130.00n ng=1
 MPC2 clki clkb VDD VDD sg13_lv_pmos w=1.50u l=130.00n ng=1
 * reset inverter
 MNR rst RESET_B VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
-MPR rst RESET_B VDD VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+MPR rst RESET_B VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * master opening gate: en = !(CLK | clki), so the master opens only once clki has fallen
 MPE1 e1 CLK VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
 MPE2 en clki e1 VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
 MNE1 en CLK VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
 MNE2 en clki VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
 MNE3 enb en VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
-MPE3 enb en VDD VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+MPE3 enb en VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * master latch: ma = D while en, mb = !(ma & RESET_B), m = !mb, ma = m while enb
 MNT1 ma en D VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
 MPT1 ma enb D VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
@@ -43,7 +43,7 @@ MRS s rst VSS VSS sg13_hv_nmos w=2.00u l=450.00n ng=1
 MPS s sb VDDH VDDH sg13_hv_pmos w=300.00n l=1.50u ng=1
 MNS s sb VSS VSS sg13_hv_nmos w=420.00n l=450.00n ng=1
 MPSB sb s VDDH VDDH sg13_hv_pmos w=300.00n l=1.00u ng=1
-MNSB sb s VSS VSS sg13_hv_nmos w=420.00n l=450.00n ng=1
+MNSB sb s VSS VSS sg13_hv_nmos w=840.00n l=450.00n ng=1
 * output
 MNQ Q sb VSS VSS sg13_hv_nmos w=1.26u l=450.00n ng=1
 MPQ Q sb VDDH VDDH sg13_hv_pmos w=1.40u l=400.00n ng=1

@@ -37,13 +37,13 @@ module ma_dfrls_1 (Q, CLK, D, RESET_B
     buf (Q, IQ);
 
     specify
-        (posedge CLK => (Q : D)) = (1.339, 2.188);
-        (negedge RESET_B => (Q : 1'b0)) = (1.879, 1.879);
-        $setuphold (posedge CLK, D, 0.219, -0.018, notifier);
-        $recrem (posedge RESET_B, posedge CLK, -0.002, 0.074, notifier);
+        (posedge CLK => (Q : D)) = (1.347, 2.239);
+        (negedge RESET_B => (Q : 1'b0)) = (2.026, 2.026);
+        $setuphold (posedge CLK, D, 0.214, 0.019, notifier);
+        $recrem (posedge RESET_B, posedge CLK, -0.005, 0.116, notifier);
         $width (posedge CLK, 1.188, 0, notifier);
-        $width (negedge CLK, 0.658, 0, notifier);
-        $width (negedge RESET_B, 0.711, 0, notifier);
+        $width (negedge CLK, 0.652, 0, notifier);
+        $width (negedge RESET_B, 0.892, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

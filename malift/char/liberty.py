@@ -126,6 +126,19 @@ def pg_pins(cell):
     return lines
 
 
+def output_pin(cell, pin, supply, function):
+    """The opening lines of an output pin's group, up to its timing."""
+    return [
+        f"    pin ({pin}) {{",
+        "      direction : output;",
+        f'      function : "{function}";',
+        f"      related_power_pin : {supply};",
+        f"      related_ground_pin : {cell.ground};",
+        f'      power_down_function : "!{supply} + {cell.ground}";',
+        f"      max_capacitance : {fmt(cell.max_capacitance_pf)};",
+    ]
+
+
 def cell_group(result, area):
     """The cell group of a characterised combinational cell."""
     cell = result.cell
@@ -140,18 +153,10 @@ def cell_group(result, area):
                   f"    output_voltage_range ({fmt(RANGES[target[0]][0])}, {fmt(RANGES[target[0]][1])});"]
 
     # leakage per state and supply; the cell's figure is the mean over states
-    if not result.leakage:
-        raise LibertyError(f"{cell.name}: no leakage state was measured")
-    totals = [sum(power.values()) for _, power in result.leakage]
-    lines.append(f"    cell_leakage_power : {fmt(sum(totals) / len(totals))};")
-    for levels, power in result.leakage:
-        for supply in cell.supplies:
-            lines += ["    leakage_power () {", f'      when : "{logic.when(levels)}";',
-                      f"      related_pg_pin : {supply};", f"      value : {fmt(power[supply])};", "    }"]
+    lines += leakage_lines(cell, result.leakage)
     lines += pg_pins(cell)
 
     for pin in sorted(cell.inputs):
-        rise, fall = result.capacitance[pin]["rise"], result.capacitance[pin]["fall"]
         lines += [
             f"    pin ({pin}) {{",
             "      direction : input;",
@@ -160,26 +165,11 @@ def cell_group(result, area):
         ]
         if cell.level_shifter:
             lines.append("      level_shifter_data_pin : true;")
-        lines += [
-            f"      capacitance : {fmt((rise[0] + fall[0]) / 2)};",
-            f"      rise_capacitance : {fmt(rise[0])};",
-            f"      rise_capacitance_range ({fmt(rise[1])}, {fmt(rise[2])});",
-            f"      fall_capacitance : {fmt(fall[0])};",
-            f"      fall_capacitance_range ({fmt(fall[1])}, {fmt(fall[2])});",
-            f"      max_transition : {fmt(decks.SLEWS_NS[-1])};",
-            "    }",
-        ]
+        lines += capacitance_lines(result, pin)
+        lines.append("    }")
 
     for pin, (supply, function) in sorted(cell.outputs.items()):
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : output;",
-            f'      function : "{function}";',
-            f"      related_power_pin : {supply};",
-            f"      related_ground_pin : {cell.ground};",
-            f'      power_down_function : "!{supply} + {cell.ground}";',
-            f"      max_capacitance : {fmt(cell.max_capacitance_pf)};",
-        ]
+        lines += output_pin(cell, pin, supply, function)
         for arc in (arc for arc in result.arcs if arc.output == pin):
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
                       f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
@@ -300,15 +290,7 @@ def sequential_group(result, area):
         lines.append("    }")
 
     for pin, (supply, function) in sorted(cell.outputs.items()):
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : output;",
-            f'      function : "{function}";',
-            f"      related_power_pin : {supply};",
-            f"      related_ground_pin : {cell.ground};",
-            f'      power_down_function : "!{supply} + {cell.ground}";',
-            f"      max_capacitance : {fmt(cell.max_capacitance_pf)};",
-        ]
+        lines += output_pin(cell, pin, supply, function)
         arcs = [(arc, "rising_edge") for arc in result.clocked if arc.output == pin]
         arcs += [(arc, "clear" if arc.sense == "positive_unate" else "preset")
                  for arc in result.cleared if arc.output == pin]

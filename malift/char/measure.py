@@ -218,8 +218,8 @@ def spread(values):
     return (sum(values) / len(values), min(values), max(values))
 
 
-def read_states(text, states, cell, corner, where):
-    """Currents delivered by each supply and input in each input state, in A, with the output checked."""
+def state_figures(text, count, where):
+    """{state: {name: value}} of the state lines of a run, its states numbered 1 to count."""
     found = {}
     for line in text.splitlines():
         match = STATE_LINE.match(line)
@@ -227,15 +227,20 @@ def read_states(text, states, cell, corner, where):
             continue
         k, name, value = match.groups()
         here = f"{where}, state {k}, {name}"
-        if not k.isdigit() or not 1 <= int(k) <= len(states):
-            raise CharError(f"{here}: not one of the {len(states)} states")
+        if not k.isdigit() or not 1 <= int(k) <= count:
+            raise CharError(f"{here}: not one of the {count} states")
         if not value.strip():
             raise CharError(f"{here}: no value")
         figure = found.setdefault(int(k), {})
         if name in figure:
             raise CharError(f"{here}: printed twice")
         figure[name] = number(value, here)
+    return found
 
+
+def read_states(text, states, cell, corner, where):
+    """Currents delivered by each supply and input in each input state, in A, with the output checked."""
+    found = state_figures(text, len(states), where)
     function = {pin: logic.Function(text) for pin, (_, text) in cell.outputs.items()}
     currents = dict(decks.current_names(cell))
     names = [f"v_{pin.lower()}" for pin in cell.outputs] + list(currents)

@@ -440,21 +440,7 @@ def currents(cell):
 def read_states(text, flop, corner, states, where):
     """(levels, {source: A}) of each state, the current that each supply and input delivers into the cell."""
     cell = flop.cell
-    found = {}
-    for line in text.splitlines():
-        match = measure.STATE_LINE.match(line)
-        if not match:
-            continue
-        k, name, value = match.groups()
-        here = f"{where}, state {k}, {name}"
-        if not k.isdigit() or not 1 <= int(k) <= len(states):
-            raise CharError(f"{here}: not one of the {len(states)} states")
-        if not value.strip():
-            raise CharError(f"{here}: no value")
-        figure = found.setdefault(int(k), {})
-        if name in figure:
-            raise CharError(f"{here}: printed twice")
-        figure[name] = measure.number(value, here)
+    found = measure.state_figures(text, len(states), where)
     names = [f"v_{pin.lower()}" for pin in sorted(cell.outputs)] + [name for name, _ in currents(cell)]
     static = []
     for k, levels in enumerate(states, 1):

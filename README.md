@@ -32,7 +32,9 @@ On a fresh machine two commands do all the set-up and the work:
   long-channel comparison, and runs the whole `signoff run`. That
   run compares the committed views with the rebuilt ones, runs the project's
   benches (contention, margins, race and stress) against the specification's rows,
-  and plants each fault of `tests/faults/` in a copy.
+  and plants each fault that `signoff/malift.toml` lists in a copy. One patch
+  of `tests/faults/`, `race_slave_clock_late.patch`, is applied only by the
+  race bench's own unit test.
 
 The characteriser uses as many workers as the machine has cores. Set `JOBS`
 to use fewer (`make test JOBS=2`). It measures the way the kit's own Liberty
@@ -46,6 +48,8 @@ project's benches over the corners and prints its figures (the benches are
 `contention`, `margins`, `race` and `stress`). `make sequencing` prints the supply
 sequencing report of ma_lsdvf4_1. It exits with an error today, because the
 cell has no defined state with VDD at 0 V, and `signoff/pending` lists this.
+`make kitstress` runs the kit's `sg13g2_dfrbp_1` through the stress bench's
+transient, for comparison with the thin-oxide stress rows.
 
 `make test` is the test command of CI (`.ci/run`).
 

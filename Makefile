@@ -6,11 +6,7 @@ LOGIC := ma_lsdvf4_1 ma_dfrls_1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ma_dh.lef
-# the flip-flop's Liberty at the specification's corners only: its cold corner
-# would take the CI budget (signoff/pending)
-FLOP_CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
-corners_of = $(if $(filter ma_dfrls_1,$(1)),$(FLOP_CORNERS),$(CORNERS))
-LIBS := $(foreach cell,$(CELLS),$(foreach corner,$(call corners_of,$(cell)),build/lib/$(cell)__$(corner).lib))
+LIBS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/lib/$(cell)__$(corner).lib))
 VERILOG := $(LOGIC:%=build/verilog/%.v)
 SOURCES := $(wildcard malift/*.py) malift/cells/__init__.py
 CHAR_SOURCES := $(wildcard malift/char/*.py) malift/spice.py malift/cdl.py signoff/malift.limits.toml signoff/malift.toml
@@ -77,7 +73,7 @@ build/lib/$(1)__$(2).lib: build/extracted/$(1).spice build/lef/$(1).lef cells/$(
 	$(PYTHON) -m malift.char liberty --cell $(1) --corner $(2) --netlist build/extracted/$(1).spice \
 		--cdl cells/$(1)/$(1).cdl --lef build/lef/$(1).lef --run build/char/$(1)/$(2) --jobs $(JOBS) --out $$@
 endef
-$(foreach cell,$(CELLS),$(foreach corner,$(call corners_of,$(cell)),$(eval $(call characterise,$(cell),$(corner)))))
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
 
 verilog: $(VERILOG)
 

@@ -423,16 +423,36 @@ group of its description: one data pin as ``next_state``, one rising clock as
 ``clocked_on`` and an active-low ``clear``. Its outputs' functions name the
 state, ``IQ`` or ``IQN``. The code is in ``malift/char/sequential.py``.
 
-Every run starts at the operating point with the clear asserted, which gives
-one state. A lead-in then brings the flop to the state that the measurement
+A first run, the lead-in, starts at the operating point with the clear
+asserted, which gives one state, and brings the flop to the state that a table
 needs (clear released, a clock pulse to store a 1, the clock and data levels),
 with edges at the quickest index slew, one gap apart. A first deck, the
 lead-in probe, stores a 1 and a 0 at the lightest and the heaviest load, and
-the gap is 1.5 times the slowest output's time to its 80 % point plus 0.2 ns.
-A table deck takes the gap at its load, interpolated between the two. Each
-input is driven by two sources in series, one for its fixed edges and one for
-the edge that a search moves, so that two edges of one pin add as signoff's
-arcs check adds them.
+the gap is 1.5 times the slowest output's time to its 80 % point at the
+lightest load plus 0.2 ns. Each input is driven by two sources in series, one
+for its fixed edges and one for the edge that a search moves, so that two
+edges of one pin add as signoff's arcs check adds them.
+
+The clock-to-output, clear-to-output and constraint tables run their lead-in
+once. It writes every node voltage of the cell at its end (an ASCII raw file),
+and each run of the table starts from those voltages through ``.ic``, which
+sets the operating point, with the inputs at the state's levels and its edges
+0.2 ns in. A constraint run puts the start of its earlier edge there and moves
+the fixed edge with the offset, so that no run waits for an edge that comes
+later. The own-energy and leakage decks still run the lead-in in every run.
+The lead-in's output must stand within 10 % of the rail of its stored value,
+and a lead-in that did not reach its stop fails.
+
+This was compared with the earlier way, in which every run repeated the whole
+lead-in and every constraint run placed the clock at the latest offset's time,
+on the same extracted netlist of ma_dfrls_1 (runs by hand of ``python -m
+malift.char liberty`` at typ and slow with six search runs a point, 23
+December 2026): the constraint and pulse width tables came out equal to the
+printed digits, delays and transitions within 0.02 %, and energies within
+0.06 %. The typical corner took 5.23 min against 9.71 min on two cores, and
+the slow corner 6.69 min against 14.63 min. ``tests/test_char_seq.py``
+compares one CLK-to-Q run from the lead-in's voltages with one run through
+the whole lead-in (delay within 0.2 ps, VDDH charge within 0.5 %).
 
 ============================ =============================================== ====================
 figure                       how it is measured                              table
@@ -481,8 +501,12 @@ as follows, at a load of 1 fF on every output.
 
 The offset is found by a search with a fixed count of runs, in one ngspice
 process per table. The first point runs 10 times from 0 s (a pulse from
-0.2 ns), and every other point runs 6 times from the answer of its neighbour
+0.2 ns), and every other point runs 7 times from the answer of its neighbour
 (the point before it in the row, and for the first column the point above).
+With 6 runs the cold corner's removal point (2, 2) ended with its last pass and
+fail 48.3 ps apart, past the 42.95 ps that the resolution check below allows
+(a run by hand on 23 December 2026), so the cold corner's Liberty could not be
+built.
 The first step from the seed is 0.6 times the last change along the same
 axis, scaled by the ratio of the slew steps, plus 5 ps. A pulse width starts
 0.5 times the slew step above the answer at the faster slew, with a first step
@@ -574,9 +598,7 @@ Not done yet
 ------------
 
 The characteriser handles combinational cells with unate arcs and flip-flops
-of the form above. The Liberty of ma_dfrls_1 is built at the two corners of the
-specification only, since its cold corner would take the CI budget (it is a
-row of ``signoff/pending``). The fast corner is not characterised, and the
+of the form above. The fast corner is not characterised, and the
 converter comparison with ``sg13g2_LevelUp`` is not built. Each of these stands
 in ``signoff/pending``, as does every table of the kit reference test that
 still misses.

@@ -137,10 +137,11 @@ architecture (sections "Serious" and "Minor").
        of 50 minutes.
      - The characteriser runs one ngspice process per table with a step of
        5 ps or less, and seeds each constraint search of ma_dfrls_1 from its
-       neighbour with a fixed count of 6 runs (10 at the first point). Its
-       constraint tables are 3 by 3, and its Liberty is built at tt and ss
-       only, because the 4 by 4 grid and the cold corner would not fit the
-       budget (Characterisation, section "Flip-flops"). CI prints the
+       neighbour with a fixed count of 7 runs (10 at the first point), each
+       table's runs starting from the node voltages of one lead-in run. Its
+       constraint tables are 3 by 3, because the 4 by 4 grid would not fit
+       the budget, and its Liberty is built at the three corners of the
+       configuration (Characterisation, section "Flip-flops"). CI prints the
        minutes of every characterisation and stage. The seconds of one
        transient of the extracted ma_sdfrls_1 come with that cell (part 3).
    * - DR-7
@@ -206,7 +207,9 @@ Cases of the second review
      - The sequential arcs are setup, hold, clock-to-Q, recovery and removal.
        No minimum pulse width or period is given, so a clock or reset pulse
        too short to win the slave's ratioed fight passes timing.
-     - not built yet (the sequential Liberty, parts 3 and 7)
+     - built for ma_dfrls_1 (CLK high and low, RESET_B low, in its Liberty
+       and Verilog); SET_B and the period of ma_edfrls_1 wait for those
+       cells (``library:rule:pulse_widths`` in ``signoff/pending``)
      - Minimum pulse widths for CLK high and low, RESET_B and SET_B, and a
        minimum period for ma_edfrls_1, are given in the Liberty and in the
        Verilog timing checks. The rule lives on this page until the
@@ -215,7 +218,9 @@ Cases of the second review
      - The Liberty corners are the specification's tt and ss corners, but the
        ratioed fights are slowest with slow NMOS, VDD at 1.08 V, VDDH at
        3.6 V and -40 C. No timing view describes the cells at that point.
-     - not built yet (the Liberty, parts 2 and 3)
+     - built for ma_lsdvf4_1 and ma_dfrls_1 (corner
+       ``cold_1p08V_3p60V_m40C`` of ``signoff/malift.toml``, ss at that
+       point); each later converter and flop adds it
      - An extra Liberty corner with slow NMOS (the slower of ss and sf) at
        VDD 1.08 V, VDDH 3.60 V and -40 C is made for every converter and flop,
        besides the specification's corners. The rule lives on this page until

@@ -195,3 +195,55 @@ def read_wrdata(path, scale, columns):
     if any(later < earlier for earlier, later in zip(table[0], table[0][1:])):
         raise SpiceError(f"{path}: {scale} goes backwards")
     return table
+
+
+def read_raw_last(path):
+    """(time, {vector: value}) of the last point of an ngspice ASCII raw file of a transient.
+
+    The file is what "set filetype=ascii" and "write" give. A missing file, a header
+    that does not count its variables, a point with too few values and a value that
+    is not a finite real number raise SpiceError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: raw file missing")
+    lines = path.read_text().splitlines()
+    count = next((line.split(":", 1)[1].strip() for line in lines if line.startswith("No. Variables:")), None)
+    try:
+        count = int(count)
+        start = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (TypeError, ValueError):
+        raise SpiceError(f"{path}: not an ngspice raw file with its variables counted") from None
+    names = []
+    for line in lines[start + 1:start + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise SpiceError(f"{path}: cannot read the variable line {line!r}")
+        names.append(fields[1].lower())
+    if len(names) != count or not names or names[0] != "time" or values != start + 1 + count:
+        raise SpiceError(f"{path}: the header lists {len(names)} variables, not {count} from time on")
+    points, point = [], None
+    for line in lines[values + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) == 2:
+            if point is not None:
+                points.append(point)
+            point, fields = [], fields[1:]
+        if point is None or len(fields) != 1:
+            raise SpiceError(f"{path}: cannot read {line!r}")
+        try:
+            value = float(fields[0])
+        except ValueError:
+            raise SpiceError(f"{path}: cannot read {line!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{path}: {line.strip()!r} is not a finite number")
+        point.append(value)
+    if point is not None:
+        points.append(point)
+    if not points or any(len(found) != count for found in points):
+        raise SpiceError(f"{path}: a point does not hold all {count} values, or there is none")
+    last = points[-1]
+    return last[0], dict(zip(names[1:], last[1:]))

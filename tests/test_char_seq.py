@@ -17,6 +17,7 @@ KIT_FLOP = cells.read(ROOT / "tests" / "cases" / "kitref" / "dfrbp.toml")["sg13g
 TYP = corners.Corner("typ_1p20V_3p30V_25C", "tt", 1.2, 3.3, 25.0)
 WAVEFORM = corners.waveform(ROOT / "signoff" / "malift.toml", ROOT)
 GAP = 1e-9
+STATE = {"q": 0.0, "xdut.sb": 3.3, "xdut.s": 0.0}
 
 
 def flop(cell=FLOP):
@@ -122,8 +123,6 @@ def test_gap_from_the_slowest_output_in_both_orders():
         gaps = sequential.read_probe(probe_text({("Q", "stored1"): first, ("Q", "stored0"): second},
                                                 {("Q", "stored1"): 3e-9, ("Q", "stored0"): 1e-9}), flop(), "probe")
         assert gaps == pytest.approx((3.2e-9, 4.7e-9))
-    assert sequential.gap_at(gaps, decks.LOADS_PF[0]) == pytest.approx(3.2e-9)
-    assert sequential.gap_at(gaps, decks.LOADS_PF[-1]) == pytest.approx(4.7e-9)
 
 
 LIMIT = sequential.PROBE_GAP_S / sequential.GAP_FACTOR
@@ -263,7 +262,7 @@ def test_deck_runs_a_fixed_count_from_the_seed():
     print("the search deck: repeat counts, seeds from the neighbours, no time limit")
     entry = search("setup_rise")
     deck, frames = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
-                                          ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry)
+                                          ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry, STATE)
     assert deck.count(f"repeat {sequential.FIRST_STEPS}\n") == 1
     points = len(sequential.CONSTRAINT_SLEWS_NS) ** 2
     assert deck.count(f"repeat {sequential.SEARCH_STEPS}\n") == points - 1
@@ -275,7 +274,7 @@ def test_deck_runs_a_fixed_count_from_the_seed():
 def broken(text, kind):
     lines = text.splitlines()
     if kind == "one run short":
-        drop = next(n for n, line in enumerate(lines) if line.startswith("trial 2 2 6 "))
+        drop = next(n for n, line in enumerate(lines) if line.startswith(f"trial 2 2 {sequential.SEARCH_STEPS} "))
         return "\n".join(lines[:drop] + lines[drop + 1:])
     if kind == "wrong seed":
         line = next(line for line in lines if line.startswith("trial 1 2 1 "))
@@ -292,7 +291,7 @@ def broken(text, kind):
 
 
 @pytest.mark.parametrize("kind, pattern", [
-    ("one run short", "5 runs of the search, not 6"),
+    ("one run short", f"{sequential.SEARCH_STEPS - 1} runs of the search, not {sequential.SEARCH_STEPS}"),
     ("wrong seed", "not at its seed"),
     ("garbled", "cannot read a number"),
     ("missing answer", "missing the answer"),
@@ -330,7 +329,7 @@ def test_pass_below_a_fail_fails():
     entry = search("setup_rise")
     frames = frames_of(entry)
     text = run_search(entry, setup_threshold, frames)
-    line = next(line for line in text.splitlines() if line.startswith("trial 2 2 6 "))
+    line = next(line for line in text.splitlines() if line.startswith(f"trial 2 2 {sequential.SEARCH_STEPS} "))
     flipped = line[:-1] + ("0" if line.endswith("1") else "1")
     with pytest.raises(CharError, match="out of order|not the least|saw no"):
         sequential.read_search(text.replace(line, flipped), flop(), TYP, entry, frames, "search")
@@ -550,7 +549,7 @@ def test_other_errors_still_fail():
 def test_every_run_is_announced_and_runs_out():
     entry = search("setup_rise")
     deck, _ = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
-                                     ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry)
+                                     ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry, STATE)
     runs = [line for line in deck.splitlines() if line.strip().startswith("tran ")]
     assert runs and all("$&trun" in line for line in runs)
     assert deck.count('echo "runout $&trun"') == len(runs)
@@ -578,7 +577,7 @@ def test_pulse_search_starts_above_the_last_answer_with_a_slew_step():
 def test_pulse_deck_seeds_match_the_reader():
     entry = pulse_search()
     deck, _ = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
-                                     ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry)
+                                     ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry, STATE)
     for i in range(2, len(entry.slews) + 1):
         assert f"let x = ans_{i - 1}_1 + {sequential.pulse_shift(entry, i):.12g}\n" in deck
 
@@ -647,7 +646,7 @@ def test_lines_of_a_point_outside_the_table_fail():
 def test_each_point_starts_with_no_bracket():
     entry = search("setup_rise")
     deck, _ = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
-                                     ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry)
+                                     ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry, STATE)
     assert deck.count("let hi = 0\nlet lo = 0\n") == len(entry.slews) ** 2
 
 
@@ -657,3 +656,154 @@ def test_resolution_takes_the_configured_edge_length():
     length = sequential.length_s(WAVEFORM, slews[-1])
     assert length > slews[-1] * 1e-9 / 0.6
     assert sequential.resolution(entry, len(slews), 1, 0.0, [], WAVEFORM) == pytest.approx(0.5 * 0.05 * length)
+
+
+# the lead-in's node voltages, from which each search starts
+RAW_HEAD = """Title: capture
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(clk)\tvoltage
+\t2\tv(q)\tvoltage
+\t3\tv(xdut.sb)\tvoltage
+\t4\tv(n.xdut.x0.nsg13_lv_pmos#gp)\tvoltage
+Values:
+"""
+
+
+def raw_text(last_time=3e-9, q=3.3, sb=0.001):
+    return RAW_HEAD + (f" 0\t2.99e-09\n\t1.2\n\t3.3\n\t0.002\n\t0.5\n\n"
+                       f" 1\t{last_time!r}\n\t1.2\n\t{q!r}\n\t{sb!r}\n\t0.5\n\n")
+
+
+def test_capture_deck_writes_the_state_at_its_stop():
+    print("the lead-in deck: one transient to the lead-in's end, on a whole step, whose last point is written")
+    entry = search("setup_fall")
+    deck, stop = sequential.capture_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
+                                         ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP,
+                                         entry.before)
+    _, _, end = sequential.lead_in(flop(), entry.before, GAP)
+    assert stop == pytest.approx(end) and abs(stop / decks.STEP_S - round(stop / decks.STEP_S)) < 1e-6
+    assert deck.count("tran ") == 1 and f"write {sequential.CAPTURE_FILE}" in deck
+    assert "set filetype=ascii" in deck
+
+
+def test_capture_reads_the_cell_nodes_and_outputs(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text())
+    entry = search("setup_fall")            # a stored 1: Q high
+    state = sequential.read_capture(path, flop(), TYP, entry.before, 3e-9, "capture")
+    assert state == {"q": 3.3, "xdut.sb": 0.001}
+    assert sequential.initial(state) == [".ic v(q)=3.3 v(xdut.sb)=0.001"]
+
+
+def test_search_deck_starts_from_the_state():
+    entry = search("setup_rise")
+    deck, frames = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
+                                          ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP,
+                                          entry, STATE)
+    assert ".ic v(q)=0 v(xdut.s)=0 v(xdut.sb)=3.3\n" in deck
+    # no lead-in: the inputs start at the search's levels, and the first edges begin at SEARCH_BEGIN_S
+    assert "vin_reset_b RESET_B move_reset_b pwl(0 1.2)" in deck
+    print("each run's earlier edge starts at SEARCH_BEGIN_S, at either end of the range and in between")
+    for name in ("setup_rise", "hold_fall", "width_clock_high", "width_clock_low"):
+        entry = search(name)
+        for here in frames_of(entry, sequential.SEARCH_BEGIN_S).values():
+            for x in (here.least, 0.0, here.most):
+                clock = here.clock_at(x)
+                first = min(clock - here.pre_fixed, clock + here.sign * x - here.pre_moving)
+                assert first == pytest.approx(sequential.SEARCH_BEGIN_S, abs=1e-15), (name, x)
+            assert here.clock_at() == pytest.approx(sequential.SEARCH_BEGIN_S + here.pre_fixed)
+
+
+@pytest.mark.parametrize("change, pattern", [
+    ({"last_time": 2.999e-9}, "not at its stop"),          # the run stopped one fifth of a step early
+    ({"q": 3.3 * (1 - measure.RAIL_SHARE) - 1e-3}, "not within"),   # just past the rail share
+])
+def test_bad_capture_fails(tmp_path, change, pattern):
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text(**change))
+    with pytest.raises(CharError, match=pattern):
+        sequential.read_capture(path, flop(), TYP, search("setup_fall").before, 3e-9, "capture")
+
+
+def test_capture_just_inside_the_rail_share_passes(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text(q=3.3 * (1 - measure.RAIL_SHARE) + 1e-3))
+    sequential.read_capture(path, flop(), TYP, search("setup_fall").before, 3e-9, "capture")
+
+
+def test_capture_of_the_wrong_state_fails(tmp_path):
+    print("a lead-in that left Q high where the search wants a stored 0 fails")
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text())
+    with pytest.raises(CharError, match="Q at 3.3 V after the lead-in"):
+        sequential.read_capture(path, flop(), TYP, search("setup_rise").before, 3e-9, "capture")
+
+
+@pytest.mark.parametrize("text, pattern", [
+    (None, "raw file missing"),
+    ("garbage\n", "not an ngspice raw file"),
+    (raw_text().replace("No. Variables: 5", "No. Variables: 4"), "variables"),
+    (raw_text().replace("\t0.5\n\n", "\n", 1), "cannot read|does not hold"),
+    (raw_text().replace("\t3.3\n", "\tnan\n", 1), "not a finite number"),
+    (raw_text().replace("\t1.2\n", "\tx\n", 1), "cannot read"),
+    (RAW_HEAD, "there is none"),
+])
+def test_garbled_capture_fails(tmp_path, text, pattern):
+    path = tmp_path / "state.raw"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharError, match=pattern):
+        sequential.read_capture(path, flop(), TYP, search("setup_fall").before, 3e-9, "capture")
+
+
+def test_capture_without_a_cell_node_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text().replace("v(xdut.sb)", "v(elsewhere)"))
+    with pytest.raises(CharError, match="no voltage of a node inside the cell"):
+        sequential.read_capture(path, flop(), TYP, search("setup_fall").before, 3e-9, "capture")
+
+
+NETLIST = ROOT / "build" / "extracted" / "ma_dfrls_1.spice"
+PORTS = ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"]
+
+
+def test_restart_from_the_lead_in_agrees_with_one_run(tmp_path):
+    print("a second simulation: CLK rise to Q fall of the extracted cell from the captured state, and after the "
+          "whole lead-in in one run; delay within 0.2 ps and VDDH charge within 0.5 %")
+    cell, target, gap = flop(), {"clock": 0, "data": 0, "clear": 1, "state": 1}, 2.9e-9
+    slew, load = decks.SLEWS_NS[3], decks.LOADS_PF[3]
+    deck, stop = sequential.capture_deck(cell, TYP, NETLIST, PORTS, WAVEFORM, gap, target)
+    output = measure.run_deck(deck, tmp_path / "capture", "capture.cir", "capture")
+    sequential.check_output(output, "capture")
+    state = sequential.read_capture(tmp_path / "capture" / sequential.CAPTURE_FILE, cell, TYP, target, stop, "capture")
+    deck, _ = sequential.event_deck(cell, TYP, NETLIST, PORTS, WAVEFORM, target, "CLK", 1, "Q", (slew,), (load,), state)
+    output = measure.run_deck(deck, tmp_path / "restart", "restart.cir", "restart")
+    sequential.check_output(output, "restart")
+    restart = measure.read_points(output.text, decks.figures(cell.cell, ["D", "RESET_B"]), (1, 1), "restart")[(1, 1)]
+
+    start, events, begin = sequential.lead_in(cell, target, gap)
+    edge = sequential.length_s(WAVEFORM, slew)
+    points = sequential.sources(cell, TYP, WAVEFORM, start, events,
+                                [("CLK", begin + sequential.pre_s(WAVEFORM, slew), 1, slew)])
+    tstop = sequential.stop(begin, edge, load)
+    lines = sequential.circuit(cell, TYP, NETLIST, PORTS, "one run", points, {"Q": load})
+    lines += [".control", f"tran 5p {tstop:.12g} 0 5p",
+              f"meas tran tin when v(CLK)=0.6 rise=1 td={begin:.9g}",
+              f"meas tran tout when v(Q)=1.65 fall=1 td={begin:.9g}",
+              f"meas tran qvddh integ i(vvddh) from={begin:.9g} to={tstop:.12g}",
+              'echo "one tin = $&tin"', 'echo "one tout = $&tout"', 'echo "one qvddh = $&qvddh"',
+              ".endc", ".end", ""]
+    output = measure.run_deck("\n".join(lines), tmp_path / "one", "one.cir", "one run")
+    sequential.check_output(output, "one run")
+    one = {name: float(value) for name, value in
+           (line.split()[1::2] for line in output.stdout.splitlines() if line.startswith("one "))}
+    delay = restart["tout"] - restart["tin"]
+    assert 0.2e-9 < delay < 5e-9
+    assert abs(delay - (one["tout"] - one["tin"])) < 0.2e-12
+    assert restart["qvddh"] == pytest.approx(one["qvddh"], rel=5e-3)

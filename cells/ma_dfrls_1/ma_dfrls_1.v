@@ -39,8 +39,8 @@ module ma_dfrls_1 (Q, CLK, D, RESET_B
     specify
         (posedge CLK => (Q : D)) = (1.347, 2.239);
         (negedge RESET_B => (Q : 1'b0)) = (2.026, 2.026);
-        $setuphold (posedge CLK, D, 0.214, 0.019, notifier);
-        $recrem (posedge RESET_B, posedge CLK, -0.005, 0.116, notifier);
+        $setuphold (posedge CLK, D, 0.218, 0.007, notifier);
+        $recrem (posedge RESET_B, posedge CLK, -0.019, 0.102, notifier);
         $width (posedge CLK, 1.188, 0, notifier);
         $width (negedge CLK, 0.652, 0, notifier);
         $width (negedge RESET_B, 0.892, 0, notifier);

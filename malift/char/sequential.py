@@ -25,8 +25,9 @@ STAND_SHARE = 0.10
 END_SHARE = 0.10
 
 # the search: a fixed count of runs per point, from the neighbouring point's answer,
-# widening its step until both a pass and a fail are seen, then halving
-SEARCH_STEPS = 6
+# widening its step until both a pass and a fail are seen, then halving; with 6
+# runs the cold corner's removal point (2, 2) ended 48.3 ps wide, past its 42.95 ps
+SEARCH_STEPS = 7
 FIRST_STEPS = 10
 FIRST_SEED_S = {"constraint": 0.0, "pulse": 0.2e-9}
 FIRST_WIDTH_S = 50e-12
@@ -390,13 +391,6 @@ def read_probe(text, flop, where):
     return tuple(gaps)
 
 
-def gap_at(gaps, load_pf):
-    """The lead-in gap at a load, between the probe's two loads."""
-    light_gap, heavy_gap = gaps
-    share = (load_pf - decks.LOADS_PF[0]) / (decks.LOADS_PF[-1] - decks.LOADS_PF[0])
-    return max(light_gap, light_gap + share * (heavy_gap - light_gap))
-
-
 # leakage of every state, in one process
 def state_deck(flop, corner, netlist, ports, waveform, states, gap_s):
     """Each state reached from a clear and held HOLD_S; the currents are averaged over its last MEAN_S."""
@@ -472,11 +466,12 @@ def leakage_power(static, cell, corner):
 
 
 # tables of an output edge: the clock or the clear moves, at every slew and load
-def event_deck(flop, corner, netlist, ports, waveform, gaps, target, pin, level, output, slews_ns, loads_pf):
+def event_deck(flop, corner, netlist, ports, waveform, target, pin, level, output, slews_ns, loads_pf, state):
     """One table: from target, pin moves to level at each slew, and output is loaded with each load.
 
-    The load is on the output through the lead-in too, so the lead-in's gap is taken
-    at that load. Returns the deck and the start of the measured edge of each point.
+    Every run starts from state, the node voltages after the lead-in to target
+    (read_capture), and its edge begins SEARCH_BEGIN_S in. Returns the deck and the
+    start of the measured edge of each point.
     """
     cell = flop.cell
     input_edge = "rise" if level else "fall"
@@ -484,18 +479,18 @@ def event_deck(flop, corner, netlist, ports, waveform, gaps, target, pin, level,
     swing_in, swing_out = flop.swing(corner, pin), flop.swing(corner, output)
     title = (f"{cell.name} {pin} {input_edge} to {output} {output_edge} at {corner.name}, "
              f"{len(slews_ns)} slews by {len(loads_pf)} loads")
-    start, events, begin = lead_in(flop, target, gap_at(gaps, loads_pf[0]))
+    start = {flop.clock: target["clock"], flop.data: target["data"], flop.clear: target["clear"]}
+    events, begin = [], SEARCH_BEGIN_S
     first = sources(flop, corner, waveform, start, events,
                     [(pin, begin + pre_s(waveform, slews_ns[0]), level, slews_ns[0])])
     # the other outputs unloaded, since the ground balance counts the load of output alone
     loads = dict({name: 0.0 for name in cell.outputs}, **{output: loads_pf[0]})
-    lines = circuit(flop, corner, netlist, ports, title, first, loads)
+    lines = circuit(flop, corner, netlist, ports, title, first, loads) + initial(state)
 
     sides = [name for name in sorted(cell.inputs) if name != pin]
     threshold = decks.DELAY_SHARE * swing_out
     control, begins = [".control"], {}
     for (i, slew), (j, load) in itertools.product(enumerate(slews_ns, 1), enumerate(loads_pf, 1)):
-        start, events, begin = lead_in(flop, target, gap_at(gaps, load))
         begins[(i, j)] = begin
         edge = length_s(waveform, slew)
         points = sources(flop, corner, waveform, start, events, [(pin, begin + pre_s(waveform, slew), level, slew)])
@@ -691,20 +686,100 @@ def cycle(edges, where):
     return {"rise": shared, "fall": dict(shared)}
 
 
+# the state before a table's edges, from one run of the lead-in: the table's deck
+# starts from its node voltages (.ic), which sets the operating point, so that no
+# run of the table repeats the lead-in; the edges then begin SEARCH_BEGIN_S in
+CAPTURE_FILE = "state.raw"
+SEARCH_BEGIN_S = LEAD_S
+
+
+def capture_deck(flop, corner, netlist, ports, waveform, gap_s, target):
+    """(deck, stop): the lead-in to target, which writes every node voltage at its stop to CAPTURE_FILE."""
+    cell = flop.cell
+    start, events, begin = lead_in(flop, target, gap_s)
+    stop = on_step(begin)
+    title = f"{cell.name} lead-in to {logic.when(levels_of(flop, target))} at {corner.name}, for its node voltages"
+    lines = circuit(flop, corner, netlist, ports, title, sources(flop, corner, waveform, start, events),
+                    light(cell))
+    control = [".control", "set filetype=ascii",
+               f"tran {decks.STEP_S:g} {stop:.12g} {max(stop - 4 * decks.STEP_S, 0):.12g} {decks.STEP_S:g}",
+               f"write {CAPTURE_FILE}", ".endc", ".end", ""]
+    return "\n".join(lines + control), stop
+
+
+def read_capture(path, flop, corner, target, stop, where):
+    """{node: V} of the cell's nodes and outputs at the lead-in's stop, for the .ic of a table's deck.
+
+    The run must have reached its stop, and each output must stand within
+    measure.RAIL_SHARE of the rail that the target's stored value gives.
+    """
+    try:
+        time_s, vectors = spice.read_raw_last(path)
+    except spice.SpiceError as error:
+        raise CharError(f"{where}: {error}") from None
+    if abs(time_s - stop) > 1e-3 * decks.STEP_S:
+        raise CharError(f"{where}: the lead-in ended at {time_s:.6g} s, not at its stop {stop:.6g} s")
+    prefix = decks.instance(flop.cell, ()).split()[0].lower() + "."
+    state = {}
+    for name, volts in vectors.items():
+        match = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if match and (match[1].startswith(prefix) or match[1] in {pin.lower() for pin in flop.cell.outputs}):
+            state[match[1]] = volts
+    levels = flop.outputs(target["state"])
+    for pin in sorted(flop.cell.outputs):
+        if pin.lower() not in state:
+            raise CharError(f"{where}: the lead-in wrote no voltage of {pin}")
+        swing = flop.swing(corner, pin)
+        rail = swing if levels[pin] else 0.0
+        if abs(state[pin.lower()] - rail) > measure.RAIL_SHARE * swing:
+            raise CharError(f"{where}: {pin} at {state[pin.lower()]:.4g} V after the lead-in, not within "
+                            f"{measure.RAIL_SHARE:.0%} of {rail:g} V")
+    if not any(name.startswith(prefix) for name in state):
+        raise CharError(f"{where}: the lead-in wrote no voltage of a node inside the cell")
+    return state
+
+
+def initial(state):
+    """.ic lines that set every node of state, a few to a line."""
+    pairs = [f"v({name})={volts:.9g}" for name, volts in sorted(state.items())]
+    return [(".ic " if n == 0 else "+ ") + " ".join(pairs[n:n + 6]) for n in range(0, len(pairs), 6)]
+
+
 # constraint and pulse width searches, one process per table
 @dataclass(frozen=True)
 class Frame:
-    """Times of one point: the fixed edge's 50 % point, the range of the offset, and the edges' parts."""
-    clock_at: float
+    """Times of one point: the start of its runs' edges, the range of the offset, and the edges' parts.
+
+    Each run puts the start of its earlier edge at begin, so the fixed edge's 50 %
+    point moves with the offset and no run waits for an edge that comes later.
+    """
+    begin: float
     least: float
     most: float
+    pre_fixed: float
+    pre_moving: float
     post_fixed: float
     post_moving: float
     gap: float
+    sign: int
 
-    def stop(self, sign, x):
-        """End of a run whose moving edge lies x from the clock, on a whole number of steps."""
-        return on_step(max(self.clock_at + self.post_fixed, self.clock_at + sign * x + self.post_moving) + self.gap)
+    def clock_at(self, x=None):
+        """The fixed edge's 50 % point in a run whose moving edge lies x from it (None: no moving edge)."""
+        if x is None:
+            return self.begin + self.pre_fixed
+        return self.begin + max(self.pre_fixed, self.pre_moving - self.sign * x)
+
+    def clock_expression(self, x_expression):
+        """clock_at as an ngspice expression of x_expression."""
+        towards = "-" if self.sign > 0 else "+"
+        return f"{self.begin:.12g} + max({self.pre_fixed:.12g}, {self.pre_moving:.12g} {towards} {x_expression})"
+
+    def stop(self, x=None):
+        """End of a run, on a whole number of steps."""
+        clock = self.clock_at(x)
+        last = clock + self.post_fixed if x is None else max(clock + self.post_fixed,
+                                                             clock + self.sign * x + self.post_moving)
+        return on_step(last + self.gap)
 
 
 def frame(search, waveform, begin, gap_s, i, j):
@@ -715,10 +790,8 @@ def frame(search, waveform, begin, gap_s, i, j):
     most = MOST_S + WINDOW_PER_SLEW * (moving_slew + fixed_slew) * 1e-9 + gap_s * (1 if search.family == "pulse" else 0.5)
     least = decks.STEP_S if search.family == "pulse" else -(LEAST_S + WINDOW_PER_SLEW * moving_slew * 1e-9 + gap_s / 2)
     pre_moving, pre_fixed = pre_s(waveform, moving_slew), pre_s(waveform, fixed_slew)
-    earliest = most if search.sign < 0 else -least
-    clock_at = begin + max(pre_fixed, earliest + pre_moving)
-    return Frame(clock_at, least, most, length_s(waveform, fixed_slew) - pre_fixed,
-                 length_s(waveform, moving_slew) - pre_moving, gap_s)
+    return Frame(begin, least, most, pre_fixed, pre_moving, length_s(waveform, fixed_slew) - pre_fixed,
+                 length_s(waveform, moving_slew) - pre_moving, gap_s, search.sign)
 
 
 def steps_of(i, j):
@@ -771,18 +844,20 @@ def width_value(search, i, j, answers):
     return factor * abs(answers[first] - answers[second]) + floor
 
 
-def search_deck(flop, corner, netlist, ports, waveform, gap_s, search):
+def search_deck(flop, corner, netlist, ports, waveform, gap_s, search, state):
     """Every point of a table, each from its neighbour's answer in a fixed count of runs.
 
     Point (i, j) has the constrained pin's slew i and the related pin's slew j; a
-    pulse width table has one column. Each point runs once with the moving edge
-    far away, for the outputs' delays, and then its fixed count of search runs. It
-    prints a reference line per output, a trial line per run and an answer line per
-    point.
+    pulse width table has one column. Every run starts from state, the node
+    voltages after the lead-in to the search's state before its edges (read_capture).
+    Each point runs once with the moving edge far away, for the outputs' delays,
+    and then its fixed count of search runs. It prints a reference line per output,
+    a trial line per run and an answer line per point.
     """
     cell = flop.cell
     target = search.before
-    start, events, begin = lead_in(flop, target, gap_s)
+    start = {flop.clock: target["clock"], flop.data: target["data"], flop.clear: target["clear"]}
+    events, begin = [], SEARCH_BEGIN_S
     after = flop.outputs(search.after)
     before = flop.outputs(target["state"])
     outputs = sorted(cell.outputs)
@@ -790,14 +865,14 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search):
     title = (f"{cell.name} {search.kind} {search.pin} {search.edge} against {search.related} at {corner.name}, "
              f"{rows} by {columns} points")
     lines = circuit(flop, corner, netlist, ports, title, sources(flop, corner, waveform, start, events),
-                    light(cell))
+                    light(cell)) + initial(state)
     fixed_pin, fixed_level = search.fixed
     moving_pin, step = search.moving
     sign = "+" if search.sign > 0 else "-"
 
     # state of the search, in the constant plot so that destroy all keeps it
     control = [".control"]
-    names = ["x", "width", "lo", "hi", "haslo", "hashi", "ok", "k", "at", "tstop", "tlast", "trun"]
+    names = ["x", "width", "lo", "hi", "haslo", "hashi", "ok", "k", "at", "ca", "tstop", "tlast", "trun"]
     names += [f"{prefix}_{pin.lower()}" for pin in outputs for prefix in ("dref", "tcheck")]
     names += [f"ans_{i}_{j}" for i in range(1, rows + 1) for j in range(1, columns + 1)]
     control += [f"let {name} = 0" for name in names]
@@ -807,30 +882,42 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search):
         moving_slew = search.slews[i - 1]
         fixed_slew = moving_slew if search.family == "pulse" else search.slews[j - 1]
         here = frames[(i, j)] = frame(search, waveform, begin, gap_s, i, j)
-        fixed_points = sources(flop, corner, waveform, start, events,
-                               [(fixed_pin, here.clock_at, fixed_level, fixed_slew)])[fixed_pin]
+        fixed_times, fixed_shares = decks.edge(waveform, fixed_slew)
+        fixed_offsets = [time - here.pre_fixed for time in fixed_times]
+        fixed_swing = flop.swing(corner, fixed_pin)
+        fixed_from = start[fixed_pin]
         times, shares = decks.edge(waveform, moving_slew)
-        offsets = [time - pre_s(waveform, moving_slew) for time in times]
+        offsets = [time - here.pre_moving for time in times]
         swing = flop.swing(corner, moving_pin)
 
+        def clock(clock_expression):
+            """Lines that put the fixed edge's 50 % point at clock_expression, as ca."""
+            found = [f"let ca = {clock_expression}"]
+            found += [f"let c{n} = ca + {offset:.12g}" for n, offset in enumerate(fixed_offsets)]
+            pairs = " ".join(f"$&c{n} {(fixed_from + share * (fixed_level - fixed_from)) * fixed_swing:.9g}"
+                             for n, share in enumerate(fixed_shares))
+            found.append(f"alter @vin_{fixed_pin.lower()}[pwl] = [ 0 {fixed_from * fixed_swing:.9g} {pairs} ]")
+            return found
+
         def place(x_expression):
-            """Lines that put the moving edge's 50 % point at clock_at + sign * x and set the run's end."""
-            found = [f"let at = {here.clock_at:.12g} {sign} {x_expression}"]
+            """Lines that put the fixed edge and the moving edge's 50 % point at ca + sign * x, and the run's end."""
+            found = clock(here.clock_expression(x_expression))
+            found.append(f"let at = ca {sign} {x_expression}")
             found += [f"let m{n} = at + {offset:.12g}" for n, offset in enumerate(offsets)]
             pairs = " ".join(f"$&m{n} {share * step * swing:.9g}" for n, share in enumerate(shares))
             found.append(f"alter @vmove_{moving_pin.lower()}[pwl] = [ 0 0 {pairs} ]")
-            last = f"max({here.clock_at + here.post_fixed:.12g}, at + {here.post_moving:.12g}) + {here.gap:.12g}"
+            last = f"max(ca + {here.post_fixed:.12g}, at + {here.post_moving:.12g}) + {here.gap:.12g}"
             found += [f"let tstop = ceil(({last}) / {decks.STEP_S:g} - 1e-6) * {decks.STEP_S:g}",
                       "let tlast = tstop - 1e-12"]
             return found
 
-        control += [f"* point {i} {j}: {search.pin} slew {moving_slew} ns, {search.related} slew {fixed_slew} ns",
-                    f"alter @vin_{fixed_pin.lower()}[pwl] = [ {pwl_text(fixed_points)} ]"]
+        control += [f"* point {i} {j}: {search.pin} slew {moving_slew} ns, {search.related} slew {fixed_slew} ns"]
 
         # far away: the outputs' delays and their level before
         if search.sign > 0:
+            control += clock(f"{here.clock_at():.12g}")
             control += [f"alter @vmove_{moving_pin.lower()}[pwl] = [ 0 0 1 0 ]",
-                        f"let tstop = {on_step(here.clock_at + here.post_fixed + here.gap):.12g}"]
+                        f"let tstop = {here.stop():.12g}"]
         else:
             control += place(f"{here.most:.12g}")
         control += [f"let trun = tstop + {RUN_OUT_S:.12g}", *run_out("$&trun")]
@@ -841,9 +928,8 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search):
             if before[pin] != after[pin]:
                 edge = "rise" if after[pin] else "fall"
                 control += [f"meas tran tref_{pin.lower()} when v({pin})={decks.DELAY_SHARE * swing_out:g} "
-                            f"{edge}=last td={here.clock_at:.9g}",
-                            f"let dref_{pin.lower()} = tref_{pin.lower()} - {here.clock_at:.12g}",
-                            f"let tcheck_{pin.lower()} = {here.clock_at:.12g} + {1 + PUSH_OUT:g} * dref_{pin.lower()}"]
+                            f"{edge}=last td=$&ca",
+                            f"let dref_{pin.lower()} = tref_{pin.lower()} - ca"]
             else:
                 control.append(f"let dref_{pin.lower()} = 0")
             control.append(f'echo "reference {i} {j} {pin} $&dref_{pin.lower()} $&vpre_{pin.lower()}"')
@@ -867,6 +953,8 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search):
                     f"  if x gt {here.most:.12g}", f"    let x = {here.most:.12g}", "  end",
                     f"  if x lt {here.least:.12g}", f"    let x = {here.least:.12g}", "  end"]
         control += ["  " + line for line in place("x")]
+        control += [f"  let tcheck_{pin.lower()} = ca + {1 + PUSH_OUT:g} * dref_{pin.lower()}"
+                    for pin in outputs if before[pin] != after[pin]]
         control += [f"  let trun = tstop + {RUN_OUT_S:.12g}", *("  " + line for line in run_out("$&trun"))]
         control.append(f"  tran {decks.STEP_S:g} $&trun 0 {decks.STEP_S:g}")
         tests = []
@@ -1060,6 +1148,13 @@ def characterise(cell, corner, netlist, ports, folder, waveform, jobs=None, prog
     workers = max(1, min(jobs or cores, cores, len(jobs_list)))
     progress(f"{where}: {len(jobs_list)} decks on {workers} workers")
 
+    def captured(target, run, here):
+        """The node voltages after the lead-in to target, from one run in the folder run."""
+        deck, stop_at = capture_deck(flop, corner, netlist, ports, waveform, gap_s, target)
+        output = measure.run_deck(deck, run, "capture.cir", f"{here}, lead-in")
+        check_output(output, f"{here}, lead-in")
+        return read_capture(run / CAPTURE_FILE, flop, corner, target, stop_at, f"{here}, lead-in")
+
     def one(job):
         begun = time.monotonic()
         kind = job[0]
@@ -1069,8 +1164,8 @@ def characterise(cell, corner, netlist, ports, folder, waveform, jobs=None, prog
             edge = "rise" if flop.outputs(after["state"])[output_pin] else "fall"
             name = f"{kind}_{output_pin}_{edge}"
             here = f"{where}, {pin} {'rise' if level else 'fall'} to {output_pin} {edge}"
-            deck, begins = event_deck(flop, corner, netlist, ports, waveform, gaps, target, pin, level, output_pin,
-                                      decks.SLEWS_NS, decks.LOADS_PF)
+            deck, begins = event_deck(flop, corner, netlist, ports, waveform, target, pin, level, output_pin,
+                                      decks.SLEWS_NS, decks.LOADS_PF, captured(target, folder / name, here))
             output = measure.run_deck(deck, folder / name, name + ".cir", here)
             sides = [other for other in sorted(cell.inputs) if other != pin]
             raw = measure.read_points(output.text, decks.figures(cell, sides),
@@ -1106,7 +1201,8 @@ def characterise(cell, corner, netlist, ports, folder, waveform, jobs=None, prog
         else:
             search = job[1]
             here = f"{where}, {search.kind} {search.pin} {search.edge}"
-            deck, frames = search_deck(flop, corner, netlist, ports, waveform, gap_s, search)
+            deck, frames = search_deck(flop, corner, netlist, ports, waveform, gap_s, search,
+                                       captured(search.before, folder / search.name, here))
             output = measure.run_deck(deck, folder / search.name, search.name + ".cir", here)
             found = read_search(output.text, flop, corner, search, frames, here, waveform)
             check_output(output, here)

@@ -10,7 +10,7 @@ upsets.
 | cell | function | state |
 |---|---|---|
 | `ma_lsdvf4_1` | X = A, DVF4 up-converter from VDD (1.2 V) to VDDH (3.3 V) | layout, CDL, LEF, Liberty at three corners, Verilog with specify delays; contention, margins and stress benches and a sequencing report |
-| `ma_dfrls_1` | D flip-flop with active-low reset, D, CLK and RESET_B at VDD, Q at VDDH | layout, CDL, LEF, Liberty with sequential arcs at tt and ss (the cold corner is pending), Verilog with specify delays and timing checks; margins, race and stress benches (`cells/ma_dfrls_1/README.rst`) |
+| `ma_dfrls_1` | D flip-flop with active-low reset, D, CLK and RESET_B at VDD, Q at VDDH | layout, CDL, LEF, Liberty with sequential arcs at three corners, Verilog with specify delays and timing checks; margins, race and stress benches (`cells/ma_dfrls_1/README.rst`) |
 | `ma_tapdh` | double-height well tap and row end | layout, CDL, LEF, Liberty at three corners, Verilog |
 
 Every other cell of the plan, and every view, bench and fault not built yet,

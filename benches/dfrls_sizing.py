@@ -19,7 +19,6 @@ CELL = "ma_dfrls_1"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 RUN = ROOT / "build" / "dfrls_margins" / "sizing"
 PORTS = ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"]
-INPUTS = ("D", "CLK", "RESET_B")
 
 # the margins bench's slow-NMOS combinations at VDD 1.08 V
 PROCESSES = ("ss", "sf")
@@ -98,17 +97,17 @@ def combinations():
 
 
 # schematic
-def read_cdl(path=None):
-    """The cell's devices from its CDL, whose ports must be those of the deck's instance."""
+def read_cdl(path=None, cell=CELL, ports=PORTS, required=REQUIRED):
+    """The devices of cell from its CDL, whose ports must be those of the deck's instance."""
     path = Path(path or CDL)
     try:
-        subckt = cdl.read(path, CELL)
+        subckt = cdl.read(path, cell)
         cdl.check_pininfo(subckt, path)
     except cdl.CdlError as error:
         raise JudgeError(str(error)) from None
-    if subckt.ports != PORTS:
-        raise JudgeError(f"{path}: .SUBCKT {CELL} has the ports {' '.join(subckt.ports)}, "
-                         f"the sizing deck connects {' '.join(PORTS)}")
+    if subckt.ports != list(ports):
+        raise JudgeError(f"{path}: .SUBCKT {cell} has the ports {' '.join(subckt.ports)}, "
+                         f"the sizing deck connects {' '.join(ports)}")
     devices = {}
     for device in subckt.devices:
         where = f"{path}:{device.line}: device {device.name}"
@@ -121,7 +120,7 @@ def read_cdl(path=None):
             "nets": device.nets, "model": device.model,
             "w": round(device.params["w"] * 1e6, 4), "l": round(device.params["l"] * 1e6, 4),
         }
-    absent = sorted(REQUIRED - set(devices))
+    absent = sorted(set(required) - set(devices))
     if absent:
         raise JudgeError(f"{path}: no device {', '.join(absent)}, which the sizing deck sizes or measures")
     return devices
@@ -153,33 +152,39 @@ def subckt(devices, offsets=None):
 
 
 # deck
-def input_source(pin, vdd):
-    level = START[pin]
+def input_source(pin, vdd, start=START, events=EVENTS):
+    level = start[pin]
     points = [(0.0, level * vdd)]
-    for time, name, after in EVENTS:
+    for time, name, after in events:
         if name == pin:
             points += [(time, level * vdd), (time + EDGE_TIME, after * vdd)]
             level = after
     return f"V{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def static_windows():
-    return [(name, time + STATIC_DELAY) for name, time, _, _, static in JUDGED if static]
+def static_windows(judged=JUDGED):
+    return [(name, time + STATIC_DELAY) for name, time, _, _, static in judged if static]
 
 
-def measure_names():
-    return ["i_ref"] + [f"i_{name}" for name, _ in static_windows()]
+def measure_names(judged=JUDGED):
+    return ["i_ref"] + [f"i_{name}" for name, _ in static_windows(judged)]
 
 
-def cell_deck(cell_text, combo, title):
-    """The sizing transient of a ma_dfrls_1 subcircuit, with the reference inverter beside it."""
+def cell_deck(cell_text, combo, title, instance=None, start=START, events=EVENTS, stop=STOP, judged=JUDGED,
+              measures=(), probes=("v(q)",)):
+    """The sizing transient of a flop subcircuit, with the reference inverter beside it.
+
+    instance holds the lines that place and load the cell (ma_dfrls_1 by default),
+    start and events drive its inputs, measures follow those of the static windows,
+    and probes are the waveforms written to wave.txt."""
     process, temperature, vdd, vddh = combo
-    first = static_windows()[0][1]
-    measures = [f"meas tran i_ref avg i(Vvref) from={first:.6g} to={first + STATIC_WINDOW:.6g}"]
-    measures += [f"meas tran i_{name} avg i(Vvddh) from={start:.6g} to={start + STATIC_WINDOW:.6g}"
-                 for name, start in static_windows()]
-    sources = "\n".join(input_source(pin, vdd) for pin in INPUTS)
-    measured = "\n".join(measures)
+    instance = instance or f"Xdut q d clk reset_b vdd vddh vss {CELL}\nCload q 0 {LOAD}"
+    first = static_windows(judged)[0][1]
+    lines = [f"meas tran i_ref avg i(Vvref) from={first:.6g} to={first + STATIC_WINDOW:.6g}"]
+    lines += [f"meas tran i_{name} avg i(Vvddh) from={begin:.6g} to={begin + STATIC_WINDOW:.6g}"
+              for name, begin in static_windows(judged)]
+    sources = "\n".join(input_source(pin, vdd, start, events) for pin in start)
+    measured = "\n".join(lines + list(measures))
     return f"""* {title}, {process} {temperature} C VDD {vdd} V VDDH {vddh} V
 .lib cornerMOSlv.lib mos_{process}
 .lib cornerMOShv.lib mos_{process}
@@ -192,8 +197,7 @@ Vvss vss 0 0
 Vvdd vdd 0 {vdd}
 Vvddh vddh 0 {vddh}
 {sources}
-Xdut q d clk reset_b vdd vddh vss {CELL}
-Cload q 0 {LOAD}
+{instance}
 
 * thick-oxide inverter with its input held high
 Vvref vref 0 {vddh}
@@ -203,9 +207,9 @@ Xrefp yref vdd vref vref sg13_hv_pmos w={REFERENCE[1][0]:.3f}u l={REFERENCE[1][1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p {STOP:.6g} 0 20p
+tran 5p {stop:.6g} 0 20p
 {measured}
-wrdata wave.txt v(q)
+wrdata wave.txt {' '.join(probes)}
 .endc
 .end
 """
@@ -231,24 +235,24 @@ def in_time(value, deadline=DEADLINE):
     return value is not None and value <= deadline
 
 
-def judge(measured, times, values, vddh):
+def judge(measured, times, values, vddh, judged=JUDGED, stop=STOP):
     """Verdict of one run: every judged edge of Q in time, Q held after it, and no static current."""
-    missing = set(measure_names()) - set(measured)
+    missing = set(measure_names(judged)) - set(measured)
     if missing:
         raise JudgeError(f"measurement missing: {', '.join(sorted(missing))}")
     if len(times) != len(values) or len(times) < 2:
         raise JudgeError("waveform times and values do not match")
     if not all(map(math.isfinite, [*times, *values, *measured.values()])):
         raise JudgeError("a value of the run is not finite")
-    if times[-1] < STOP * (1 - 1e-6):
-        raise JudgeError(f"the waveform ends at {times[-1] * 1e9:.2f} ns, before {STOP * 1e9:.0f} ns")
+    if times[-1] < stop * (1 - 1e-6):
+        raise JudgeError(f"the waveform ends at {times[-1] * 1e9:.2f} ns, before {stop * 1e9:.0f} ns")
 
     # time each edge only from the level that Q must hold before it
     notes, delays = [], {}
     held = [(0, 0.0)]
-    for k, (name, time, after, _, _) in enumerate(JUDGED):
+    for k, (name, time, after, _, _) in enumerate(judged):
         level, since = held[-1]
-        end = JUDGED[k + 1][1] if k + 1 < len(JUDGED) else times[-1]
+        end = judged[k + 1][1] if k + 1 < len(judged) else times[-1]
         before = converter.value_at(times, values, time)
         if (before <= LEVEL_SHARE * vddh) if after else (before >= (1 - LEVEL_SHARE) * vddh):
             delays[name] = delay(times, values, time + EDGE_TIME / 2, end, vddh, bool(after))
@@ -277,14 +281,14 @@ def judge(measured, times, values, vddh):
     # static current of the cell over the reference inverter's
     if abs(measured["i_ref"]) <= 0:
         raise JudgeError("reference inverter draws no current")
-    shares = {name: abs(measured[f"i_{name}"]) / abs(measured["i_ref"]) for name, _ in static_windows()}
+    shares = {name: abs(measured[f"i_{name}"]) / abs(measured["i_ref"]) for name, _ in static_windows(judged)}
     share = max(shares.values())
 
     late = {name: value for name, value in delays.items() if value is not None and not in_time(value)}
     notes += [f"{name} late ({value * 1e9:.2f} ns)" for name, value in late.items()]
     worst = {}
     for kind in KINDS:
-        own = [delays[name] for name, _, _, judged_kind, _ in JUDGED if judged_kind == kind]
+        own = [delays[name] for name, _, _, judged_kind, _ in judged if judged_kind == kind]
         worst[kind] = None if None in own else max(own)
     passed = not notes and share < STATIC_LIMIT
     return {**worst, "share": share, "passed": passed, "notes": notes, "delays": delays, "shares": shares}

@@ -143,10 +143,12 @@ def gate_offsets(devices, edge, sigmas, fights=None):
     offsets = {}
     for name, direction in (fights or FIGHTS)[edge].items():
         device = devices[name]
-        # lower the gate, which weakens an NMOS and strengthens a PMOS
-        if (direction == "weak") != device["model"].endswith("nmos"):
-            raise JudgeError(f"{name}: a gate offset cannot make a {device['model']} {direction}")
-        offsets[name] = sigmas * mismatch_sigma(device["model"], device["w"], device["l"])
+        if direction not in ("weak", "strong"):
+            raise JudgeError(f"{name}: the direction {direction!r} is neither weak nor strong")
+        # a positive offset lowers the gate, which weakens an NMOS and strengthens a
+        # PMOS; a negative one raises it, which does the opposite
+        lower = (direction == "weak") == device["model"].endswith("nmos")
+        offsets[name] = (1 if lower else -1) * sigmas * mismatch_sigma(device["model"], device["w"], device["l"])
     return offsets
 
 

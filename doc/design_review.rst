@@ -356,6 +356,89 @@ final design, with the follower MNQ, through in the same way.
      - Not yet covered by a bench of the project (the upset bench comes with
        the flops).
 
+Review of the scan down-shifter
+-------------------------------
+
+The schematic of ma_sdfrls_1 (ma_dfrls_1 sizes and runs, and ma_sdfrls_1
+sizes and runs) showed the down-shifter's ``sl`` and ``slb`` pulled up to
+0.35 V below VSS at every write. The change under review adds two
+cross-coupled thin NMOS keepers, MNK on ``sl`` (gate ``slb``) and MNKB on
+``slb`` (gate ``sl``), 0.42/0.13 um, so that the pair is a full latch at VDD
+written by the thick pull-downs. It was given, with the requirements only, to
+a reviewer, who worked cases through about 1,100 ngspice runs on the CDL with
+and without the keepers, on 23 December 2026. The change was then built into
+the schematic (MNK and MNKB in ``ma_sdfrls_1.cdl``), and the down-shifter's
+sizing study was run again with it (ma_sdfrls_1 sizes and runs, section
+"Sizing study"): the chosen sizes still pass all 16 combinations, and the
+largest voltage of ``sl`` or ``slb`` outside the rails fell from 0.352 V to
+0.066 V. The cell has no layout yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - case
+     - failing case
+     - severity
+     - fix or decision
+     - test or run
+   * - S-1
+     - With the keepers, ``sl`` still falls to -0.076 V (-0.084 V under
+       adverse 3 sigma shifts) at ss, -40 C, 1.08 V, when ``slb`` falls and
+       couples it down while MNK turns off. MPLB sees 107.1 to 107.8 % of
+       VDD (128 % without the keepers). The keeper's width makes no
+       difference; 1.00/1.00 um of gate capacitance on each node gives
+       104.11 % and slows SO's fall from 0.52 to 0.86 ns.
+     - serious, open
+     - Keepers built, which lowers the excursion but does not meet the row.
+       The stress rows of the thin oxide already fail for ma_dfrls_1
+       (pending).
+     - The stress bench on ma_sdfrls_1 at the cold corner (not built yet).
+   * - S-2
+     - SO overshoots to 1.136 V into the bare 3.42 fF load when RESET_B
+       falls with CLK high (ss, -40 C, 1.08 V, 3.0 V), 105.17 % across
+       MNSO, and 1.146 V without the keepers.
+     - minor, open
+     - Kept. A wire on SO will lower it.
+     - The stress bench with SO loaded by one SCD pin (not built yet).
+   * - S-3
+     - SO's delays move by at most 0.29 ns; the worst rise after Q is
+       2.57 ns (2.69 ns without), the least CLK to SO 0.991 ns.
+     - sound
+     - None.
+     - The margins bench's SO cases, with MNK and MNKB in the shifted fights
+       (not built yet).
+   * - S-4
+     - With one supply at 0 V at most 2.9 nA flows into it, against DR-3's
+       74 uA. Without the keepers the low node floats once VDDH is off, and
+       VDD drew 1.12 uA at ff, 125 C.
+     - sound
+     - The keepers fix the floating node; they are built.
+     - The sequencing bench on ma_sdfrls_1 (not built yet).
+   * - S-5
+     - At power-up with VDD first the pair can come up against the slave,
+       and corrects itself when VDDH passes 1.58 to 2.03 V, with a VDD peak
+       of 29 to 101 uA. SO reads wrong until then.
+     - minor
+     - Kept, and to be stated in the cell's page.
+     - A power-up case with the pair forced against the slave (not built
+       yet).
+   * - S-6
+     - Outside the change, in both designs: the scan mux's stack nodes reach
+       -0.26 V (MNM4 sees 1.596 V at VDD 1.32 V), the write stack nodes
+       -0.36 V (MW1C 3.936 V), a 2.5 ns CLK high pulse fails to write 1 at
+       ss, -40 C, 1.08 V, 3.6 V, and the write fails at VDD 1.0 V.
+     - serious, open
+     - Not fixed. The first two are stress rows, the last two set the
+       minimum pulse width and supply of the cell.
+     - The stress bench, the characterised pulse widths and the margins
+       bench (not built yet).
+
+The reviewer also found the static current, the resets with CLK low and
+high, slow input edges and charge strikes on ``sl`` and ``slb`` sound with the
+keepers. The review ran on the schematic with ideal sources, and shifted only
+the down-shifter's devices for mismatch.
+
 What was run
 ------------
 
@@ -370,8 +453,9 @@ The figures on this page come from two sources.
   again for this page.
 * The figures of the extracted cell in DR-1, DR-2 and DR-4 come from the runs
   named on the pages Margins bench, Contention bench and Device stress.
-* The figures of V-1 to V-6 come from the reviewers' own ngspice runs, which
-  live outside the repository, apart from those that name a page.
+* The figures of V-1 to V-6 and S-1 to S-6 come from the reviewers' own
+  ngspice runs, which live outside the repository, apart from those that name
+  a page.
 * The other figures in the column "test or run" of DR-1 and DR-2, and those of
   cases 3 and 4 of the second review, come from the schematic sizing run of
   ma_lsdvf4_1 (``.venv/bin/python benches/lsdvf4_sizing.py --mismatch``), as

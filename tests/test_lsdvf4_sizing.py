@@ -349,11 +349,18 @@ def test_gate_offsets_cover_the_fight():
     assert all(shift > 0 for shift in offsets.values())
 
 
-def test_gate_offset_that_cannot_give_the_direction_fails():
+def test_gate_offsets_raise_the_gate_of_a_strong_nmos_and_a_weak_pmos():
     devices = sizing.read_cdl()
-    print("M1C, an NMOS, made strong by a gate offset")
-    with pytest.raises(sizing.JudgeError, match="cannot make a sg13_hv_nmos strong"):
-        sizing.gate_offsets(devices, "odd", 3.0, fights={"odd": {"M1C": "strong"}})
+    print("M1C, an NMOS, made strong, and M3, a PMOS, made weak: both gates raised")
+    found = sizing.gate_offsets(devices, "odd", 3.0, fights={"odd": {"M1C": "strong", "M3": "weak"}})
+    usual = sizing.gate_offsets(devices, "rise", 3.0)
+    assert found["M1C"] == pytest.approx(-usual["M1C"]) and found["M3"] == pytest.approx(-usual["M3"])
+
+
+def test_gate_offset_of_a_garbled_direction_fails():
+    devices = sizing.read_cdl()
+    with pytest.raises(sizing.JudgeError, match="neither weak nor strong"):
+        sizing.gate_offsets(devices, "odd", 3.0, fights={"odd": {"M1C": "stronger"}})
 
 
 def test_ngspice_smoke(tmp_path, monkeypatch):

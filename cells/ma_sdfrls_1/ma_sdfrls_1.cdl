@@ -1,0 +1,73 @@
+************************************************************************
+* Library Name: malift
+* Cell Name:    ma_sdfrls_1
+* View Name:    schematic
+************************************************************************
+
+.SUBCKT ma_sdfrls_1 Q SO D SCD SCE CLK RESET_B VDD VDDH VSS
+*.PININFO CLK:I D:I RESET_B:I SCD:I SCE:I Q:O SO:O VDD:B VDDH:B VSS:B
+* clock buffer
+MNC1 clkb CLK VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MPC1 clkb CLK VDD VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+MNC2 clki clkb VSS VSS sg13_lv_nmos w=1.00u l=130.00n ng=1
+MPC2 clki clkb VDD VDD sg13_lv_pmos w=1.50u l=130.00n ng=1
+* reset inverter
+MNR rst RESET_B VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MPR rst RESET_B VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+* scan mux: dmb = !(SCE ? SCD : D), dm = !dmb
+MNSE sceb SCE VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MPSE sceb SCE VDD VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+MPM1 p1 SCE VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MPM2 dmb D p1 VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MNM2 dmb D n1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MNM1 n1 sceb VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MPM3 p2 sceb VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MPM4 dmb SCD p2 VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MNM4 dmb SCD n2 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MNM3 n2 SCE VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MNDM dm dmb VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MPDM dm dmb VDD VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+* master opening gate: en = !(CLK | clki), so the master opens only once clki has fallen
+MPE1 e1 CLK VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MPE2 en clki e1 VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MNE1 en CLK VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MNE2 en clki VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MNE3 enb en VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MPE3 enb en VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+* master latch: ma = dm while en, mb = !(ma & RESET_B), m = !mb, ma = m while enb
+MNT1 ma en dm VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MPT1 ma enb dm VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+MPA1 mb ma VDD VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+MPA2 mb RESET_B VDD VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+MNA1 mb ma a1 VSS sg13_lv_nmos w=840.00n l=130.00n ng=1
+MNA2 a1 RESET_B VSS VSS sg13_lv_nmos w=840.00n l=130.00n ng=1
+MNB m mb VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MPB m mb VDD VDD sg13_lv_pmos w=960.00n l=130.00n ng=1
+MNT2 ma enb m VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MPT2 ma en m VDD sg13_lv_pmos w=640.00n l=130.00n ng=1
+* slave write stacks, clki at the slave node
+MW1C sb clki w1 VSS sg13_hv_nmos w=3.00u l=450.00n ng=1
+MW1D w1 m VSS VSS sg13_hv_nmos w=3.00u l=450.00n ng=1
+MW0C s clki w0 VSS sg13_hv_nmos w=3.00u l=450.00n ng=1
+MW0D w0 mb VSS VSS sg13_hv_nmos w=3.00u l=450.00n ng=1
+* slave reset
+MRS s rst VSS VSS sg13_hv_nmos w=2.00u l=450.00n ng=1
+* slave latch
+MPS s sb VDDH VDDH sg13_hv_pmos w=300.00n l=1.50u ng=1
+MNS s sb VSS VSS sg13_hv_nmos w=420.00n l=450.00n ng=1
+MPSB sb s VDDH VDDH sg13_hv_pmos w=300.00n l=1.00u ng=1
+MNSB sb s VSS VSS sg13_hv_nmos w=840.00n l=450.00n ng=1
+* output
+MNQ Q sb VSS VSS sg13_hv_nmos w=1.26u l=450.00n ng=1
+MPQ Q sb VDDH VDDH sg13_hv_pmos w=1.40u l=400.00n ng=1
+* down-shifter: slb = !s and sl = s at VDD, SO = !slb
+MNLB slb s VSS VSS sg13_hv_nmos w=420.00n l=450.00n ng=1
+MNL sl sb VSS VSS sg13_hv_nmos w=420.00n l=450.00n ng=1
+MPLB slb sl VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MPL sl slb VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+* keepers: sl and slb a full latch at VDD, so the low node is held when VDDH is off
+MNK sl slb VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MNKB slb sl VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MNSO SO slb VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+MPSO SO slb VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+.ENDS

@@ -123,15 +123,19 @@ longchannel: | $(PYTHON)
 templatecheck: $(GDS)
 	for cell in $(CELLS); do $(PYTHON) -m malift.templatecheck build/gds/$$cell.gds $$cell || exit 1; done
 
+# the margins bench's kept sweeps, shared with the copies in which signoff plants
+# its faults (doc/margins.rst)
+BENCH_STORE := MALIFT_BENCH_STORE=$(CURDIR)/build/bench_store
+
 signoff: views
-	signoff run signoff/malift.toml
+	$(BENCH_STORE) signoff run signoff/malift.toml
 
 # some tests run the benches on the extracted converter
 unit: $(CELLS:%=build/extracted/%.spice) | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test: unit lef libs verilog crosscheck kitref longchannel
-	signoff run signoff/malift.toml
+	$(BENCH_STORE) signoff run signoff/malift.toml
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ import hashlib
 import itertools
 import json
 import math
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,8 +24,12 @@ import lsdvf4_sizing as sizing  # noqa: E402
 SIGMAS = 3.0
 PORTS = ["X", "A", "VDD", "VDDH", "VSS"]
 # results by the content of what they depend on; signoff runs the bench once per
-# corner, and the sweep is the same at each
+# corner, and the sweep is the same at each. STORE_VARIABLE, where set, names an
+# absolute folder that holds the store instead, so that the copies of the project
+# in which signoff plants its faults find the sweeps of every cell that a fault
+# leaves as it was (the Makefile sets it for signoff run)
 STORE = ROOT / "build" / "bench_store" / "margins"
+STORE_VARIABLE = "MALIFT_BENCH_STORE"
 SOURCES = ("benches/margins.py", "benches/lsdvf4_sizing.py", "benches/dfrls_sizing.py", "malift/spice.py",
            "malift/extracted.py", "malift/cdl.py", "malift/benchenv.py")
 REFERENCE = ((1.80, 0.45), (2.80, 0.40))
@@ -209,9 +214,21 @@ def ngspice_version():
         raise MarginsError(f"cannot ask ngspice for its version: {error}") from None
 
 
+def store_folder(store=None):
+    """The folder of kept sweeps: store where given, else STORE_VARIABLE's folder, else STORE."""
+    if store is not None:
+        return Path(store)
+    named = os.environ.get(STORE_VARIABLE)
+    if named is None:
+        return STORE
+    if not named or not Path(named).is_absolute():
+        raise MarginsError(f"{STORE_VARIABLE} is {named!r}, not an absolute folder")
+    return Path(named) / "margins"
+
+
 def stored(key, runs, store=None):
     """The results kept under key, or None; a file that does not hold runs well-formed results is redone."""
-    path = Path(store or STORE) / f"{key}.json"
+    path = store_folder(store) / f"{key}.json"
     if not path.is_file():
         return None
     try:
@@ -231,7 +248,7 @@ def stored(key, runs, store=None):
 def held(key, store=None):
     """The key's lock: signoff starts the bench at every corner at once, and the
     first to take the lock runs the sweep while the others wait to read it."""
-    folder = Path(store or STORE)
+    folder = store_folder(store)
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -242,7 +259,7 @@ def held(key, store=None):
 
 
 def keep(key, results, store=None):
-    folder = Path(store or STORE)
+    folder = store_folder(store)
     folder.mkdir(parents=True, exist_ok=True)
     partial = folder / f"{key}.json.part"
     partial.write_text(json.dumps(results))
@@ -265,12 +282,13 @@ def bench(netlist, folder, jobs, cdl_paths=None, store=None):
             schematic = cdl.read(path, name)
         except cdl.CdlError as error:
             raise MarginsError(str(error)) from None
-        key = content_key(name, Path(netlist).read_text(), path.read_text())
+        # the cell's own subcircuit, which is what the sweep simulates
+        key = content_key(name, extracted.text(cell), path.read_text())
         with held(key, store):
             results = stored(key, len(subject.fights) * len(combos), store)
             if results is not None:
-                print(f"{name}: the sweep of this netlist, schematic and bench ran before in this build "
-                      f"({len(results)} transients, {Path(store or STORE) / key}.json); its results are reported "
+                print(f"{name}: the sweep of this subcircuit, schematic and bench ran before "
+                      f"({len(results)} transients, {store_folder(store) / key}.json); its results are reported "
                       "again", flush=True)
                 report(name, subject.label, subject.kinds, results)
                 continue

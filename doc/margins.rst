@@ -232,10 +232,17 @@ sites), the bench gave ``dfrls_1_failures = 0`` with the slowest write of 1 at
 5.57 ns, the slowest write of 0 at 3.89 ns, the slowest reset at 2.98 ns and a
 largest static share of 0.0081 %. signoff starts the bench at every corner,
 and its sweep is the same at each, so the bench keeps its results under a
-digest of the netlist, the schematic, its own code and the kit's files
-(``build/bench_store/margins/``), and a later corner of the same build reports
-them again. A lock on the digest makes the other corners wait for the first
-one's sweep. A changed netlist, such as a fault's, gives another digest.
+digest of the cell's own extracted subcircuit, its schematic, the bench's code
+and the kit's files (``build/bench_store/margins/``), and a later corner
+reports them again. A lock on the digest makes the other corners wait for the
+first one's sweep. A changed subcircuit, such as a fault's, gives another
+digest. Where ``MALIFT_BENCH_STORE`` names an absolute folder, the store lies
+there instead; ``make test`` and ``make signoff`` set it to the project's
+``build/bench_store`` for ``signoff run``, so that a fault's copy of the
+project, in which one cell changed, sweeps only that cell. In the full
+``signoff run`` of 23 December 2026 before this change, the faults
+``dvf4_fixed_undersized`` and ``dvf4_one_step_weak`` each swept ma_dfrls_1
+again on its copy, and took 628 and 591 s of a faults check of 1022 s.
 
 Second method
 -------------

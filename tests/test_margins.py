@@ -35,6 +35,7 @@ Cw0 out VSS 1f
 @pytest.fixture(autouse=True)
 def own_store(tmp_path, monkeypatch):
     monkeypatch.setattr(margins, "STORE", tmp_path / "store")
+    monkeypatch.delenv(margins.STORE_VARIABLE, raising=False)
 
 
 def netlist(tmp_path, text=EXTRACTED):
@@ -441,18 +442,20 @@ def test_stored_results_are_reported_again_without_simulating(tmp_path, monkeypa
     monkeypatch.setattr(margins.spice, "run", no_run)
     margins.bench(path, tmp_path / "run2", jobs=2)
     out = capsys.readouterr().out
-    assert "ran before in this build" in out
+    assert "ran before" in out
     assert figures(out) == first and first["dfrls_1_failures"] == 40
 
 
 def test_a_changed_netlist_is_swept_again(tmp_path, monkeypatch, capsys):
-    print("a netlist that differs by one character misses the kept results")
+    print("a subcircuit that differs by one character misses the kept results")
     path = tmp_path / "cells.spice"
     path.write_text(flop_netlist_text())
     monkeypatch.setattr(margins.spice, "run", fake_run())
     margins.bench(path, tmp_path / "run", jobs=2)
     capsys.readouterr()
-    path.write_text(flop_netlist_text() + "* changed\n")
+    text = flop_netlist_text()
+    assert "w=3.00u" in text
+    path.write_text(text.replace("w=3.00u", "w=3.01u", 1))
     monkeypatch.setattr(margins.spice, "run", fake_run("reset"))
     margins.bench(path, tmp_path / "run2", jobs=2)
     out = capsys.readouterr().out
@@ -531,3 +534,35 @@ def test_a_second_run_waits_for_the_first_to_keep_its_results(tmp_path):
         times["second in"] = time.monotonic()
     thread.join()
     assert times["second in"] >= times["first out"]
+
+
+def test_another_cell_in_the_netlist_leaves_the_kept_results(tmp_path, monkeypatch, capsys):
+    print("a netlist whose other cell changed, as a fault's copy has it, reports the flop's kept results")
+    path = tmp_path / "cells.spice"
+    other = ".subckt ma_other A VSS\nC0 A VSS 1f\n.ends\n"
+    path.write_text(flop_netlist_text() + other)
+    monkeypatch.setattr(margins.spice, "run", fake_run())
+    margins.bench(path, tmp_path / "run", jobs=2)
+    capsys.readouterr()
+    path.write_text(flop_netlist_text() + other.replace("1f", "2f"))
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("simulated although the flop's subcircuit is unchanged")
+    monkeypatch.setattr(margins.spice, "run", no_run)
+    margins.bench(path, tmp_path / "run2", jobs=2)
+    assert "ran before" in capsys.readouterr().out
+
+
+def test_store_variable_names_the_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv(margins.STORE_VARIABLE, str(tmp_path / "shared"))
+    assert margins.store_folder() == tmp_path / "shared" / "margins"
+    assert margins.store_folder(tmp_path / "given") == tmp_path / "given"
+    monkeypatch.delenv(margins.STORE_VARIABLE)
+    assert margins.store_folder() == margins.STORE
+
+
+@pytest.mark.parametrize("value", ["", "build/bench_store"])
+def test_store_variable_that_is_not_an_absolute_folder_fails(monkeypatch, value):
+    monkeypatch.setenv(margins.STORE_VARIABLE, value)
+    with pytest.raises(margins.MarginsError, match="not an absolute folder"):
+        margins.store_folder()

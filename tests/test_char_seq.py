@@ -429,7 +429,7 @@ def made_up_result(setup_rise=0.1, setup_fall=0.2, cell=FLOP):
                     for n, (pin, when, _) in enumerate(sequential.passive_cases(flop(cell)))}
     capacitance = {pin: {"rise": (0.002, 0.0019, 0.0021), "fall": (0.003, 0.0029, 0.0031)} for pin in cell.inputs}
     leakage = sequential.leakage_power(
-        [(levels, {"VDD": 1e-10, "VDDH": 1e-11, "CLK": 0.0, "D": 0.0, "RESET_B": 0.0})
+        [(levels, {"VDD": 1e-10, "VDDH": 1e-11, **{pin: 0.0 for pin in cell.inputs}})
          for levels in flop(cell).states()], cell, TYP)
     return sequential.SeqResult(cell, TYP, [tables], [cleared], constraints, passive_rows, capacitance, leakage)
 

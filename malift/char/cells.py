@@ -1,5 +1,6 @@
 """Cells that the characteriser knows"""
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,6 +25,7 @@ class Cell:
     physical: dict = field(default_factory=dict)  # Liberty flags of a cell with no logic
     ff: dict = field(default_factory=dict)        # Liberty ff group of a flip-flop: next_state, clocked_on, clear
     clock: str = ""                               # the clock pin of a flip-flop
+    scan_out: str = ""                            # the scan output of a scan flip-flop, Liberty test_scan_out
 
     @property
     def combinational(self):
@@ -37,6 +39,9 @@ class Cell:
 # the stored state and its complement, as the kit's Liberty names them
 STATE = ("IQ", "IQN")
 FF_KEYS = ("next_state", "clocked_on", "clear")
+
+# next_state of a scan flip-flop, in the form of the kit's sg13g2_sdfrbp_1: (SCE*SCD)+(!SCE*D)
+SCAN_STATE = re.compile(r"\(\s*(\w+)\s*\*\s*(\w+)\s*\)\s*\+\s*\(\s*!\s*(\w+)\s*\*\s*(\w+)\s*\)")
 
 
 CELLS = {
@@ -54,6 +59,15 @@ CELLS = {
         description="D flip-flop with an active-low asynchronous reset, Q at VDDH",
         ff={"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"},
         clock="CLK",
+    ),
+    "ma_sdfrls_1": Cell(
+        name="ma_sdfrls_1",
+        inputs={"CLK": "VDD", "D": "VDD", "RESET_B": "VDD", "SCD": "VDD", "SCE": "VDD"},
+        outputs={"Q": ("VDDH", "IQ"), "SO": ("VDD", "IQ")},
+        description="scan D flip-flop with an active-low asynchronous reset, Q at VDDH and SO at VDD",
+        ff={"next_state": "(SCE*SCD)+(!SCE*D)", "clocked_on": "CLK", "clear": "!RESET_B"},
+        clock="CLK",
+        scan_out="SO",
     ),
     "ma_tapdh": Cell(
         name="ma_tapdh",
@@ -78,25 +92,57 @@ def flop(cell):
     """(data, clock, clear) pins of a flip-flop whose ff group the characteriser handles.
 
     It handles one data pin as next_state, one rising clock and an active-low
-    clear, the form of ma_dfrls_1 and the kit's sg13g2_dfrbp_1.
+    clear, the form of ma_dfrls_1 and the kit's sg13g2_dfrbp_1, and the scan form
+    of the kit's sg13g2_sdfrbp_1, whose data pin is the one that SCE low selects.
     """
     where = f"cell {cell.name}"
     if sorted(cell.ff) != sorted(FF_KEYS):
         raise CellError(f"{where}: the ff group must give {', '.join(FF_KEYS)} and nothing else")
     data, clock, clear = (str(cell.ff[key]).strip() for key in FF_KEYS)
+    scan = scan_pins(cell)
+    if scan:
+        data = scan_select(cell)[2]
     if data not in cell.inputs:
-        raise CellError(f"{where}: next_state must be one input pin, not {data!r}")
+        raise CellError(f"{where}: next_state must be one input pin or {SCAN_FORM}, not {data!r}")
     if clock not in cell.inputs or clock != cell.clock:
         raise CellError(f"{where}: clocked_on must be the clock pin {cell.clock!r}, not {clock!r}")
     if not clear.startswith("!") or clear[1:] not in cell.inputs:
         raise CellError(f"{where}: clear must be an active-low input pin, !PIN, not {clear!r}")
     pins = (data, clock, clear[1:])
-    if len(set(pins)) != 3 or set(pins) != set(cell.inputs):
-        raise CellError(f"{where}: the data, clock and clear pins must be three different pins and all the inputs")
+    if len(set(pins + scan)) != len(pins + scan) or set(pins + scan) != set(cell.inputs):
+        raise CellError(f"{where}: the data, clock and clear pins"
+                        + (" and the scan data and enable" if scan else "")
+                        + " must be different pins and all the inputs")
     for pin, (_, function) in cell.outputs.items():
         if function not in STATE:
             raise CellError(f"{where}: output {pin} must give the state, {' or '.join(STATE)}, not {function!r}")
+    if cell.scan_out and (not scan or cell.scan_out not in cell.outputs or cell.outputs[cell.scan_out][1] != STATE[0]):
+        raise CellError(f"{where}: the scan output must be an output of a scan flop that gives {STATE[0]}, "
+                        f"not {cell.scan_out!r}")
+    if scan and not cell.scan_out:
+        raise CellError(f"{where}: a scan flop must name its scan output")
     return pins
+
+
+SCAN_FORM = "(SCE*SCD)+(!SCE*D)"
+
+
+def scan_select(cell):
+    """(scan data, scan enable, data) of a next_state of the scan form, or None for another form."""
+    match = SCAN_STATE.fullmatch(str(cell.ff.get("next_state", "")).strip())
+    if not match:
+        return None
+    enable, scan_data, low, data = match.groups()
+    if low != enable:
+        raise CellError(f"cell {cell.name}: next_state must select with one pin, {SCAN_FORM}, "
+                        f"not with {enable} and {low}")
+    return scan_data, enable, data
+
+
+def scan_pins(cell):
+    """(scan data, scan enable) of a scan flip-flop, or () of a plain one."""
+    found = scan_select(cell)
+    return found[:2] if found else ()
 
 
 def read(path):
@@ -105,7 +151,8 @@ def read(path):
     Each [[cell]] gives name, supplies (power pins), ground, inputs (pin: related
     power pin) and outputs (pin: {supply, function}), and may give description.
     A flip-flop also gives clock (its clock pin) and ff (next_state, clocked_on,
-    clear), and its outputs' functions name the state, IQ or IQN.
+    clear), and its outputs' functions name the state, IQ or IQN. A scan flop
+    gives next_state as the kit's sg13g2_sdfrbp_1 does and names its scan_out.
     """
     path = Path(path)
     try:
@@ -122,7 +169,8 @@ def read(path):
     for entry in listed:
         name = entry.get("name")
         where = f"{path}: cell {name or '(no name)'}"
-        unknown = sorted(set(entry) - {"name", "description", "supplies", "ground", "inputs", "outputs", "ff", "clock"})
+        unknown = sorted(set(entry) - {"name", "description", "supplies", "ground", "inputs", "outputs", "ff", "clock",
+                                    "scan_out"})
         if unknown:
             raise CellError(f"{where}: unknown keys {', '.join(unknown)}")
         if not isinstance(name, str) or not name:
@@ -150,6 +198,9 @@ def read(path):
         ff, clock = entry.get("ff", {}), entry.get("clock", "")
         if not isinstance(ff, dict) or not isinstance(clock, str) or bool(ff) != bool(clock):
             raise CellError(f"{where}: a flip-flop gives both clock and an ff table, and neither is given otherwise")
+        scan_out = entry.get("scan_out", "")
+        if not isinstance(scan_out, str) or (scan_out and not ff):
+            raise CellError(f"{where}: scan_out must name an output of a flip-flop")
         pins = {}
         for pin, output in outputs.items():
             if not isinstance(output, dict) or set(output) != {"supply", "function"}:
@@ -168,7 +219,11 @@ def read(path):
                                 "which is no input")
             pins[pin] = (output["supply"], str(output["function"]))
         found[name] = Cell(name=name, inputs=dict(inputs), outputs=pins, supplies=tuple(supplies), ground=ground,
-                           description=str(entry.get("description", "")), ff=dict(ff), clock=clock)
+                           description=str(entry.get("description", "")), ff=dict(ff), clock=clock,
+                           scan_out=scan_out)
         if ff:
-            flop(found[name])
+            try:
+                flop(found[name])
+            except CellError as error:
+                raise CellError(f"{path}: {error}") from None
     return found

@@ -266,6 +266,8 @@ def sequential_group(result, area):
             lines.append("      clock : true;")
         if pin == flop.data:
             lines.append("      nextstate_type : data;")
+        if flop.scan and pin in (flop.scan_data, flop.scan_enable):
+            lines.append(f"      nextstate_type : {'scan_in' if pin == flop.scan_data else 'scan_enable'};")
         lines += [f"      related_power_pin : {cell.inputs[pin]};", f"      related_ground_pin : {cell.ground};"]
         lines += capacitance_lines(result, pin)
         groups = {}
@@ -311,7 +313,30 @@ def sequential_group(result, area):
                         lines += table(f"{edge}_power", ENERGY_TEMPLATE, arc.energy[edge][supply_name], 8)
                 lines.append("      }")
         lines.append("    }")
+    if flop.scan:
+        lines += test_cell(flop)
     lines.append("  }")
+    return lines
+
+
+def test_cell(flop):
+    """The test_cell group of a scan flop, as the kit's sg13g2_sdfrbp_1 has it: the flop without its scan mux."""
+    cell = flop.cell
+    signals = {cell.scan_out: "test_scan_out", flop.scan_data: "test_scan_in", flop.scan_enable: "test_scan_enable"}
+    lines = ["    test_cell () {"]
+    for pin, (_, function) in sorted(cell.outputs.items()):
+        lines += [f"      pin ({pin}) {{", "        direction : output;", f'        function : "{function}";']
+        if pin in signals:
+            lines.append(f"        signal_type : {signals[pin]};")
+        lines.append("      }")
+    for pin in sorted(cell.inputs):
+        lines += [f"      pin ({pin}) {{", "        direction : input;"]
+        if pin in signals:
+            lines.append(f"        signal_type : {signals[pin]};")
+        lines.append("      }")
+    lines += [f"      ff ({', '.join(cells.STATE)}) {{", f'        clear : "{cell.ff["clear"]}";',
+              f'        clocked_on : "{cell.ff["clocked_on"]}";', f'        next_state : "{flop.data}";', "      }",
+              "    }"]
     return lines
 
 

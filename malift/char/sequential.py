@@ -120,32 +120,64 @@ def check_output(output, where):
         raise CharError(f"{where}: {error}") from None
 
 
+# the keys of a target (levels before an edge) that name an input, and the scan flop's own
+ROLES = ("clock", "data", "clear")
+SCAN_ROLES = ("scan_data", "scan_enable")
+
+
 @dataclass
 class Flop:
     cell: object
     data: str
     clock: str
     clear: str
+    scan_data: str = ""
+    scan_enable: str = ""
 
     @classmethod
     def of(cls, cell):
         try:
-            return cls(cell, *cells.flop(cell))
+            return cls(cell, *cells.flop(cell), *cells.scan_pins(cell))
         except cells.CellError as error:
             raise CharError(str(error)) from None
+
+    @property
+    def scan(self):
+        return bool(self.scan_enable)
+
+    def roles(self):
+        """{target key: input pin}; a target that gives no scan level leaves SCD and SCE low."""
+        return {role: getattr(self, role) for role in ROLES + (SCAN_ROLES if self.scan else ())}
+
+    def pins(self, target):
+        return {pin: target.get(role, 0) for role, pin in self.roles().items()}
+
+    def selected(self, target):
+        """The level that a rising clock stores from target."""
+        return target.get("scan_data", 0) if self.scan and target.get("scan_enable", 0) else target["data"]
 
     def outputs(self, state):
         """Each output's level when the stored state is state."""
         return {pin: state if function == cells.STATE[0] else 1 - state
                 for pin, (_, function) in self.cell.outputs.items()}
 
-    def levels(self, clock, data, clear, state):
-        return {self.clock: clock, self.data: data, self.clear: clear, **self.outputs(state)}
+    def levels(self, clock, data, clear, state, scan_data=0, scan_enable=0):
+        target = {"clock": clock, "data": data, "clear": clear, "scan_data": scan_data, "scan_enable": scan_enable}
+        return {**self.pins(target), **self.outputs(state)}
 
     def states(self):
-        """Every state of the inputs and the stored value; a cleared flop stores 0."""
-        return [self.levels(clock, data, clear, state)
-                for clear, state, clock, data in itertools.product((0, 1), repeat=4) if clear or not state]
+        """Every state of the clock, data, clear and stored value; a cleared flop stores 0.
+
+        A scan flop has these with SCD and SCE low, and then with SCE high and
+        D low, every state of the clock, SCD and the stored value out of clear:
+        the kit's sg13g2_sdfrbp_1 gives 17 states of the same choice.
+        """
+        found = [self.levels(clock, data, clear, state)
+                 for clear, state, clock, data in itertools.product((0, 1), repeat=4) if clear or not state]
+        if self.scan:
+            found += [self.levels(clock, 0, 1, state, scan_data, 1)
+                      for state, clock, scan_data in itertools.product((0, 1), repeat=3)]
+        return found
 
     def state(self, levels):
         """The stored value of a levels dict."""
@@ -216,18 +248,26 @@ class SeqResult:
 
 
 def searches(flop):
-    """The constraint and pulse width tables of a flip-flop, as the kit's sg13g2_dfrbp_1 has them."""
+    """The constraint and pulse width tables of a flip-flop, as the kit's sg13g2_dfrbp_1 has them.
+
+    A scan flop also has the setup and hold of SCD with SCE high and of SCE on
+    both edges. In every data search the pin that is not selected holds the
+    level opposite to the one that must be stored, so a wrong select fails.
+    """
     data, clock, clear = flop.data, flop.clock, flop.clear
 
-    def before(clock_level=0, data_level=0, clear_level=1, state=0):
-        return {"clock": clock_level, "data": data_level, "clear": clear_level, "state": state}
+    def before(clock_level=0, data_level=0, clear_level=1, state=0, **scan):
+        found = {"clock": clock_level, "data": data_level, "clear": clear_level, "state": state}
+        if flop.scan:
+            found.update({"scan_data": 0, "scan_enable": 0}, **scan)
+        return found
 
-    return [
+    found = [
         Search("setup_rise", "setup_rising", data, clock, "rise", before(data_level=0, state=0),
                (clock, 1), (data, 1), -1, 1),
-        Search("setup_fall", "setup_rising", data, clock, "fall", before(data_level=1, state=1),
+        Search("setup_fall", "setup_rising", data, clock, "fall", before(data_level=1, state=1, scan_data=1),
                (clock, 1), (data, -1), -1, 0),
-        Search("hold_rise", "hold_rising", data, clock, "rise", before(data_level=0, state=1),
+        Search("hold_rise", "hold_rising", data, clock, "rise", before(data_level=0, state=1, scan_data=1),
                (clock, 1), (data, 1), 1, 0),
         Search("hold_fall", "hold_rising", data, clock, "fall", before(data_level=1, state=0),
                (clock, 1), (data, -1), 1, 1),
@@ -241,6 +281,27 @@ def searches(flop):
                before(clock_level=1, data_level=1, state=0), (clock, 2), (clock, -1), -1, 1),
         Search("width_clear_low", "min_pulse_width", clear, clear, "fall", before(data_level=1, state=1),
                (clear, 0), (clear, 1), 1, 0),
+    ]
+    if not flop.scan:
+        return found
+    scan_data, enable = flop.scan_data, flop.scan_enable
+    return found + [
+        Search("setup_scd_rise", "setup_rising", scan_data, clock, "rise",
+               before(data_level=0, state=0, scan_data=0, scan_enable=1), (clock, 1), (scan_data, 1), -1, 1),
+        Search("setup_scd_fall", "setup_rising", scan_data, clock, "fall",
+               before(data_level=1, state=1, scan_data=1, scan_enable=1), (clock, 1), (scan_data, -1), -1, 0),
+        Search("hold_scd_rise", "hold_rising", scan_data, clock, "rise",
+               before(data_level=1, state=1, scan_data=0, scan_enable=1), (clock, 1), (scan_data, 1), 1, 0),
+        Search("hold_scd_fall", "hold_rising", scan_data, clock, "fall",
+               before(data_level=0, state=0, scan_data=1, scan_enable=1), (clock, 1), (scan_data, -1), 1, 1),
+        Search("setup_sce_rise", "setup_rising", enable, clock, "rise",
+               before(data_level=0, state=0, scan_data=1, scan_enable=0), (clock, 1), (enable, 1), -1, 1),
+        Search("setup_sce_fall", "setup_rising", enable, clock, "fall",
+               before(data_level=1, state=0, scan_data=0, scan_enable=1), (clock, 1), (enable, -1), -1, 1),
+        Search("hold_sce_rise", "hold_rising", enable, clock, "rise",
+               before(data_level=0, state=1, scan_data=1, scan_enable=0), (clock, 1), (enable, 1), 1, 0),
+        Search("hold_sce_fall", "hold_rising", enable, clock, "fall",
+               before(data_level=1, state=1, scan_data=0, scan_enable=1), (clock, 1), (enable, -1), 1, 0),
     ]
 
 
@@ -288,7 +349,7 @@ def lead_in(flop, target, gap_s):
     """
     if target["state"] and not target["clear"]:
         raise CharError(f"{flop.cell.name}: a cleared flop cannot hold a 1")
-    levels = {flop.clock: 0, flop.data: target["state"], flop.clear: 0}
+    levels = dict(flop.pins({"clock": 0, "data": target["state"], "clear": 0}))
     start, events, at = dict(levels), [], LEAD_S
 
     def move(pin, level):
@@ -304,6 +365,9 @@ def lead_in(flop, target, gap_s):
         move(flop.clock, 0)
     move(flop.clock, target["clock"])
     move(flop.data, target["data"])
+    if flop.scan:
+        move(flop.scan_data, target.get("scan_data", 0))
+        move(flop.scan_enable, target.get("scan_enable", 0))
     return start, events, max(at, LEAD_S + gap_s) if not events else at
 
 
@@ -421,8 +485,7 @@ def state_deck(flop, corner, netlist, ports, waveform, states, gap_s):
 
 
 def lead(flop, levels):
-    return {"clock": levels[flop.clock], "data": levels[flop.data], "clear": levels[flop.clear],
-            "state": flop.state(levels)}
+    return {**{role: levels[pin] for role, pin in flop.roles().items()}, "state": flop.state(levels)}
 
 
 def currents(cell):
@@ -479,7 +542,7 @@ def event_deck(flop, corner, netlist, ports, waveform, target, pin, level, outpu
     swing_in, swing_out = flop.swing(corner, pin), flop.swing(corner, output)
     title = (f"{cell.name} {pin} {input_edge} to {output} {output_edge} at {corner.name}, "
              f"{len(slews_ns)} slews by {len(loads_pf)} loads")
-    start = {flop.clock: target["clock"], flop.data: target["data"], flop.clear: target["clear"]}
+    start = flop.pins(target)
     events, begin = [], SEARCH_BEGIN_S
     first = sources(flop, corner, waveform, start, events,
                     [(pin, begin + pre_s(waveform, slews_ns[0]), level, slews_ns[0])])
@@ -538,22 +601,23 @@ def charge_sources(cell, sides):
 
 
 def target_after(flop, target, pin, level):
-    """The stored value after pin moves to level from target: a rising clock stores the data, a clear clears."""
+    """The stored value after pin moves to level from target: a rising clock stores the selected data,
+    a clear clears."""
     state = target["state"]
     clear = level if pin == flop.clear else target["clear"]
     if not clear:
         return 0
     if pin == flop.clock and level and not target["clock"]:
-        return target["data"]
+        return flop.selected(target)
     return state
 
 
 def levels_of(flop, target):
-    return flop.levels(target["clock"], target["data"], target["clear"], target["state"])
+    return {**flop.pins(target), **flop.outputs(target["state"])}
 
 
 def moved(target, flop, pin, level):
-    after = dict(target, **{{flop.clock: "clock", flop.data: "data", flop.clear: "clear"}[pin]: level})
+    after = dict(target, **{{pin: role for role, pin in flop.roles().items()}[pin]: level})
     after["state"] = target_after(flop, target, pin, level)
     return after
 
@@ -651,18 +715,32 @@ def passive_figures(raw, flop, corner, pin, input_edge, levels, static_before, s
 
 def passive_cases(flop):
     """(pin, when, [(target, level)]) of each pin's own energy: the clock with the outputs standing,
-    the data with the clock low and with it high, and the clear with the flop cleared."""
+    the data with the clock low and with it high, and the clear with the flop cleared; a scan flop's
+    with SCE low, and SCD with SCE high and SCE with D high and SCD low, both with the clock low."""
     data, clock, clear = flop.data, flop.clock, flop.clear
+    low = {flop.scan_enable: 0} if flop.scan else {}
 
-    def at(clock_level, data_level, clear_level):
-        return {"clock": clock_level, "data": data_level, "clear": clear_level, "state": 0}
+    def at(clock_level, data_level, clear_level, scan_data=0, scan_enable=0):
+        found = {"clock": clock_level, "data": data_level, "clear": clear_level, "state": 0}
+        if flop.scan:
+            found.update(scan_data=scan_data, scan_enable=scan_enable)
+        return found
 
-    return [
-        (clock, logic.when({data: 0, clear: 1}), [(at(0, 0, 1), 1), (at(1, 0, 1), 0)]),
-        (data, logic.when({clock: 0, clear: 1}), [(at(0, 0, 1), 1), (at(0, 1, 1), 0)]),
-        (data, logic.when({clock: 1, clear: 1}), [(at(1, 0, 1), 1), (at(1, 1, 1), 0)]),
-        (clear, logic.when({clock: 0, data: 0}), [(at(0, 0, 1), 0), (at(0, 0, 0), 1)]),
+    found = [
+        (clock, logic.when({data: 0, clear: 1, **low}), [(at(0, 0, 1), 1), (at(1, 0, 1), 0)]),
+        (data, logic.when({clock: 0, clear: 1, **low}), [(at(0, 0, 1), 1), (at(0, 1, 1), 0)]),
+        (data, logic.when({clock: 1, clear: 1, **low}), [(at(1, 0, 1), 1), (at(1, 1, 1), 0)]),
+        (clear, logic.when({clock: 0, data: 0, **low}), [(at(0, 0, 1), 0), (at(0, 0, 0), 1)]),
     ]
+    if flop.scan:
+        scan_data, enable = flop.scan_data, flop.scan_enable
+        found += [
+            (scan_data, logic.when({clock: 0, clear: 1, enable: 1}),
+             [(at(0, 0, 1, 0, 1), 1), (at(0, 0, 1, 1, 1), 0)]),
+            (enable, logic.when({clock: 0, data: 1, clear: 1, scan_data: 0}),
+             [(at(0, 1, 1, 0, 0), 1), (at(0, 1, 1, 0, 1), 0)]),
+        ]
+    return found
 
 
 def cycle(edges, where):
@@ -856,7 +934,7 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search, state):
     """
     cell = flop.cell
     target = search.before
-    start = {flop.clock: target["clock"], flop.data: target["data"], flop.clear: target["clear"]}
+    start = flop.pins(target)
     events, begin = [], SEARCH_BEGIN_S
     after = flop.outputs(search.after)
     before = flop.outputs(target["state"])

@@ -146,6 +146,7 @@ def sequential_module(cell, liberty_text, source):
     """A Verilog model of a flip-flop: a behavioural always block, with delays and timing checks from its Liberty."""
     top = liberty.parse(liberty_text, source)
     data, clock, clear = cells.flop(cell)
+    scan = cells.scan_pins(cell)
     paths = {}
     group = top.one("cell", cell.name)
     for pin in group.find("pin"):
@@ -170,6 +171,8 @@ def sequential_module(cell, liberty_text, source):
     hold = longest(found, "hold_rising", data, clock)
     recovery = longest(found, "recovery_rising", clear, clock)
     removal = longest(found, "removal_rising", clear, clock)
+    scan_checks = [(pin, longest(found, "setup_rising", pin, clock), longest(found, "hold_rising", pin, clock))
+                   for pin in scan]
     widths = [(f"posedge {clock}", found.get(("min_pulse_width", clock, clock, "rise"))),
               (f"negedge {clock}", found.get(("min_pulse_width", clock, clock, "fall"))),
               (f"negedge {clear}", found.get(("min_pulse_width", clear, clear, "fall")))]
@@ -185,6 +188,8 @@ def sequential_module(cell, liberty_text, source):
                                             ("removal", removal)):
         notes.append(f"// {name} at slews {constrained:g} ns (constrained) and {related:g} ns (related), the longest "
                      "over the constrained pin's edges.")
+    if scan:
+        notes.append(f"// setup and hold of {' and '.join(scan)} likewise.")
     notes.append(f"// pulse widths at slew {widths[0][1][1]:g} ns.")
     lines = header(cell, source, notes)
     lines += [
@@ -196,7 +201,7 @@ def sequential_module(cell, liberty_text, source):
         f"        if (!{clear})",
         "            IQ <= 1'b0;",
         "        else",
-        f"            IQ <= {data};",
+        f"            IQ <= {f'{scan[1]} ? {scan[0]} : {data}' if scan else data};",
         "",
     ]
     for pin, (_, function) in sorted(cell.outputs.items()):
@@ -212,6 +217,8 @@ def sequential_module(cell, liberty_text, source):
             lines.append(f"        (negedge {clear} => ({pin} : {level})) = ({rise:.3f}, {fall:.3f});")
     lines += [
         f"        $setuphold (posedge {clock}, {data}, {setup[0]:.3f}, {hold[0]:.3f}, notifier);",
+        *(f"        $setuphold (posedge {clock}, {pin}, {pin_setup[0]:.3f}, {pin_hold[0]:.3f}, notifier);"
+          for pin, pin_setup, pin_hold in scan_checks),
         f"        $recrem (posedge {clear}, posedge {clock}, {recovery[0]:.3f}, {removal[0]:.3f}, notifier);",
     ]
     lines += [f"        $width ({edge}, {value[0]:.3f}, 0, notifier);" for edge, value in widths]

@@ -87,13 +87,25 @@ def test_scan_out_without_a_flop_in_a_file_fails(tmp_path):
 
 # states, lead-in and stored value
 def test_scan_states():
-    print("leakage states: the plain flop's 12 with SCE low, and 8 with SCE high")
+    print("leakage states: the plain flop's 12 with SCD and SCE low, and 12 with either high")
     states = flop().states()
-    assert len(states) == 20 and len({tuple(sorted(levels.items())) for levels in states}) == 20
+    assert len(states) == 24 and len({tuple(sorted(levels.items())) for levels in states}) == 24
     assert all(not levels["SCE"] and not levels["SCD"] for levels in states[:12])
-    assert all(levels["SCE"] and levels["RESET_B"] and not levels["D"] for levels in states[12:])
+    assert all((levels["SCE"] or levels["SCD"]) and levels["RESET_B"] and not levels["D"] for levels in states[12:])
     assert all(levels["Q"] == levels["SO"] for levels in states)
     assert len(flop(cells.CELLS["ma_dfrls_1"]).states()) == 12
+
+
+def test_every_own_energy_state_has_its_static_currents():
+    print("each state before and after an own-energy edge is a leakage state, whose currents are taken off")
+    static = [(levels, {}) for levels in flop().states()]
+    for pin, _, pairs in sequential.passive_cases(flop()):
+        for target, level in pairs:
+            measure.static_at(sequential.levels_of(flop(), target), static)
+            measure.static_at(sequential.levels_of(flop(), sequential.moved(target, flop(), pin, level)), static)
+    target = {"clock": 0, "data": 1, "clear": 1, "state": 0, "scan_data": 0, "scan_enable": 1}
+    with pytest.raises(CharError, match="no static currents"):
+        measure.static_at(sequential.levels_of(flop(), target), static)
 
 
 def test_selected_data_in_both_selections():
@@ -161,11 +173,11 @@ def test_search_deck_sets_the_scan_pins():
 
 
 def test_passive_cases_of_scd_and_sce():
-    print("own energy of SCD with SCE high and of SCE with D high and SCD low, the clock low")
+    print("own energy of SCD with SCE high and of SCE with D low and SCD high, the clock low")
     cases = sequential.passive_cases(flop())
     whens = [(pin, when) for pin, when, _ in cases]
     assert whens == [("CLK", "!D&RESET_B&!SCE"), ("D", "!CLK&RESET_B&!SCE"), ("D", "CLK&RESET_B&!SCE"),
-                     ("RESET_B", "!CLK&!D&!SCE"), ("SCD", "!CLK&RESET_B&SCE"), ("SCE", "!CLK&D&RESET_B&!SCD")]
+                     ("RESET_B", "!CLK&!D&!SCE"), ("SCD", "!CLK&RESET_B&SCE"), ("SCE", "!CLK&!D&RESET_B&SCD")]
     for pin, _, pairs in cases:
         for target, level in pairs:
             after = sequential.moved(target, flop(), pin, level)

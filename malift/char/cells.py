@@ -40,7 +40,8 @@ class Cell:
 STATE = ("IQ", "IQN")
 FF_KEYS = ("next_state", "clocked_on", "clear")
 
-# next_state of a scan flip-flop, in the form of the kit's sg13g2_sdfrbp_1: (SCE*SCD)+(!SCE*D)
+# next_state of a scan flip-flop, in the form of the kit's sg13g2_sdfrbp_1
+SCAN_FORM = "(SCE*SCD)+(!SCE*D)"
 SCAN_STATE = re.compile(r"\(\s*(\w+)\s*\*\s*(\w+)\s*\)\s*\+\s*\(\s*!\s*(\w+)\s*\*\s*(\w+)\s*\)")
 
 
@@ -99,9 +100,10 @@ def flop(cell):
     if sorted(cell.ff) != sorted(FF_KEYS):
         raise CellError(f"{where}: the ff group must give {', '.join(FF_KEYS)} and nothing else")
     data, clock, clear = (str(cell.ff[key]).strip() for key in FF_KEYS)
-    scan = scan_pins(cell)
-    if scan:
-        data = scan_select(cell)[2]
+    selected = scan_select(cell)
+    scan = selected[:2] if selected else ()
+    if selected:
+        data = selected[2]
     if data not in cell.inputs:
         raise CellError(f"{where}: next_state must be one input pin or {SCAN_FORM}, not {data!r}")
     if clock not in cell.inputs or clock != cell.clock:
@@ -122,9 +124,6 @@ def flop(cell):
     if scan and not cell.scan_out:
         raise CellError(f"{where}: a scan flop must name its scan output")
     return pins
-
-
-SCAN_FORM = "(SCE*SCD)+(!SCE*D)"
 
 
 def scan_select(cell):

@@ -168,15 +168,17 @@ class Flop:
     def states(self):
         """Every state of the clock, data, clear and stored value; a cleared flop stores 0.
 
-        A scan flop has these with SCD and SCE low, and then with SCE high and
-        D low, every state of the clock, SCD and the stored value out of clear:
-        the kit's sg13g2_sdfrbp_1 gives 17 states of the same choice.
+        A scan flop has these with SCD and SCE low, and then, out of clear and
+        with D low, every state of the clock and the stored value with SCD or SCE
+        high (24 in all; the kit's sg13g2_sdfrbp_1 gives 17). They hold every
+        state that an own-energy row of passive_cases passes through.
         """
         found = [self.levels(clock, data, clear, state)
                  for clear, state, clock, data in itertools.product((0, 1), repeat=4) if clear or not state]
         if self.scan:
-            found += [self.levels(clock, 0, 1, state, scan_data, 1)
-                      for state, clock, scan_data in itertools.product((0, 1), repeat=3)]
+            found += [self.levels(clock, 0, 1, state, scan_data, scan_enable)
+                      for scan_enable, scan_data, state, clock in itertools.product((0, 1), repeat=4)
+                      if scan_data or scan_enable]
         return found
 
     def state(self, levels):
@@ -716,7 +718,7 @@ def passive_figures(raw, flop, corner, pin, input_edge, levels, static_before, s
 def passive_cases(flop):
     """(pin, when, [(target, level)]) of each pin's own energy: the clock with the outputs standing,
     the data with the clock low and with it high, and the clear with the flop cleared; a scan flop's
-    with SCE low, and SCD with SCE high and SCE with D high and SCD low, both with the clock low."""
+    with SCE low, and SCD with SCE high and SCE with D low and SCD high, both with the clock low."""
     data, clock, clear = flop.data, flop.clock, flop.clear
     low = {flop.scan_enable: 0} if flop.scan else {}
 
@@ -737,8 +739,8 @@ def passive_cases(flop):
         found += [
             (scan_data, logic.when({clock: 0, clear: 1, enable: 1}),
              [(at(0, 0, 1, 0, 1), 1), (at(0, 0, 1, 1, 1), 0)]),
-            (enable, logic.when({clock: 0, data: 1, clear: 1, scan_data: 0}),
-             [(at(0, 1, 1, 0, 0), 1), (at(0, 1, 1, 0, 1), 0)]),
+            (enable, logic.when({clock: 0, data: 0, clear: 1, scan_data: 1}),
+             [(at(0, 0, 1, 1, 0), 1), (at(0, 0, 1, 1, 1), 0)]),
         ]
     return found
 

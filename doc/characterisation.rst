@@ -487,6 +487,36 @@ what the supply delivers on that edge. In the first run on ``sg13g2_dfrbp_1``
 the fall of RESET_B came out at -0.11 fJ from VDD by itself. The sum of the two
 edges is what signoff's energy check compares.
 
+Scan flip-flops
+~~~~~~~~~~~~~~~
+
+A scan flop gives ``next_state`` in the form of the kit's ``sg13g2_sdfrbp_1``,
+``(SCE*SCD)+(!SCE*D)``, and names its scan output (``scan_out`` in a
+description file). The lead-in stores the state through D with SCE low and
+then sets SCD and SCE. The scan flop adds setup and hold of SCD (SCE high) and
+of SCE on both edges, and in every data search the pin that is not selected
+holds the opposite of the value to be stored, so that a wrong select fails.
+The own energy of SCD is taken with the clock low and SCE high, and that of SCE
+with the clock and D low and SCD high. The leakage covers 24 states: the plain
+flop's 12 with SCD and SCE low, and out of clear with D low every state of the
+clock and the stored value with SCD or SCE high, so that every state of an
+own-energy run has its static currents (the kit's Liberty gives 17). The
+Liberty carries ``nextstate_type`` on SCD and SCE and a ``test_cell`` group
+with the ``signal_type`` of SCD, SCE and the scan output as the kit's scan flop
+has them, and the Verilog model selects with SCE and checks the setup and hold
+of SCD and SCE. The clock arcs are measured with SCE and SCD low only, whereas
+the kit also gives arcs under ``when`` conditions of SCE.
+
+ma_sdfrls_1 is described, but it has no layout, so no Liberty of it is built
+yet. In a run by hand on 23 December 2026 (two cores, 10.0 minutes), the kit's
+``sg13g2_sdfrbp_1`` was characterised this way at its typical corner on its
+``signoff extract`` netlist, with ``tests/cases/kitref/sdfrbp.toml``. Beside
+the kit's Liberty its CLK-to-Q rise at the first index point was 0.166 against
+0.190 ns, the setup of D and of SCD rising at the quickest slews 0.244 against
+0.193 ns, the setup of SCE falling at the middle slews 0.310 against 0.222 ns,
+and the mean leakage 736 against 825 pW. The cause of the longer setups was not
+looked into, and the scan flop is not part of ``make kitref``.
+
 Constraint definition
 ~~~~~~~~~~~~~~~~~~~~~
 

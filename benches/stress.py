@@ -108,10 +108,14 @@ FLOPS = {
         name="ma_dfrls_1",
         inputs={"D": "VDD", "CLK": "VDD", "RESET_B": "VDD"},
         outputs={"Q": ("VDDH", None)},
+        # with CLK low, D also moves to the value that Q holds (state 6 with Q
+        # at 1, state 15 with Q at 0), which couples the write stack whose
+        # slave node is high
         sequence=tuple(flop_state(*levels) for levels in (
             (0, 0, 0, 0), (0, 0, 1, 0), (1, 0, 1, 0), (1, 1, 1, 1), (1, 0, 1, 1), (0, 0, 1, 1),
-            (0, 1, 1, 0), (1, 1, 1, 0), (1, 0, 1, 0), (1, 1, 1, 1), (1, 1, 0, 0), (1, 0, 0, 0),
-            (1, 0, 1, 0), (1, 1, 1, 1), (1, 0, 1, 1), (1, 0, 0, 0), (0, 0, 0, 0),
+            (1, 0, 1, 1), (0, 0, 1, 1), (0, 1, 1, 0), (1, 1, 1, 0), (1, 0, 1, 0), (1, 1, 1, 1),
+            (1, 1, 0, 0), (1, 0, 0, 0), (1, 0, 1, 0), (0, 0, 1, 0), (1, 0, 1, 0), (1, 1, 1, 1),
+            (1, 0, 1, 1), (1, 0, 0, 0), (0, 0, 0, 0),
         )),
         held=tuple(flop_state(d, clk, 0, 0) for d, clk in ((0, 0), (1, 0), (0, 1), (1, 1))),
         models=("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"),

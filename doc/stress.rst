@@ -68,33 +68,42 @@ or the bench fails.
 The flip-flop
 ~~~~~~~~~~~~~
 
-ma_dfrls_1 runs its own sequence of 17 states, in which exactly one input
+ma_dfrls_1 runs its own sequence of 21 states, in which exactly one input
 changes from one state to the next and the last state is the first. Q's level
 after each state is part of the sequence, because it depends on the states
 before. The sequence runs once at each of the two slews, so the transient has
-33 states of 40 ns (1.32 us).
+41 states of 40 ns (1.64 us).
 
-===== ======================== === === ======= ===
-state change                   D   CLK RESET_B Q
-===== ======================== === === ======= ===
-0     start, held in reset     0   0   0       0
-1     RESET_B rises            0   0   1       0
-2     D rises                  1   0   1       0
-3     CLK rises (write 1)      1   1   1       1
-4     CLK falls                1   0   1       1
-5     D falls                  0   0   1       1
-6     CLK rises (write 0)      0   1   1       0
-7     D rises while CLK high   1   1   1       0
-8     CLK falls                1   0   1       0
-9     CLK rises (write 1)      1   1   1       1
-10    RESET_B falls, CLK high  1   1   0       0
-11    CLK falls in reset       1   0   0       0
-12    RESET_B rises            1   0   1       0
-13    CLK rises (write 1)      1   1   1       1
-14    CLK falls                1   0   1       1
-15    RESET_B falls, CLK low   1   0   0       0
-16    D falls                  0   0   0       0
-===== ======================== === === ======= ===
+===== ============================ === === ======= ===
+state change                       D   CLK RESET_B Q
+===== ============================ === === ======= ===
+0     start, held in reset         0   0   0       0
+1     RESET_B rises                0   0   1       0
+2     D rises                      1   0   1       0
+3     CLK rises (write 1)          1   1   1       1
+4     CLK falls                    1   0   1       1
+5     D falls                      0   0   1       1
+6     D rises to the stored 1      1   0   1       1
+7     D falls                      0   0   1       1
+8     CLK rises (write 0)          0   1   1       0
+9     D rises while CLK high       1   1   1       0
+10    CLK falls                    1   0   1       0
+11    CLK rises (write 1)          1   1   1       1
+12    RESET_B falls, CLK high      1   1   0       0
+13    CLK falls in reset           1   0   0       0
+14    RESET_B rises                1   0   1       0
+15    D falls to the stored 0      0   0   1       0
+16    D rises                      1   0   1       0
+17    CLK rises (write 1)          1   1   1       1
+18    CLK falls                    1   0   1       1
+19    RESET_B falls, CLK low       1   0   0       0
+20    D falls                      0   0   0       0
+===== ============================ === === ======= ===
+
+With CLK low, D moves away from the value that Q holds (states 2 and 5) and
+back to it (states 6 and 15). The second kind makes ``mb`` fall with Q at 1
+and ``m`` fall with Q at 0, so it couples the write stack whose slave node is
+at VDDH.
 
 Q must lie within 10 % of its level in the table at the end of every state.
 A latch that holds a stored value has two operating points, so only the four
@@ -168,106 +177,34 @@ M2C (extracted as X5) on ``xi`` and its bulk.
 Results of the flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before the layout existed, the bench ran on a netlist of the schematic of
-ma_dfrls_1, in which each device line of its CDL became a call of the kit's
-subcircuit, with no wiring capacitance. The variables were set by hand, with
-the header in the form above, for example at the typical corner::
+The figures below come from one run of the bench at all three corners on the
+extracted netlists of the library's cells, made on 23 December 2026 at
+20:51 UTC::
 
-   SIGNOFF_CORNER=typ_1p20V_3p30V_25C SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.2 SIGNOFF_VDDH=3.3 \
-       SIGNOFF_TEMP=25 SIGNOFF_NETLIST=build/dfrls_margins/cdl/ma_dfrls_1.spice \
-       SIGNOFF_HEADER=build/dfrls_margins/stress_cdl/typ_1p20V_3p30V_25C/header.spice \
-       SIGNOFF_DIR=build/dfrls_margins/stress_cdl/typ_1p20V_3p30V_25C/run \
-       taskset -c 0,1 .venv/bin/python benches/stress.py
+   signoff sim signoff/malift.toml stress -j 3 --out build/sim_before
 
-Each corner took 21 s on 2 cores. Every state settled, and Q followed the
-sequence at every corner and in both runs.
-
-======================== =================== ===================== ===================== =======
-figure                   typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C limit
-======================== =================== ===================== ===================== =======
-``lv_max_over_vdd_pct``  109.31              108.98                109.90                105
-``hv_max_over_vddh_pct`` 108.96              107.77                109.14                105
-``lv_max_v``             1.4429              1.4382                1.4437                1.39
-``hv_max_v``             3.9018              3.8420                3.9290                3.78
-======================== =================== ===================== ===================== =======
-
-The schematic fails all four rows at every corner. There are two causes.
-
-* The middle nodes of the write stacks, ``w1`` and ``w0``, float whenever
-  ``clki`` is low. When the data gate below (``m`` for MW1D, ``mb`` for MW0D)
-  falls, it couples the floating node below VSS, to between -0.29 V and
-  -0.36 V. This happens whenever D changes or RESET_B moves while CLK is low,
-  at either slew, because the charge is shared rather than driven. MW1C or
-  MW0C, with its drain on a slave node at VDDH, then sees VDDH plus the
-  undershoot from drain to source. The worst value is MW1C when RESET_B falls
-  with CLK low (state 15), 3.93 V at the cold corner's rating run.
-* Thin nodes of the master overshoot VDD. ``ma`` rises 0.10 V to 0.12 V
-  above VDD when RESET_B falls in 18.6 ps while CLK is high (state 10), as
-  ``mb`` rises and couples into it through MNA1 and MPA1 before the feedback
-  gate brings ``ma`` down with ``m``. ``en`` and the NOR's middle node ``e1``
-  overshoot by up to 0.10 V and 0.11 V. The worst value is ``ma`` against
-  ``en`` across MNT1, 1.44 V in the rating runs.
-
-Both causes lie in the schematic, which this work does not change. They are
-reported to the schematic's owner.
-
-The bench then ran on the extracted netlist of the first LVS-clean layout
-(``build/extracted/ma_dfrls_1.spice``, written at 01:21 UTC on 23 December
-2026), with the same variables and ``SIGNOFF_NETLIST`` set to that file. Each
-corner took 29 s to 31 s on 2 cores. Every state settled, and Q followed the
-sequence at every corner and in both runs.
-
-======================== =================== ===================== ===================== =======
-figure                   typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C limit
-======================== =================== ===================== ===================== =======
-``lv_max_over_vdd_pct``  112.67              112.54                113.09                105
-``hv_max_over_vddh_pct`` 104.92              104.87                104.28                105
-``lv_max_v``             1.4867              1.4851                1.4928                1.39
-``hv_max_v``             3.7771              3.7754                3.7540                3.78
-======================== =================== ===================== ===================== =======
-
-The layout fails both thin-oxide rows at every corner and passes both
-thick-oxide rows by less than 0.1 % and 3 mV.
-
-* The thin-oxide worst case is ``ma`` once more, now when CLK rises in
-  18.6 ps to write 1 (state 13). It rises 0.135 V to 0.173 V above VDD, seen
-  between the source and bulk of MNT2 (extracted as X4), and still 0.10 V to
-  0.11 V above VDD at the slow slew. On the schematic it rose at most 0.12 V
-  above VDD.
-* The stack nodes ``w1`` and ``w0`` still fall below VSS, to between -0.22 V
-  and -0.29 V, which is less than on the schematic, and their stress on MW1C
-  and MW0C no longer sets the thick-oxide figure. The thick-oxide worst
-  case is now MPQ (extracted as X0) from Q to ``sb`` when RESET_B falls while
-  CLK is high (state 10). ``s`` falls fast and couples ``sb`` to about
-  -0.18 V before it rises, while Q is still at VDDH. This gives 3.777 V in
-  the rating run of the typical corner.
-
-Since the figures are the largest over every cell of the netlist, the
-flip-flop's set them once it is in the bench's list of cells. A run at the
-typical corner on one netlist of the three extracted cells
-(``build/dfrls_margins/extracted/stress_all/cells.spice``) took 33 s on 2
-cores and printed the flip-flop's four figures above.
-
-The layout was then compacted from 99 to 73 sites. On its extracted netlist
-the bench gave 109.96 % of VDD and 105.83 % of VDDH at the typical corner, so
-the thick-oxide row failed too, by the same case of MPQ. MNSB was then widened
-to 0.84 um, and MPR and MPE3 narrowed to 0.30 um (ma_dfrls_1 sizes and runs,
-section "Stress sizing"). The full ``signoff run`` of 23 December 2026 on that
-layout gives:
+Every figure is set by ma_dfrls_1.
 
 ======================== =================== ===================== ===================== =======
 figure                   typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C limit
 ======================== =================== ===================== ===================== =======
 ``lv_max_over_vdd_pct``  108.54              108.13                110.89                105
-``hv_max_over_vddh_pct`` 104.19              103.82                103.33                105
+``hv_max_over_vddh_pct`` 108.02              107.24                107.78                105
 ``lv_max_v``             1.4328              1.4249                1.4251                1.39
-``hv_max_v``             3.7509              3.7374                3.7197                3.78
+``hv_max_v``             3.8798              3.8535                3.8802                3.78
 ======================== =================== ===================== ===================== =======
 
-Both thick-oxide rows pass at every corner, by at least 0.8 % and 29 mV. Both
-thin-oxide rows fail at every corner and stand in ``signoff/pending``. The
-worst cases are ``enb``, coupled 0.12 V below VSS by the fall of ``en`` when
-CLK rises (cold corner supplies), and ``e1`` and ``a1`` in the rating runs.
+All four rows fail at every corner and stand in ``signoff/pending``.
+
+* The thick-oxide worst case is MW1C or MW0C from drain to source. The middle
+  nodes of the write stacks, ``w1`` and ``w0``, have no driven path while
+  ``clki`` is low. When D moves to the value that Q holds (states 6 and 15),
+  the fall of ``mb`` or ``m`` couples ``w0`` or ``w1`` to between -0.23 V and
+  -0.30 V while the slave node above it is at VDDH, and the node stays there
+  until ``clki`` rises.
+* The thin-oxide worst cases are ``enb``, coupled 0.12 V below VSS by the fall
+  of ``en`` when CLK rises (cold corner supplies), and the NOR's inner node
+  ``e1`` after a slow CLK rise and the NAND's ``a1`` in the rating runs.
 
 The kit's flip-flop
 ~~~~~~~~~~~~~~~~~~~
@@ -276,8 +213,8 @@ The thin-oxide rows can be compared with a cell of the kit. ``make kitstress``
 extracts the kit's ``sg13g2_dfrbp_1`` as ``signoff extract`` extracts the
 project's cells, and ``benches/stress_kit.py`` runs it through the bench's own
 transient with ma_dfrls_1's sequence (Q_N beside Q, both at VDD) at each corner
-and at the rating supplies. The run of 23 December 2026 took 3.5 min on one
-core. Every state settled, and Q and Q_N followed the sequence in every run.
+and at the rating supplies. The run of 23 December 2026 at 21:13 UTC, with the
+21 states above, took 3.6 min on one core. Every state settled, and Q and Q_N followed the sequence in every run.
 
 =========================== ============================ ============================
 corner                      corner supplies              1.32 V

@@ -487,14 +487,26 @@ def test_flop_steps_write_both_values_and_reset_in_both_clock_phases():
     print("stimulus of ma_dfrls_1")
     found = stress.steps(FLOP)
     assert len(found) == 1 + 2 * (len(FLOP.sequence) - 1)
-    assert [step.slew_ns for step in found[1:]] == [stress.SLEWS_NS[0]] * 16 + [stress.SLEWS_NS[1]] * 16
-    pairs = [(stress.describe_step(found, k), found[k].outputs["Q"], found[k].levels["CLK"]) for k in range(1, 17)]
+    assert [step.slew_ns for step in found[1:]] == [stress.SLEWS_NS[0]] * 20 + [stress.SLEWS_NS[1]] * 20
+    pairs = [(stress.describe_step(found, k), found[k].outputs["Q"], found[k].levels["CLK"]) for k in range(1, 21)]
     assert ("CLK rises at 18.6 ps", 1, 1) in pairs and ("CLK rises at 18.6 ps", 0, 1) in pairs
     assert ("RESET_B falls at 18.6 ps", 0, 1) in pairs and ("RESET_B falls at 18.6 ps", 0, 0) in pairs
     # a reset in each clock phase comes from Q high
     for k in range(1, len(found)):
         if found[k].levels["RESET_B"] < found[k - 1].levels["RESET_B"]:
             assert found[k - 1].outputs["Q"] == 1 and found[k].outputs["Q"] == 0
+
+
+def test_flop_steps_move_d_to_the_stored_value_with_clk_low():
+    print("D moving to the value that Q holds while CLK is low, which couples the stack of the high slave node")
+    found = stress.steps(FLOP)
+    stored = set()
+    for k in range(1, len(found)):
+        before, after = found[k - 1], found[k]
+        if (before.levels["D"] != after.levels["D"] and after.levels["CLK"] == 0
+                and after.levels["D"] == after.outputs["Q"] == before.outputs["Q"]):
+            stored.add((after.outputs["Q"], after.slew_ns))
+    assert stored == {(q, slew) for q in (0, 1) for slew in stress.SLEWS_NS}
 
 
 @pytest.mark.parametrize("sequence, message", [
@@ -527,7 +539,7 @@ def test_flop_following_its_sequence_settles():
     assert stress.settle(FLOP, stimulus, found, CORNER, "test") == pytest.approx(0.0099)
 
 
-@pytest.mark.parametrize("k, level", [(4, 0.0), (11, 3.3), (11, 0.34)], ids=["write-lost", "reset-lost", "reset-short"])
+@pytest.mark.parametrize("k, level", [(4, 0.0), (13, 3.3), (13, 0.34)], ids=["write-lost", "reset-lost", "reset-short"])
 def test_flop_off_its_sequence_fails(k, level):
     stimulus = stress.steps(FLOP)
     levels = [3.3 * step.outputs["Q"] for step in stimulus]
@@ -587,7 +599,7 @@ def test_flop_missing_a_class_in_the_netlist_fails_the_bench(tmp_path, monkeypat
 
     def simulate(cell, run, supplies):
         return [stress.Peak(1.0, cell.name, device.name, device.model, device.nets, ("d", "s"), 0.0, supplies)
-                for device in cell.devices], 0.0, 33, 4
+                for device in cell.devices], 0.0, 41, 4
 
     for key, value in environment(tmp_path, path).items():
         monkeypatch.setenv(key, value)
@@ -607,6 +619,6 @@ def test_real_bench_on_the_flop_schematic(tmp_path, monkeypatch, capsys):
     assert code == 0
     values = {match[1]: float(match[2]) for match in map(FIGURE_LINE.match, out.splitlines()) if match}
     assert sorted(values) == sorted(LIMITS)
-    assert out.count("33 input states settled and 4 held") == 2
+    assert out.count("41 input states settled and 4 held") == 2
     # settled stress is the supply itself
     assert values["lv_max_v"] >= 1.32 and values["hv_max_v"] >= 3.6

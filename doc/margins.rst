@@ -227,10 +227,11 @@ shift      ss, -40 C, 1.08 V, 3.6 V      sf, -40 C, 1.08 V, 3.6 V
 On the layout, the write of 1 therefore fails between 4 and 4.5 sigma, where
 the schematic failed between 5.5 and 6 sigma. The row asks for 3 sigma.
 
-In the full ``signoff run`` of 23 December 2026 on the compacted layout (73
-sites), the bench gave ``dfrls_1_failures = 0`` with the slowest write of 1 at
-5.57 ns, the slowest write of 0 at 3.89 ns, the slowest reset at 2.98 ns and a
-largest static share of 0.0081 %. signoff starts the bench at every corner,
+On the present layout, with the stack keepers MK1 and MK0 (76 sites), the run
+``signoff sim signoff/malift.toml stress race margins -j 3 --out
+build/sim_final`` of 23 December 2026 at 22:19 UTC gave ``dfrls_1_failures =
+0`` with the slowest write of 1 at 5.64 ns, the slowest write of 0 at 4.47 ns,
+the slowest reset at 3.45 ns and a largest static share of 0.0117 %. signoff starts the bench at every corner,
 and its sweep is the same at each, so the bench keeps its results under a
 digest of the cell's own extracted subcircuit, its schematic, the bench's code
 and the kit's files (``build/bench_store/margins/``), and a later corner

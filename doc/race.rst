@@ -202,7 +202,12 @@ After MNSB, MPR and MPE3 were resized against device stress (ma_dfrls_1 sizes
 and runs, section "Stress sizing"), the full ``signoff run`` of 23 December
 2026 (started 06:09 UTC) ran the bench through ``signoff`` on the new extracted
 netlist. It counted no disturbed run of 96 at any corner, with least race
-margins of 211.5 ps (tt), 355.5 ps (slow) and 386.1 ps (cold).
+margins of 211.5 ps (tt), 355.5 ps (slow) and 386.1 ps (cold). With the stack
+keepers MK1 and MK0 on ``en``, whose larger load delays the master's opening,
+the run ``signoff sim signoff/malift.toml stress race margins -j 3 --out
+build/sim_final`` of 23 December 2026 at 22:19 UTC counted no disturbed run of
+96 at any corner, with least race margins of 297.0 ps (tt), 495.1 ps (slow) and
+537.1 ps (cold).
 
 Second method
 -------------

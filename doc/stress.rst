@@ -179,32 +179,34 @@ Results of the flip-flop
 
 The figures below come from one run of the bench at all three corners on the
 extracted netlists of the library's cells, made on 23 December 2026 at
-20:51 UTC::
+22:19 UTC::
 
-   signoff sim signoff/malift.toml stress -j 3 --out build/sim_before
+   signoff sim signoff/malift.toml stress race margins -j 3 --out build/sim_final
 
 Every figure is set by ma_dfrls_1.
 
 ======================== =================== ===================== ===================== =======
 figure                   typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p60V_m40C limit
 ======================== =================== ===================== ===================== =======
-``lv_max_over_vdd_pct``  108.54              108.13                110.89                105
-``hv_max_over_vddh_pct`` 108.02              107.24                107.78                105
-``lv_max_v``             1.4328              1.4249                1.4251                1.39
-``hv_max_v``             3.8798              3.8535                3.8802                3.78
+``lv_max_over_vdd_pct``  108.87              107.58                107.46                105
+``hv_max_over_vddh_pct`` 103.63              103.59                103.43                105
+``lv_max_v``             1.4321              1.4201                1.4184                1.39
+``hv_max_v``             3.7306              3.7291                3.7235                3.78
 ======================== =================== ===================== ===================== =======
 
-All four rows fail at every corner and stand in ``signoff/pending``.
+Both thick-oxide rows pass at every corner, by at least 1.37 % and 49 mV.
+Both thin-oxide rows fail at every corner and stand in ``signoff/pending``.
 
-* The thick-oxide worst case is MW1C or MW0C from drain to source. The middle
-  nodes of the write stacks, ``w1`` and ``w0``, have no driven path while
-  ``clki`` is low. When D moves to the value that Q holds (states 6 and 15),
-  the fall of ``mb`` or ``m`` couples ``w0`` or ``w1`` to between -0.23 V and
-  -0.30 V while the slave node above it is at VDDH, and the node stays there
-  until ``clki`` rises.
-* The thin-oxide worst cases are ``enb``, coupled 0.12 V below VSS by the fall
-  of ``en`` when CLK rises (cold corner supplies), and the NOR's inner node
-  ``e1`` after a slow CLK rise and the NAND's ``a1`` in the rating runs.
+* The thick-oxide worst case is MPQ between ``sb`` and Q in the rating runs,
+  when RESET_B falls with CLK high (state 12) at the typical corner and when D
+  rises with CLK low (state 2) at the other two. The keepers MK1 and MK0 hold
+  the write stacks' middle nodes ``w1`` and ``w0`` while CLK is low (ma_dfrls_1
+  sizes and runs, section "Circuit"). When D moves to the value that Q holds
+  (states 6 and 15) or RESET_B falls with CLK low (state 19), the nodes dip at
+  most 0.135 V below VSS for about 0.2 ns before the keeper returns them.
+* The thin-oxide worst cases are the NOR's inner node ``e1`` across MPE2 after
+  a slow CLK rise (typical corner) and ``mb`` overshooting VDD across MNB when
+  CLK rises in 18.6 ps (slow and cold corners, rating runs).
 
 The kit's flip-flop
 ~~~~~~~~~~~~~~~~~~~

@@ -37,6 +37,9 @@ MW1C sb clki w1 VSS sg13_hv_nmos w=3.00u l=450.00n ng=1
 MW1D w1 m VSS VSS sg13_hv_nmos w=3.00u l=450.00n ng=1
 MW0C s clki w0 VSS sg13_hv_nmos w=3.00u l=450.00n ng=1
 MW0D w0 mb VSS VSS sg13_hv_nmos w=3.00u l=450.00n ng=1
+* stack keepers, en: w1 and w0 held at VSS while the master is open
+MK1 w1 en VSS VSS sg13_hv_nmos w=300.00n l=450.00n ng=1
+MK0 w0 en VSS VSS sg13_hv_nmos w=300.00n l=450.00n ng=1
 * slave reset
 MRS s rst VSS VSS sg13_hv_nmos w=2.00u l=450.00n ng=1
 * slave latch

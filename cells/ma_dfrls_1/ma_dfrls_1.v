@@ -37,13 +37,13 @@ module ma_dfrls_1 (Q, CLK, D, RESET_B
     buf (Q, IQ);
 
     specify
-        (posedge CLK => (Q : D)) = (1.347, 2.239);
-        (negedge RESET_B => (Q : 1'b0)) = (2.026, 2.026);
-        $setuphold (posedge CLK, D, 0.218, 0.007, notifier);
-        $recrem (posedge RESET_B, posedge CLK, -0.019, 0.102, notifier);
-        $width (posedge CLK, 1.188, 0, notifier);
-        $width (negedge CLK, 0.652, 0, notifier);
-        $width (negedge RESET_B, 0.892, 0, notifier);
+        (posedge CLK => (Q : D)) = (1.346, 2.311);
+        (negedge RESET_B => (Q : 1'b0)) = (2.095, 2.095);
+        $setuphold (posedge CLK, D, 0.154, 0.089, notifier);
+        $recrem (posedge RESET_B, posedge CLK, -0.036, 0.182, notifier);
+        $width (posedge CLK, 1.151, 0, notifier);
+        $width (negedge CLK, 0.726, 0, notifier);
+        $width (negedge RESET_B, 0.948, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -43,6 +43,9 @@ SIZES = {
     "MW0C": (1.50, 2, 0.45),
     "MW0D": (1.50, 2, 0.45),
     "MRS": (1.00, 2, 0.45),
+    # stack keepers
+    "MK1": (0.30, 1, 0.45),
+    "MK0": (0.30, 1, 0.45),
     # slave latch and output
     "MPS": (0.30, 1, 1.50),
     "MNS": (0.42, 1, 0.45),
@@ -62,7 +65,7 @@ GATES = {
     "MPE1": "CLK", "MPE2": NOR_SECOND_INPUT, "MNE1": "CLK", "MNE2": NOR_SECOND_INPUT, "MNE3": "en", "MPE3": "en",
     "MNT1": "en", "MPT1": "enb", "MPA1": "ma", "MPA2": "RESET_B", "MNA1": "ma", "MNA2": "RESET_B",
     "MNB": "mb", "MPB": "mb", "MNT2": "enb", "MPT2": "en",
-    "MW1C": "clki", "MW1D": "m", "MW0C": "clki", "MW0D": "mb", "MRS": "rst",
+    "MW1C": "clki", "MW1D": "m", "MW0C": "clki", "MW0D": "mb", "MRS": "rst", "MK1": "en", "MK0": "en",
     "MPS": "sb", "MNS": "sb", "MPSB": "s", "MNSB": "s", "MNQ": "sb", "MPQ": "sb",
 }
 
@@ -96,6 +99,9 @@ CHAINS = {
     "reset_s": ["s", "MRS", "VSS", "MRS", "s"],
     "latch_s": ["s", "MNS", "VSS"],
     "latch_sb": ["VSS", "MNSB", "sb"],
+    # keepers of the stacks' inner nodes at the right side, on one gate
+    "keep_w1": ["w1", "MK1", "VSS"],
+    "keep_w0": ["w0", "MK0", "VSS"],
 }
 
 # supplies and nets that need no wire: shared diffusion only
@@ -126,6 +132,8 @@ TGO_Y = (tech.TGO_WIDTH / 2, H - tech.TGO_WIDTH / 2)
 Q_PIN_ROOM = 0.86
 # the sb via of MPQ's pads, right of its right pad
 MPQ_VIA_OFFSET = 0.25
+# gap from MK1's Activ to the keepers' gate pad
+KEEPER_PAD_GAP = 0.60
 
 
 @dataclass
@@ -517,7 +525,12 @@ def place(drawing):
     scratch = chain(Drawing("scratch"), "latch_sb", "hv", "n", 0, hi, "top")
     c["latch_sb"] = chain(d, "latch_sb", "hv", "n", c["stack_sb"].x1 - scratch.x1, hi, "top")
     assert c["latch_sb"].x0 >= c["output_n"].x1 + tech.ACT_SPACE, "MNSB runs into the output NMOS"
-    ring_x1 = max(c[k].x1 for k in ("stack_s", "reset_s", "latch_s")) + 0.18 + PSD_RING + RING
+    # the keepers right of the s stack and the reset pull-down, MK1 below and
+    # MK0 above, their gates in line
+    x = max(c[k].x1 for k in ("stack_s", "reset_s", "latch_s")) + tech.ACT_SPACE
+    c["keep_w1"] = chain(d, "keep_w1", "hv", "n", x, lo, "bottom")
+    c["keep_w0"] = chain(d, "keep_w0", "hv", "n", x, hi, "top")
+    ring_x1 = max(c[k].x1 for k in ("stack_s", "reset_s", "latch_s", "keep_w1", "keep_w0")) + 0.18 + PSD_RING + RING
     edges["slave_n_ring"] = ring_box(d, ring_x0, ring_y0, ring_x1, H - ring_y0, True)
     edges["slave_n"] = (ring_x0, ring_x1)
 
@@ -537,13 +550,14 @@ TRACKS = {
     "rst": 0.62, "en": 1.03, "Q": 1.03, "enb": 2.42, "ma": 2.84, "m": 3.25,
     "mb": 4.72, "clki": 4.31, "clkb": 5.13, "s": 6.43, "D": 6.43, "CLK": 6.43,
     "RESET_B": 6.85, "sb": 2.84, "Q_upper": 5.13, "s_low": 2.42,
+    "w1": 1.24, "w0": 5.13, "en_keep": 6.85,
 }
 # Metal1 pad of a via on a contact strip (x, y), of the least Metal1 area
 VIA_PAD = (0.25, 0.36)
 # least riser length, for the Metal2 area rule with margin
 RISER_LEAST = 0.76
 # second tracks of a net, joined to its first by a riser
-JOINED = {"Q_upper": "Q", "s_low": "s"}
+JOINED = {"Q_upper": "Q", "s_low": "s", "en_keep": "en"}
 # pin Metal1 left and right of its via, clear of the rings' strips
 PIN_REACH = {"default": (0.20, 0.52), "Q": (0.32, 0.32)}
 
@@ -674,6 +688,11 @@ def route_rows(drawing, chains, router):
                         router.add(column.net, column.xc, toward(column, column.net), "col")
 
 
+def inner_join(stack, side):
+    """Height of the Metal2 join of a stack's inner nodes: near the edge away from its pads."""
+    return snap(stack.y0 + 0.35 if side == "up" else stack.y1 - 0.35)
+
+
 def route_slave(drawing, chains, edges, router):
     """Pads, supply strips and terminals of the thick rows."""
     d = drawing
@@ -732,7 +751,7 @@ def route_slave(drawing, chains, edges, router):
                 router.add(column.net, column.xc, toward(column, column.net), "col")
         # join the two inner nodes of the stack on Metal2
         inner = [column for column in ch.columns if column.net in ("w0", "w1")]
-        y = snap(ch.y0 + 0.35 if side == "up" else ch.y1 - 0.35)
+        y = inner_join(ch, side)
         for column in inner:
             d.via1(column.xc, y)
         hline(d, "Metal2", inner[0].xc, inner[-1].xc, y)
@@ -773,6 +792,28 @@ def route_slave(drawing, chains, edges, router):
     for column in c["reset_s"].columns:
         if column.net == "VSS":
             strip(d, column.xc, ring["bottom"], column.strips[0][1])
+
+    # keepers: one gate from MK1 up to MK0 with its pad between, en over its
+    # own track from the reset pair's en pad, and each inner node over a
+    # track from its stack
+    low, high = c["keep_w1"], c["keep_w0"]
+    for gate, other in zip(low.gates, high.gates):
+        assert gate.xc == other.xc, "the keepers' gates are out of line"
+        d.rect("GatPoly", gate.g0, gate.y1, gate.g1, other.y0)
+        # the pad keeps clear of the via pad on the w1 column beside it
+        router.add("en_keep", *pad(d, gate, "up", gate.y1, gap=KEEPER_PAD_GAP))
+    en_pad = max((point for point in router.terminals["en"] if point[2] == "pad"), key=lambda point: point[0])
+    router.add("en_keep", en_pad[0], en_pad[1])
+    for ch, stack, net, side in ((low, c["stack_sb"], "w1", "up"), (high, c["stack_s"], "w0", "down")):
+        for column in ch.columns:
+            if column.net == "VSS" and side == "up":
+                strip(d, column.xc, ring["bottom"], column.strips[0][1])
+            elif column.net == "VSS":
+                strip(d, column.xc, column.strips[0][0], ring["top"])
+            else:
+                router.add(net, column.xc, toward(column, net), "col")
+        # the track's riser starts from the via of the stack's own join
+        router.add(net, stack.column(net, -1).xc, inner_join(stack, side), "jog")
 
     # slave ring to the bottom VSS rail
     for side in ("left", "right"):

@@ -439,6 +439,107 @@ high, slow input edges and charge strikes on ``sl`` and ``slb`` sound with the
 keepers. The review ran on the schematic with ideal sources, and shifted only
 the down-shifter's devices for mismatch.
 
+Review of the stack keepers
+---------------------------
+
+With CLK low, the middle nodes of ma_dfrls_1's write stacks had no driven
+path. The change under review adds two thick NMOS keepers, MK1 on ``w1`` and
+MK0 on ``w0`` (0.30/0.45 um, gate ``en``), which hold the nodes at VSS while
+the master is open. It was given, with the requirements only, to a reviewer,
+who worked cases through ngspice runs on the extracted netlist of the layout
+without the keepers, with the keepers added and wiring estimated, and on an
+extraction of the first layout with the keepers, on 23 December 2026. The
+reviewer ran no DRC, LVS, upset study, characterisation at the slow corner or
+simulation of ma_sdfrls_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - case
+     - failing case
+     - severity
+     - fix or decision
+     - test or run
+   * - K-0
+     - With CLK low the bench moved D only away from the stored value, so it
+       never coupled a floating stack node under a high slave node (108.02 %
+       of VDDH).
+     - serious
+     - Keepers MK1, MK0.
+     - States 6 and 15.
+   * - K-1
+     - Thick-oxide stress with the keepers, at each corner's supplies and at
+       1.32 V and 3.6 V.
+     - sound
+     - None. MW1C and MW0C reach at most 3.7279 V, the keepers 1.448 V.
+     - The stress bench (Device stress, section "Results of the flip-flop").
+   * - K-2
+     - The keeper is slower than the edges of ``m`` and ``mb``, so ``w0`` and
+       ``w1`` still dip 0.07 to 0.14 V below VSS with CLK low (0.22 to
+       0.30 V before). A 0.6 um keeper gives 0.07 to 0.10 V.
+     - minor
+     - Kept at 0.30 um. MW1C and MW0C stay at or below 103.6 % of VDDH.
+     - The stress bench.
+   * - K-3
+     - ``en`` runs at y = 6.85 um, 0.22 um beside the ``s`` track for 12.3 um
+       (2.81 fF). CLK to Q fall at the cold corner grows by 8 %, and ``s``
+       dips 236 mV at each rising CLK edge with Q at 1 (fs, 125 C, 1.32 V,
+       3.0 V), 9 mV without the keepers. About 100 mV of the dip is the
+       charge of ``w0`` at 0 V shared with ``s`` (K-5).
+     - minor, open
+     - Kept. With ``s`` at 6.35 um and ``en`` at 6.95 um (1.52 fF) the dip
+       fell to 151 mV and CLK to Q fall at the cold corner by 46 ps, but the
+       characteriser's hold search at tt aborted on that netlist ("timestep
+       too small"). With ``en`` at 6.85 um (2.01 fF) CLK to Q fall gained
+       4 ps. No track for ``en`` beside no slave node was found.
+     - The rebuilt Liberty and signoff's arcs check.
+   * - K-4
+     - Hold, removal, CLK to Q fall and the CLK low pulse width grow, because
+       ``en`` falls later after a slow CLK edge. Setup and recovery shrink.
+     - minor
+     - The Liberty of every corner is rebuilt.
+     - signoff's liberty and arcs checks.
+   * - K-5
+     - A keeper conducts together with MW1C or MW0C only at the rising edge
+       of a 2.5 ns CLK, at fs and ff, for at most 65 ps. When ``clki`` rises,
+       ``w`` at 0 V shares its charge with the high slave node, up to 104 mV
+       at fs with 1 fF of estimated wiring.
+     - sound
+     - None. Q moved by at most 15 mV.
+     - The race and margins benches.
+   * - K-6
+     - Write and reset margins with 3 sigma shifts, and the race over six
+       combinations.
+     - sound
+     - None. The write of 1 still passes at 4 and fails at 4.5 sigma.
+     - The margins and race benches.
+   * - K-7
+     - Thin-oxide stress on ``en``, ``enb``, ``ma`` and ``e1``.
+     - sound
+     - None. Only ``e1`` at tt rises, by 0.33 points.
+     - The stress bench.
+   * - K-8
+     - VDDH leakage in the CLK-low states over a stack with its data gate low
+       rises 1.4 to 1.9 times (1.207 nA at ff, 125 C, 3.6 V), since ``w`` at
+       0 V removes the stack effect.
+     - minor
+     - Kept. The Liberty carries the new leakage.
+     - The characterised leakage states.
+   * - K-9
+     - ma_sdfrls_1 has the same stacks.
+     - serious
+     - Its schematic takes MK1 and MK0.
+     - ``tests/test_sdfrls_sizing.py`` and the down-shifter study.
+   * - K-10
+     - Outside the configuration's corners, with or without the keepers: at
+       fs, -40 C, 1.32 V, 3.0 V MPQ reaches 106.33 % of VDDH (106.81 %
+       before), and in 36 random sequences the NAND's ``a1`` gives 120.46 %
+       of VDD (118.98 % before), which the stress sequence never reaches.
+     - minor, open
+     - Not fixed. The thin-oxide rows already fail.
+     - Not covered by a project bench.
+
 What was run
 ------------
 
@@ -453,8 +554,8 @@ The figures on this page come from two sources.
   again for this page.
 * The figures of the extracted cell in DR-1, DR-2 and DR-4 come from the runs
   named on the pages Margins bench, Contention bench and Device stress.
-* The figures of V-1 to V-6 and S-1 to S-6 come from the reviewers' own
-  ngspice runs, which live outside the repository, apart from those that name
+* The figures of V-1 to V-6, S-1 to S-6 and K-1 to K-10 come from the
+  reviewers' own ngspice runs, which live outside the repository, apart from those that name
   a page.
 * The other figures in the column "test or run" of DR-1 and DR-2, and those of
   cases 3 and 4 of the second review, come from the schematic sizing run of

@@ -488,8 +488,9 @@ simulation of ma_sdfrls_1.
        3.0 V), 9 mV without the keepers. About 100 mV of the dip is the
        charge of ``w0`` at 0 V shared with ``s`` (K-5).
      - minor, open
-     - Kept. With ``s`` at 6.35 um and ``en`` at 6.95 um (1.52 fF) the dip
-       fell to 151 mV and CLK to Q fall at the cold corner by 46 ps, but the
+     - Kept. In runs by hand of 23 December 2026 (23:25 to 23:55 UTC), with
+       ``s`` at 6.35 um and ``en`` at 6.95 um (1.52 fF) the dip fell to
+       151 mV and CLK to Q fall at the cold corner by 46 ps, but the
        characteriser's hold search at tt aborted on that netlist ("timestep
        too small"). With ``en`` at 6.85 um (2.01 fF) CLK to Q fall gained
        4 ps. No track for ``en`` beside no slave node was found.

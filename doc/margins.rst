@@ -231,8 +231,8 @@ On the present layout, with the stack keepers MK1 and MK0 (76 sites), the run
 ``signoff sim signoff/malift.toml stress race margins -j 3 --out
 build/sim_final`` of 23 December 2026 at 22:19 UTC gave ``dfrls_1_failures =
 0`` with the slowest write of 1 at 5.64 ns, the slowest write of 0 at 4.47 ns,
-the slowest reset at 3.45 ns and a largest static share of 0.0117 %. signoff starts the bench at every corner,
-and its sweep is the same at each, so the bench keeps its results under a
+the slowest reset at 3.45 ns and a largest static share of 0.0117 %. signoff
+starts the bench at every corner, and its sweep is the same at each, so the bench keeps its results under a
 digest of the cell's own extracted subcircuit, its schematic, the bench's code
 and the kit's files (``build/bench_store/margins/``), and a later corner
 reports them again. A lock on the digest makes the other corners wait for the

@@ -216,7 +216,8 @@ extracts the kit's ``sg13g2_dfrbp_1`` as ``signoff extract`` extracts the
 project's cells, and ``benches/stress_kit.py`` runs it through the bench's own
 transient with ma_dfrls_1's sequence (Q_N beside Q, both at VDD) at each corner
 and at the rating supplies. The run of 23 December 2026 at 21:13 UTC, with the
-21 states above, took 3.6 min on one core. Every state settled, and Q and Q_N followed the sequence in every run.
+21 states above, took 3.6 min on one core. Every state settled, and Q and Q_N
+followed the sequence in every run.
 
 =========================== ============================ ============================
 corner                      corner supplies              1.32 V

@@ -545,7 +545,8 @@ def place(drawing):
 
 # Metal3 track of every net that leaves its row (y, um). Metal3 keeps clear of
 # the rails' via stacks, of the strap and of y = 1.55 to 2.05 um, where the
-# block lays the VDDH stripe of the rows flipped about X.
+# block lays the VDDH stripe of the rows flipped about X. w1 lies 0.62 um
+# above rst, because at one pitch rst's edges coupled it below VSS.
 TRACKS = {
     "rst": 0.62, "en": 1.03, "Q": 1.03, "enb": 2.42, "ma": 2.84, "m": 3.25,
     "mb": 4.72, "clki": 4.31, "clkb": 5.13, "s": 6.43, "D": 6.43, "CLK": 6.43,

@@ -21,14 +21,15 @@ LOAD_PF = 0.001
 QUICK_NS = 0.0186
 
 # the lead-in, 50 % times in s: RESET_B released, a clock edge that stores the
-# state, the clock's fall and the levels before the edges; the fixed edge of a
-# point comes after the lead-in's last event by the reference's offset, the
-# moving edge's time to its 50 % point and CLEAR_S
+# state, the clock's fall and the levels before the edges; the earlier edge of a
+# point starts SETTLED_S after the lead-in's last event, since the delay of Q
+# after a RESET_B pulse at ss, 125 C grew 93 ps from 1 ns to 10 ns after the
+# clock's fall and 0.04 ps more by 40 ns
 RELEASE_S = 0.3e-9
 STORE_S = 1.0e-9
 HIGH_S = 6e-9
 LEVEL_S = 1e-9
-CLEAR_S = 1e-9
+SETTLED_S = 10e-9
 # the run ends this long after the later of the two edges' ends
 SETTLE_S = 6e-9
 STEP = "tran 5p {stop} 0 5p"
@@ -144,8 +145,12 @@ def least_of(kind, slews):
     return LEAST_S["constraint"] - LEAST_PER_SLEW * sum(slews) * 1e-9
 
 
-def timeline(kind, waveform, slews):
-    """The lead-in of a kind: RESET_B released, the state stored by a clock edge, the levels before."""
+def timeline(kind, waveform, slews, x):
+    """The lead-in of a kind: RESET_B released, the state stored by a clock edge, the levels before.
+
+    x is the offset of the run (None: the reference), which places the fixed edge
+    so that the earlier of the two edges starts SETTLED_S after the last event.
+    """
     start = {"CLK": 0, "D": kind.stored, "RESET_B": 0}
     events = {"CLK": [], "D": [], "RESET_B": [(RELEASE_S, 1)]}
     events["CLK"].append((STORE_S, 1))
@@ -159,10 +164,12 @@ def timeline(kind, waveform, slews):
     if not kind.clear:
         last += LEVEL_S
         events["RESET_B"].append((last, 0))
-    # the earliest that the moving edge's 50 % point comes before the fixed edge's
-    ahead = REFERENCE_S[kind.reference] if kind.reference else max(0.0, -least_of(kind, slews))
-    room = max(pre_s(waveform, slews[1]), ahead + pre_s(waveform, slews[0]))
-    return Timeline(start, events, last + room + CLEAR_S)
+    # from the fixed edge's 50 % point back to the start of the earlier edge
+    moving_slew, fixed_slew = slews
+    room = pre_s(waveform, fixed_slew)
+    if x is not None:
+        room = max(room, pre_s(waveform, moving_slew) - kind.sign * x)
+    return Timeline(start, events, last + SETTLED_S + room)
 
 
 def sources(kind, corner, waveform, slews, x):
@@ -170,7 +177,7 @@ def sources(kind, corner, waveform, slews, x):
 
     x None is the reference run. slews is (moving pin's slew, fixed pin's slew) in ns.
     """
-    line = timeline(kind, waveform, slews)
+    line = timeline(kind, waveform, slews, x)
     moving_slew, fixed_slew = slews
     fixed_pin, fixed_level = kind.fixed
     moving_pin, moving_level = kind.moving

@@ -426,7 +426,11 @@ state, ``IQ`` or ``IQN``. The code is in ``malift/char/sequential.py``.
 A first run, the lead-in, starts at the operating point with the clear
 asserted, which gives one state, and brings the flop to the state that a table
 needs (clear released, a clock pulse to store a 1, the clock and data levels),
-with edges at the quickest index slew, one gap apart. A first deck, the
+with edges at the quickest index slew, one gap apart. The lead-in of a
+constraint or pulse width table stores its state with a rising clock, a 0 as
+well, because a flop in use holds what a clock edge wrote, and a write can
+leave the cell's inner nodes otherwise than a clear. It then lowers the clock
+where the table needs it low and asserts the clear where the table needs it. A first deck, the
 lead-in probe, stores a 1 and a 0 at the lightest and the heaviest load, and
 the gap is 1.5 times the slowest output's time to its 80 % point at the
 lightest load plus 0.2 ns. Each input is driven by two sources in series, one
@@ -529,32 +533,33 @@ as follows, at a load of 1 fF on every output.
   50 % to the end of the run and ends within 10 % of its rail.
 - An output that must stand (removal) keeps within 10 % of its rail.
 
-The offset is found by a search with a fixed count of runs, in one ngspice
-process per table. The first point runs 10 times from 0 s (a pulse from
-0.2 ns), and every other point runs 7 times from the answer of its neighbour
-(the point before it in the row, and for the first column the point above).
-With 6 runs the cold corner's removal point (2, 2) ended with its last pass and
-fail 48.3 ps apart, past the 42.95 ps that the resolution check below allows
-(a run by hand on 23 December 2026), so the cold corner's Liberty could not be
-built.
-The first step from the seed is 0.6 times the last change along the same
-axis, scaled by the ratio of the slew steps, plus 5 ps. A pulse width starts
-0.5 times the slew step above the answer at the faster slew, with a first step
-of 0.2 times the slew step plus 5 ps, because the answers at the first two
-slews can be equal (the slave's write sets both) and a pulse still grows with
-the slew. The step doubles until both a pass and a fail are seen, and then the
-interval is halved. The answer is the least offset that passed. Each point
-also runs once with the moving edge far away, for the outputs' delays.
+The level of an output at its check time is interpolated between the time
+points of the run, because a fast output edge can pass 50 % between the last
+point before the check time and the first one after it.
 
-The characteriser fails when a point ran another count of runs, began
-elsewhere than at its seed, took a first step of another size, saw no pass or
-no fail, passed below a fail, printed a line twice or for a point that the
-table does not have, or when an output was off its rail before the edges. It
-also fails when the last pass and the last fail lie further apart than half of
-the shortfall at which signoff's arcs check expects the flop disturbed (the
-largest of 30 % of the answer, 10 % of the outputs' delay, 5 % of the length of
-the slower edge and 2 ps), so that an answer is never coarser than what
-signoff can tell apart.
+The offset is found by a search in one ngspice process per table. The first
+point starts at 0 s (a pulse at 0.2 ns) with a step of 50 ps. A point of the
+first row or column starts at its neighbour's answer, with a first step of 0.6
+times the last change along the same axis, scaled by the ratio of the slew
+steps, plus 5 ps (0.2 times the slew step plus 5 ps at the second point). Every
+other point starts where its neighbours predict it, at the answer to its left
+plus the change from the point above left to the point above, with a first
+step of 5 ps plus 5 % of that seed. A pulse width starts 0.5 times the slew
+step above the answer at the faster slew, with a first step of 0.2 times the
+slew step plus 5 ps, because the answers at the first two slews can be equal
+(the slave's write sets both) and a pulse still grows with the slew. The step
+doubles until both a pass and a fail are seen, and then the interval is
+halved until the last pass and the last fail lie within 5 % of the answer or
+2 ps of it, whichever is larger. The answer is the least offset that passed.
+Each point also runs once with the moving edge far away, for the outputs'
+delays.
+
+The characteriser fails when a point's runs are not numbered from 1 to at
+most 24, it began elsewhere than at its seed, took a first step of another
+size, saw no pass or no fail, passed below a fail, went on after its last pass
+and fail came within the tolerance above or ended outside it, printed a line
+twice or for a point that the table does not have, or when an output was off
+its rail before the edges.
 
 The transient step is 5 ps or less over every run, as in the combinational
 tables. Every run goes on 20 ps past its last measured time. ngspice 45 at

@@ -137,8 +137,9 @@ architecture (sections "Serious" and "Minor").
        of 50 minutes.
      - The characteriser runs one ngspice process per table with a step of
        5 ps or less, and seeds each constraint search of ma_dfrls_1 from its
-       neighbour with a fixed count of 7 runs (10 at the first point), each
-       table's runs starting from the node voltages of one lead-in run. Its
+       neighbours' answers and ends it once its last pass and fail lie within
+       5 % or 2 ps (at most 24 runs), each table's runs starting from the node
+       voltages of one lead-in run. Its
        constraint tables are 3 by 3, because the 4 by 4 grid would not fit
        the budget, and its Liberty is built at the three corners of the
        configuration (Characterisation, section "Flip-flops"). CI prints the

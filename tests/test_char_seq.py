@@ -79,16 +79,55 @@ def test_states_name_the_stored_value():
     assert all(state["Q_N"] == 1 - state["Q"] for state in kit)
 
 
+def lead_events(target, clocked=False):
+    start, events, end = sequential.lead_in(flop(), target, GAP, clocked)
+    assert [at for _, at, _ in events] == pytest.approx([sequential.LEAD_S + n * GAP for n in range(len(events))])
+    assert end == pytest.approx(sequential.LEAD_S + len(events) * GAP)
+    return start, [(pin, level) for pin, _, level in events]
+
+
 def test_lead_in_of_a_stored_one_with_the_clock_high():
     print("lead-in to CLK high, D low, Q high: release, a clock pulse with D high, clock up, D down")
-    start, events, end = sequential.lead_in(flop(), {"clock": 1, "data": 0, "clear": 1, "state": 1}, GAP)
+    start, events = lead_events({"clock": 1, "data": 0, "clear": 1, "state": 1})
     assert start == {"CLK": 0, "D": 1, "RESET_B": 0}
-    at = sequential.LEAD_S
-    expected = [("RESET_B", at, 1), ("CLK", at + GAP, 1), ("CLK", at + 2 * GAP, 0),
-                ("CLK", at + 3 * GAP, 1), ("D", at + 4 * GAP, 0)]
-    assert [(pin, level) for pin, _, level in events] == [(pin, level) for pin, _, level in expected]
-    assert [at for _, at, _ in events] == pytest.approx([at for _, at, _ in expected])
-    assert end == pytest.approx(at + 5 * GAP)
+    assert events == [("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("D", 0)]
+
+
+def test_lead_in_of_a_stored_zero_by_the_clear():
+    start, events = lead_events({"clock": 0, "data": 1, "clear": 1, "state": 0})
+    assert start == {"CLK": 0, "D": 0, "RESET_B": 0}
+    assert events == [("RESET_B", 1), ("D", 1)]
+
+
+def test_clocked_lead_in_stores_a_zero_with_a_clock_edge():
+    print("clocked lead-in to CLK low, D high, Q low: release, a clock pulse with D low, D up")
+    start, events = lead_events({"clock": 0, "data": 1, "clear": 1, "state": 0}, clocked=True)
+    assert start == {"CLK": 0, "D": 0, "RESET_B": 0}
+    assert events == [("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("D", 1)]
+    print("clocked lead-in to CLK high, D low, Q high: the clock rises with D high and stays high, D down")
+    start, events = lead_events({"clock": 1, "data": 0, "clear": 1, "state": 1}, clocked=True)
+    assert events == [("RESET_B", 1), ("CLK", 1), ("D", 0)]
+
+
+def test_clocked_lead_in_clears_after_a_clock_edge():
+    print("clocked lead-in to a cleared flop with D high: release, a clock pulse with D low, clear, D up")
+    start, events = lead_events({"clock": 0, "data": 1, "clear": 0, "state": 0}, clocked=True)
+    assert start == {"CLK": 0, "D": 0, "RESET_B": 0}
+    assert events == [("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("RESET_B", 0), ("D", 1)]
+    start, events = lead_events({"clock": 1, "data": 0, "clear": 0, "state": 0}, clocked=True)
+    assert events == [("RESET_B", 1), ("CLK", 1), ("RESET_B", 0)]
+
+
+def test_every_search_starts_from_a_clocked_state():
+    print("the clocked capture deck of each search's state has a rising CLK")
+    for entry in sequential.searches(flop()):
+        _, events, _ = sequential.lead_in(flop(), entry.before, GAP, clocked=True)
+        assert ("CLK", 1) in [(pin, level) for pin, _, level in events], entry.name
+        deck, _ = sequential.capture_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
+                                          ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP,
+                                          entry.before, clocked=True)
+        clock = next(line for line in deck.splitlines() if line.startswith("vin_clk "))
+        assert " 1.2" in clock, entry.name
 
 
 def test_lead_in_of_a_cleared_state_holds_no_one():
@@ -194,9 +233,14 @@ def frames_of(entry, begin=2e-9):
             for i, j in itertools.product(range(1, rows + 1), range(1, columns + 1))}
 
 
-def run_search(entry, threshold, frames, steps=None):
-    """The lines that the deck prints when the cell passes at offsets of threshold(i, j) and more."""
+def run_search(entry, threshold, frames, tolerance=None, steps=None):
+    """The lines that the deck prints when the cell passes at offsets of threshold(i, j) and more.
+
+    The loop ends once the last pass and fail lie within tolerance(answer)
+    (sequential.tolerance unless given), or after steps runs (MAX_STEPS).
+    """
     lines, answers = [], {}
+    tolerance = tolerance or sequential.tolerance
     for i, j in itertools.product(range(1, entry.shape[0] + 1), range(1, entry.shape[1] + 1)):
         span = frames[(i, j)]
         for pin in FLOP.outputs:
@@ -204,7 +248,7 @@ def run_search(entry, threshold, frames, steps=None):
         x = sequential.seed_of(entry, i, j, answers)
         width = sequential.width_value(entry, i, j, answers)
         lo = hi = None
-        for k in range(1, (steps or sequential.steps_of(i, j)) + 1):
+        for k in range(1, (steps or sequential.MAX_STEPS) + 1):
             x = min(max(x, span.least), span.most)
             ok = x >= threshold(i, j)
             lines.append(f"trial {i} {j} {k} {x:.6g} {int(ok)}")
@@ -213,6 +257,8 @@ def run_search(entry, threshold, frames, steps=None):
             else:
                 lo = x
             if lo is not None and hi is not None:
+                if hi - lo <= tolerance(hi):
+                    break
                 x = (lo + hi) / 2
             else:
                 x = hi - width if hi is not None else lo + width
@@ -226,23 +272,46 @@ def setup_threshold(i, j):
     return 1e-10 + 0.15e-9 * (i - 1) - 0.03e-9 * (j - 1)
 
 
-def test_search_finds_each_answer_within_its_last_step():
-    print("a setup table of a stand-in cell: each answer passes and lies within a few ps of the true setup")
+def test_search_finds_each_answer_within_its_tolerance():
+    print("a setup table of a stand-in cell: each answer passes and lies within 5 % or 2 ps of the true setup")
     entry = search("setup_rise")
     frames = frames_of(entry)
     found = sequential.read_search(run_search(entry, setup_threshold, frames), flop(), TYP, entry, frames, "search")
     for (i, j), x in found.items():
-        assert setup_threshold(i, j) <= x < setup_threshold(i, j) + 25e-12, (i, j)
+        assert setup_threshold(i, j) <= x <= setup_threshold(i, j) + sequential.tolerance(x) * 1.0001, (i, j)
+
+
+def test_a_predicted_seed_near_zero_reads_back():
+    print("answers of 0.3 ns whose prediction cancels to a few ps: the seed read back to six digits still agrees")
+    entry = search("recovery_rise")
+    frames = frames_of(entry)
+
+    def threshold(i, j):
+        return 0.3123457e-9 * (i - j) + 1.1e-12 * i * j
+
+    found = sequential.read_search(run_search(entry, threshold, frames), flop(), TYP, entry, frames, "search")
+    assert abs(sequential.seed_of(entry, 2, 2, found)) < 20e-12
+
+
+@pytest.mark.parametrize("answer, expected", [
+    (1e-9, 50e-12), (-1e-9, 50e-12),        # 5 % of the answer, of either sign
+    (40.1e-12, 2.005e-12), (39.9e-12, 2e-12), (0.0, 2e-12),     # either side of where the floor takes over
+])
+def test_tolerance_is_five_percent_or_two_ps(answer, expected):
+    assert sequential.tolerance(answer) == pytest.approx(expected)
 
 
 def test_seeds_are_the_neighbours_answers():
-    print("seeds: the first point from FIRST_SEED_S, the first column from the row above, the rest from the left")
+    print("seeds: the first point from FIRST_SEED_S, the first row and column from their neighbour, "
+          "the rest where the left, upper and upper left answers predict")
     entry = search("hold_rise")
-    answers = {(i, j): 10 * i + j for i in range(1, 5) for j in range(1, 5)}
+    answers = {(i, j): 10 * i + j * j for i in range(1, 5) for j in range(1, 5)}
     assert sequential.seed_of(entry, 1, 1, answers) == sequential.FIRST_SEED_S["constraint"]
     assert sequential.seed_of(entry, 3, 1, answers) == 21
-    assert sequential.seed_of(entry, 3, 4, answers) == 33
-    assert sequential.steps_of(1, 1) == sequential.FIRST_STEPS and sequential.steps_of(2, 3) == sequential.SEARCH_STEPS
+    assert sequential.seed_of(entry, 1, 3, answers) == 14
+    # left 34 plus the change from above left (24) to above (29)
+    assert sequential.seed_of(entry, 3, 3, answers) == 39
+    assert sequential.seed_of(entry, 2, 2, answers) == 24
 
 
 @pytest.mark.parametrize("order", [(1e-10, 3e-10), (3e-10, 1e-10)])
@@ -254,27 +323,62 @@ def test_first_step_scales_the_last_change_in_both_orders(order):
     ratio = (slews[2] - slews[1]) / (slews[1] - slews[0])
     assert sequential.width_value(entry, 1, 3, answers) == pytest.approx(
         sequential.GROWTH * ratio * 2e-10 + sequential.WIDTH_S)
-    answers = {(1, 1): order[0], (1, 2): order[1], (2, 1): 0.0}
-    assert sequential.width_value(entry, 2, 2, answers) == pytest.approx(sequential.GROWTH * 2e-10 + sequential.WIDTH_S)
+    answers = {(1, 1): order[0], (2, 1): order[1]}
+    assert sequential.width_value(entry, 3, 1, answers) == pytest.approx(
+        sequential.GROWTH * ratio * 2e-10 + sequential.WIDTH_S)
 
 
-def test_deck_runs_a_fixed_count_from_the_seed():
-    print("the search deck: repeat counts, seeds from the neighbours, no time limit")
+@pytest.mark.parametrize("seed", [-3e-10, 3e-10])
+def test_predicted_point_steps_a_share_of_its_seed(seed):
+    print("a predicted point's first step: WIDTH_S plus PREDICTED_SHARE of its seed, of either sign")
+    entry = search("setup_rise")
+    answers = {(1, 1): 0.0, (1, 2): seed, (2, 1): 0.0}
+    assert sequential.seed_of(entry, 2, 2, answers) == pytest.approx(seed)
+    assert sequential.width_value(entry, 2, 2, answers) == pytest.approx(
+        sequential.WIDTH_S + sequential.PREDICTED_SHARE * abs(seed))
+
+
+def test_deck_searches_to_its_tolerance():
+    print("the search deck: a loop of at most MAX_STEPS runs per point that ends within the tolerance, seeds "
+          "from the neighbours, no time limit")
     entry = search("setup_rise")
     deck, frames = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
                                           ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry, STATE)
-    assert deck.count(f"repeat {sequential.FIRST_STEPS}\n") == 1
     points = len(sequential.CONSTRAINT_SLEWS_NS) ** 2
-    assert deck.count(f"repeat {sequential.SEARCH_STEPS}\n") == points - 1
+    assert deck.count(f"repeat {sequential.MAX_STEPS}\n") == points
+    assert deck.count("      break\n") == points
+    assert deck.count(f"    let tol = {sequential.RESOLUTION_SHARE:g} * abs(hi)\n") == points
+    assert deck.count(f"    if tol lt {sequential.RESOLUTION_S:g}\n") == points
     assert "let x = ans_1_2\n" in deck and "let x = ans_2_1\n" in deck
+    assert "let x = ans_2_2 + ans_1_3 - ans_1_2\n" in deck
     assert "while" not in deck and "time" not in deck.split(".control")[1].replace("timing", "")
     assert len(frames) == points
+
+
+def test_deck_reads_the_level_at_the_check_time():
+    print("a switching output's level at its check time is interpolated and judged, besides its extreme after it")
+    entry = search("setup_rise")
+    deck, _ = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
+                                     ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry, STATE)
+    assert deck.count("  meas tran check_q find v(Q) at=$&tcheck_q\n") == len(entry.slews) ** 2
+    assert "  let ok = (check_q gt 1.65) * (ext_q gt 1.65) * (end_q gt 2.97)\n" in deck
+    entry = search("setup_fall")
+    deck, _ = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
+                                     ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry, STATE)
+    assert "  let ok = (check_q lt 1.65) * (ext_q lt 1.65) * (end_q lt 0.33)\n" in deck
+
+
+def last_trial(text, i, j):
+    return [line for line in text.splitlines() if line.startswith(f"trial {i} {j} ")][-1]
 
 
 def broken(text, kind):
     lines = text.splitlines()
     if kind == "one run short":
-        drop = next(n for n, line in enumerate(lines) if line.startswith(f"trial 2 2 {sequential.SEARCH_STEPS} "))
+        drop = lines.index(last_trial(text, 2, 2))
+        return "\n".join(lines[:drop] + lines[drop + 1:])
+    if kind == "a run missing":
+        drop = next(n for n, line in enumerate(lines) if line.startswith("trial 2 2 2 "))
         return "\n".join(lines[:drop] + lines[drop + 1:])
     if kind == "wrong seed":
         line = next(line for line in lines if line.startswith("trial 1 2 1 "))
@@ -291,7 +395,8 @@ def broken(text, kind):
 
 
 @pytest.mark.parametrize("kind, pattern", [
-    ("one run short", f"{sequential.SEARCH_STEPS - 1} runs of the search, not {sequential.SEARCH_STEPS}"),
+    ("one run short", "more than the .* tolerance"),
+    ("a run missing", "runs numbered"),
     ("wrong seed", "not at its seed"),
     ("garbled", "cannot read a number"),
     ("missing answer", "missing the answer"),
@@ -329,7 +434,7 @@ def test_pass_below_a_fail_fails():
     entry = search("setup_rise")
     frames = frames_of(entry)
     text = run_search(entry, setup_threshold, frames)
-    line = next(line for line in text.splitlines() if line.startswith(f"trial 2 2 {sequential.SEARCH_STEPS} "))
+    line = last_trial(text, 2, 2)
     flipped = line[:-1] + ("0" if line.endswith("1") else "1")
     with pytest.raises(CharError, match="out of order|not the least|saw no"):
         sequential.read_search(text.replace(line, flipped), flop(), TYP, entry, frames, "search")
@@ -556,6 +661,23 @@ def test_every_run_is_announced_and_runs_out():
     assert deck.count(f"let trun = tstop + {sequential.RUN_OUT_S:.12g}") == len(runs)
 
 
+def test_every_deck_with_a_run_out_closes_with_an_operating_point():
+    print("an abort in the last run's run-out leaves ngspice's exit status at 1, so each such deck ends with an op")
+    cell, ports = flop(), ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"]
+    netlist = ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl"
+    target = {"clock": 0, "data": 1, "clear": 1, "state": 0}
+    decks_made = [
+        sequential.search_deck(cell, TYP, netlist, ports, WAVEFORM, GAP, search("hold_fall"), STATE)[0],
+        sequential.event_deck(cell, TYP, netlist, ports, WAVEFORM, target, "CLK", 1, "Q", (0.0186,), (0.001,),
+                              STATE)[0],
+        sequential.passive_deck(cell, TYP, netlist, ports, WAVEFORM, GAP, target, "D", 0, (0.0186,))[0],
+        sequential.state_deck(cell, TYP, netlist, ports, WAVEFORM, cell.states()[:2], GAP),
+        sequential.probe_deck(cell, TYP, netlist, ports, WAVEFORM),
+    ]
+    for deck in decks_made:
+        assert "runout" in deck and deck.endswith("\nop\n.endc\n.end\n")
+
+
 def pulse_search():
     return next(entry for entry in sequential.searches(flop()) if entry.family == "pulse")
 
@@ -583,31 +705,11 @@ def test_pulse_deck_seeds_match_the_reader():
 
 
 
-# the search's resolution against signoff's shortfall
-
-@pytest.mark.parametrize("answer, delays, expected", [
-    (1e-9, [1e-10], 0.5 * 0.3e-9),          # 30 % of the answer leads
-    (1e-11, [2e-9], 0.5 * 0.2e-9),          # 10 % of the delay leads
-    (1e-11, [2e-9, 1e-10], 0.5 * 0.2e-9),   # the longest delay, in either order
-    (1e-11, [1e-10, 2e-9], 0.5 * 0.2e-9),
-    (0.0, [], 0.5 * 2e-12),                 # the floor
-])
-def test_resolution_takes_the_largest_shortfall(answer, delays, expected):
-    entry = search("setup_rise")
-    assert sequential.resolution(entry, 1, 1, answer, delays) == pytest.approx(
-        max(expected, 0.5 * 0.05 * 0.0186e-9 / 0.6))
-
-
-def test_ramp_term_takes_the_slower_edge():
-    entry = search("setup_rise")
-    slews = entry.slews
-    assert sequential.resolution(entry, 1, len(slews), 0.0, []) == pytest.approx(0.5 * 0.05 * slews[-1] * 1e-9 / 0.6)
-    assert sequential.resolution(entry, len(slews), 1, 0.0, []) == pytest.approx(0.5 * 0.05 * slews[-1] * 1e-9 / 0.6)
-
-
+# the search's end: within the tolerance, at the first run that reaches it, in at most MAX_STEPS runs
 @pytest.mark.parametrize("factor, fails", [(1.01, False), (0.99, True)], ids=["inside", "past"])
 def test_a_coarse_last_bracket_fails(monkeypatch, factor, fails):
-    print(f"the allowed bracket set to {factor} of the widest bracket the search left")
+    print(f"the reader's tolerance set to {factor} of the widest last bracket, relative to the tolerance, "
+          "that the search left")
     entry = search("setup_rise")
     frames = frames_of(entry)
     text = run_search(entry, setup_threshold, frames)
@@ -616,12 +718,43 @@ def test_a_coarse_last_bracket_fails(monkeypatch, factor, fails):
     for (i, j), answer in found.items():
         failed = [float(line.split()[4]) for line in text.splitlines()
                   if line.startswith(f"trial {i} {j} ") and line.endswith(" 0")]
-        widest = max(widest, (answer - max(failed)) / sequential.resolution(entry, i, j, answer, [2e-10]))
+        widest = max(widest, (answer - max(failed)) / sequential.tolerance(answer))
+    assert 0.5 < widest <= 1.0
     monkeypatch.setattr(sequential, "RESOLUTION_SHARE", sequential.RESOLUTION_SHARE * widest * factor)
+    monkeypatch.setattr(sequential, "RESOLUTION_S", sequential.RESOLUTION_S * widest * factor)
     if fails:
-        with pytest.raises(CharError, match="apart, more than"):
+        with pytest.raises(CharError, match="more than the .* tolerance"):
             sequential.read_search(text, flop(), TYP, entry, frames, "search")
     else:
+        sequential.read_search(text, flop(), TYP, entry, frames, "search")
+
+
+def test_a_search_that_goes_on_past_its_tolerance_fails():
+    print("a loop that does not stop at the first run within the tolerance is a broken deck")
+    entry = search("setup_rise")
+    frames = frames_of(entry)
+    text = run_search(entry, setup_threshold, frames, tolerance=lambda x: sequential.tolerance(x) / 3)
+    with pytest.raises(CharError, match="went on after run"):
+        sequential.read_search(text, flop(), TYP, entry, frames, "search")
+
+
+def test_a_search_cut_at_its_last_allowed_run_fails(monkeypatch):
+    print("a point that reaches no bracket within the tolerance in MAX_STEPS runs (set to 5) fails and says so")
+    monkeypatch.setattr(sequential, "MAX_STEPS", 5)
+    entry = search("setup_rise")
+    frames = frames_of(entry)
+    text = run_search(entry, setup_threshold, frames)
+    assert any(line.startswith("trial ") and line.split()[3] == "5" for line in text.splitlines())
+    with pytest.raises(CharError, match="at most 5 runs"):
+        sequential.read_search(text, flop(), TYP, entry, frames, "search")
+
+
+def test_a_search_of_too_many_runs_fails(monkeypatch):
+    entry = search("setup_rise")
+    frames = frames_of(entry)
+    text = run_search(entry, setup_threshold, frames, steps=6)
+    monkeypatch.setattr(sequential, "MAX_STEPS", 5)
+    with pytest.raises(CharError, match="runs numbered .*, not 1 to at most 5"):
         sequential.read_search(text, flop(), TYP, entry, frames, "search")
 
 
@@ -648,14 +781,6 @@ def test_each_point_starts_with_no_bracket():
     deck, _ = sequential.search_deck(flop(), TYP, ROOT / "cells" / "ma_dfrls_1" / "ma_dfrls_1.cdl",
                                      ["Q", "D", "CLK", "RESET_B", "VDD", "VDDH", "VSS"], WAVEFORM, GAP, entry, STATE)
     assert deck.count("let hi = 0\nlet lo = 0\n") == len(entry.slews) ** 2
-
-
-def test_resolution_takes_the_configured_edge_length():
-    entry = search("setup_rise")
-    slews = entry.slews
-    length = sequential.length_s(WAVEFORM, slews[-1])
-    assert length > slews[-1] * 1e-9 / 0.6
-    assert sequential.resolution(entry, len(slews), 1, 0.0, [], WAVEFORM) == pytest.approx(0.5 * 0.05 * length)
 
 
 # the lead-in's node voltages, from which each search starts

@@ -149,15 +149,22 @@ def test_a_reference_run_without_a_delay_fails():
 
 # the stimulus
 def test_every_kind_stores_its_state_with_a_clock_edge():
-    print("each lead-in releases RESET_B and then raises CLK with D at the stored value")
+    print("each lead-in releases RESET_B and then raises CLK with D at the stored value; the earlier edge of the "
+          "point starts SETTLED_S after the last event, at either end of the range")
     wave = check.corners.waveform(check.CONFIG, ROOT)
     for kind in check.KINDS:
-        line = check.timeline(kind, wave, (0.0186, 0.0186))
-        assert line.start == {"CLK": 0, "D": kind.stored, "RESET_B": 0}
-        assert line.events["RESET_B"][0] == (check.RELEASE_S, 1) and line.events["CLK"][0] == (check.STORE_S, 1)
-        assert [at for at, _ in line.events["CLK"][1:]] == ([] if kind.clock else [check.STORE_S + check.HIGH_S])
-        last = max(at for events in line.events.values() for at, _ in events)
-        assert line.fixed_at > last + check.CLEAR_S
+        for slews in ((0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074)):
+            least = check.least_of(kind, slews)
+            for x in (None, least, 0.0, 6e-9):
+                line = check.timeline(kind, wave, slews, x)
+                assert line.start == {"CLK": 0, "D": kind.stored, "RESET_B": 0}
+                assert line.events["RESET_B"][0] == (check.RELEASE_S, 1)
+                assert line.events["CLK"][0] == (check.STORE_S, 1)
+                falls = [] if kind.clock else [check.STORE_S + check.HIGH_S]
+                assert [at for at, _ in line.events["CLK"][1:]] == falls
+                last = max(at for events in line.events.values() for at, _ in events)
+                first, _ = check.moving_window(kind, wave, slews, x, line)
+                assert first == pytest.approx(last + check.SETTLED_S, abs=1e-15), (kind.name, slews, x)
 
 
 def test_the_moving_edge_sits_at_the_offset():
@@ -166,6 +173,7 @@ def test_the_moving_edge_sits_at_the_offset():
     corner = check.corners.read(check.CONFIG, ROOT)[TYP]
     kind, x = check.BY_NAME["setup_rise"], 0.1e-9
     found, line = check.sources(kind, corner, wave, (0.0186, 0.0186), x)
+    assert line.fixed_at == check.timeline(kind, wave, (0.0186, 0.0186), x).fixed_at
     fixed, moving = found["D"]
     half = [t for (t, v), (_, w) in zip(moving, moving[1:]) if v <= 0.6 < w or v == 0.6]
     assert half and half[0] == pytest.approx(line.fixed_at - x, abs=1e-14)
@@ -208,7 +216,6 @@ def test_a_netlist_without_the_cell_fails(tmp_path):
 NETLIST = ROOT / "build" / "extracted" / "ma_dfrls_1.spice"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: library:liberty:ma_dfrls_1/setup_rise in signoff/pending")
 def test_setup_of_rising_d_after_a_clocked_zero_agrees_with_the_liberty(tmp_path):
     print("setup of rising D at typ, both slews 0.0186 ns, after a clock edge stored the 0: bisected to 1 ps "
           "on the extracted cell against the committed table, within 5 % or 2 ps")

@@ -39,10 +39,10 @@ module ma_dfrls_1 (Q, CLK, D, RESET_B
     specify
         (posedge CLK => (Q : D)) = (1.346, 2.311);
         (negedge RESET_B => (Q : 1'b0)) = (2.095, 2.095);
-        $setuphold (posedge CLK, D, 0.154, 0.089, notifier);
-        $recrem (posedge RESET_B, posedge CLK, -0.036, 0.182, notifier);
-        $width (posedge CLK, 1.151, 0, notifier);
-        $width (negedge CLK, 0.726, 0, notifier);
+        $setuphold (posedge CLK, D, 0.150, 0.076, notifier);
+        $recrem (posedge RESET_B, posedge CLK, -0.046, 0.176, notifier);
+        $width (posedge CLK, 1.190, 0, notifier);
+        $width (negedge CLK, 0.749, 0, notifier);
         $width (negedge RESET_B, 0.948, 0, notifier);
     endspecify
 endmodule

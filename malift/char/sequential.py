@@ -19,19 +19,24 @@ CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 2.5074)
 # A constraint is the least offset at which every output that switches crosses 50 % of
 # its swing no later than PUSH_OUT past its delay with the other edge far away, stays
 # past 50 % to the end of the run and ends within END_SHARE of its rail. An output that
-# must stand keeps within STAND_SHARE of its rail.
+# must stand keeps within STAND_SHARE of its rail. The level at the check time is
+# interpolated, since the time points of a run straddle it.
 PUSH_OUT = 0.10
 STAND_SHARE = 0.10
 END_SHARE = 0.10
 
-# the search: a fixed count of runs per point, from the neighbouring point's answer,
-# widening its step until both a pass and a fail are seen, then halving; with 6
-# runs the cold corner's removal point (2, 2) ended 48.3 ps wide, past its 42.95 ps
-SEARCH_STEPS = 7
-FIRST_STEPS = 10
+# the search: from a seed that the neighbouring points' answers give, widening its
+# step until both a pass and a fail are seen, then halving, until the last pass and
+# fail lie within RESOLUTION_SHARE of the answer or RESOLUTION_S, whichever is more;
+# a point that needs more than MAX_STEPS runs fails
+MAX_STEPS = 24
+RESOLUTION_SHARE = 0.05
+RESOLUTION_S = 2e-12
 FIRST_SEED_S = {"constraint": 0.0, "pulse": 0.2e-9}
 FIRST_WIDTH_S = 50e-12
 WIDTH_S = 5e-12
+# a point that its neighbours predict first steps WIDTH_S plus this share of its seed
+PREDICTED_SHARE = 0.05
 WIDTH_PER_SLEW = {"constraint": 0.2, "pulse": 0.8}
 # a pulse width grows with the slew, while its answers at the first two slews can
 # be equal (the slave's write sets both): each slew's search starts this share of
@@ -62,9 +67,6 @@ HOLD_S = 1e-3
 MEAN_S = 0.2e-3
 LEAKAGE_STEP_S = 10e-6
 
-# a search's last pass and fail may lie at most this share of signoff's shortfall apart
-RESOLUTION_SHARE = 0.5
-
 # every run goes on this far past its last measured time: ngspice 45 at times
 # aborts a repeated tran at its very stop time ("timestep too small"), which
 # leaves the measured part whole
@@ -84,6 +86,11 @@ PRINTED = 1e-5
 def run_out(stop):
     """The deck line that announces a run's stop time, which lies RUN_OUT_S past its last measured time."""
     return [f'echo "runout {stop}"']
+
+
+# ngspice exits with 1 when a deck's last tran aborted, in its run-out too; an
+# operating point after the last run leaves the exit status to the other errors
+CLOSING = ["op", ".endc", ".end", ""]
 
 
 def check_output(output, where):
@@ -343,11 +350,17 @@ def pwl_text(points):
     return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
 
 
-def lead_in(flop, target, gap_s):
+def lead_in(flop, target, gap_s, clocked=False):
     """(start levels, events, end) that bring the flop from a clear at power-up to target.
 
-    target gives clock, data, clear and state. Events are (pin, 50 % time, level) at
-    the quickest index slew, gap_s apart, and end is gap_s after the last.
+    target gives clock, data, clear and state. The clear is released to the
+    target's level, and a stored 1 is written by a clock pulse. With clocked, as
+    for a constraint search, the clear is released and a rising clock stores the
+    state, a 0 as well, since a write can leave the cell's inner nodes otherwise
+    than a clear does, and a flop in use holds what a clock edge wrote; the clock
+    falls where the target has it low, and the clear then takes its level. The
+    clock, data and scan pins then take theirs. Events are (pin, 50 % time, level)
+    at the quickest index slew, gap_s apart, and end is gap_s after the last.
     """
     if target["state"] and not target["clear"]:
         raise CharError(f"{flop.cell.name}: a cleared flop cannot hold a 1")
@@ -361,10 +374,16 @@ def lead_in(flop, target, gap_s):
             levels[pin] = level
             at += gap_s
 
-    move(flop.clear, target["clear"])
-    if target["state"]:
+    if clocked:
+        move(flop.clear, 1)
         move(flop.clock, 1)
-        move(flop.clock, 0)
+        move(flop.clock, target["clock"])
+        move(flop.clear, target["clear"])
+    else:
+        move(flop.clear, target["clear"])
+        if target["state"]:
+            move(flop.clock, 1)
+            move(flop.clock, 0)
     move(flop.clock, target["clock"])
     move(flop.data, target["data"])
     if flop.scan:
@@ -430,7 +449,7 @@ def probe_deck(flop, corner, netlist, ports, waveform):
                     f'echo "probe {pin} {name} {load_name} = $&t_{name}_{pin.lower()}"',
                 ]
         control.append("destroy all")
-    control += [".endc", ".end", ""]
+    control += CLOSING
     return "\n".join(lines + control)
 
 
@@ -482,7 +501,7 @@ def state_deck(flop, corner, netlist, ports, waveform, states, gap_s):
         for name in [f"v_{pin.lower()}" for pin in sorted(cell.outputs)] + [name for name, _ in currents(cell)]:
             control.append(f'echo "state {k} {name} = $&{name}"')
         control.append("destroy all")
-    control += [".endc", ".end", ""]
+    control += CLOSING
     return "\n".join(lines + control)
 
 
@@ -588,7 +607,7 @@ def event_deck(flop, corner, netlist, ports, waveform, target, pin, level, outpu
         for name in decks.figures(cell, sides):
             control.append(f'echo "point {i} {j} {name} = $&{name}"')
         control.append("destroy all")
-    control += [".endc", ".end", ""]
+    control += CLOSING
     return "\n".join(lines + control), begins
 
 
@@ -668,7 +687,7 @@ def passive_deck(flop, corner, netlist, ports, waveform, gap_s, target, pin, lev
         for name in passive_figures_names(cell, sides):
             control.append(f'echo "point {i} 1 {name} = $&{name}"')
         control.append("destroy all")
-    control += [".endc", ".end", ""]
+    control += CLOSING
     return "\n".join(lines + control), begin
 
 
@@ -773,10 +792,10 @@ CAPTURE_FILE = "state.raw"
 SEARCH_BEGIN_S = LEAD_S
 
 
-def capture_deck(flop, corner, netlist, ports, waveform, gap_s, target):
+def capture_deck(flop, corner, netlist, ports, waveform, gap_s, target, clocked=False):
     """(deck, stop): the lead-in to target, which writes every node voltage at its stop to CAPTURE_FILE."""
     cell = flop.cell
-    start, events, begin = lead_in(flop, target, gap_s)
+    start, events, begin = lead_in(flop, target, gap_s, clocked)
     stop = on_step(begin)
     title = f"{cell.name} lead-in to {logic.when(levels_of(flop, target))} at {corner.name}, for its node voltages"
     lines = circuit(flop, corner, netlist, ports, title, sources(flop, corner, waveform, start, events),
@@ -874,17 +893,37 @@ def frame(search, waveform, begin, gap_s, i, j):
                  length_s(waveform, moving_slew) - pre_moving, gap_s, search.sign)
 
 
-def steps_of(i, j):
-    return FIRST_STEPS if (i, j) == (1, 1) else SEARCH_STEPS
+def predicted(i, j):
+    """Whether point (i, j) has the three answers that predict it: left, above and above left."""
+    return i >= 2 and j >= 2
 
 
 def seed_of(search, i, j, answers):
-    """The first offset tried at point (i, j): the neighbour's answer, or FIRST_SEED_S at the first point."""
+    """The first offset tried at point (i, j).
+
+    The first point starts at FIRST_SEED_S. A point with answers to its left, above
+    and above left starts where they predict, the left answer plus the change from
+    above left to above; another point starts at its neighbour's answer (the first
+    column's at the answer above, the first row's at the answer to the left).
+    """
     if (i, j) == (1, 1):
         return FIRST_SEED_S[search.family]
     if search.family == "pulse":
         return answers[(i - 1, 1)] + pulse_shift(search, i)
+    if predicted(i, j):
+        return answers[(i, j - 1)] + answers[(i - 1, j)] - answers[(i - 1, j - 1)]
     return answers[(i - 1, 1)] if j == 1 else answers[(i, j - 1)]
+
+
+def seed_expression(search, i, j):
+    """seed_of as an ngspice expression of the deck's ans_I_J vectors."""
+    if (i, j) == (1, 1):
+        return f"{FIRST_SEED_S[search.family]:.12g}"
+    if search.family == "pulse":
+        return f"ans_{i - 1}_1 + {pulse_shift(search, i):.12g}"
+    if predicted(i, j):
+        return f"ans_{i}_{j - 1} + ans_{i - 1}_{j} - ans_{i - 1}_{j - 1}"
+    return f"ans_{i - 1}_1" if j == 1 else f"ans_{i}_{j - 1}"
 
 
 def pulse_shift(search, i):
@@ -894,15 +933,18 @@ def pulse_shift(search, i):
 def width_of(search, i, j):
     """The first step from the seed: (answers whose difference it scales, factor), or a time where none is known.
 
-    It is GROWTH times the change between the last two answers along the same axis,
-    scaled by the ratio of the slew steps, plus WIDTH_S; the second point of an axis
-    takes the row above's change, and the first ones WIDTH_PER_SLEW of the slew step.
+    A predicted point steps WIDTH_S plus PREDICTED_SHARE of its seed (width_value).
+    Along the first row or column it is GROWTH times the change between the last two
+    answers, scaled by the ratio of the slew steps, plus WIDTH_S; the second point
+    takes WIDTH_PER_SLEW of the slew step.
     """
     slews = search.slews
     if (i, j) == (1, 1):
         return None, FIRST_WIDTH_S
     if search.family == "pulse":
         return None, WIDTH_S + PULSE_STEP_PER_SLEW * (slews[i - 1] - slews[i - 2]) * 1e-9
+    if predicted(i, j):
+        return None, WIDTH_S
     if j == 1:
         if i >= 3:
             ratio = (slews[i - 1] - slews[i - 2]) / (slews[i - 2] - slews[i - 3])
@@ -911,28 +953,45 @@ def width_of(search, i, j):
     if j >= 3:
         ratio = (slews[j - 1] - slews[j - 2]) / (slews[j - 2] - slews[j - 3])
         return ((i, j - 1), (i, j - 2), GROWTH * ratio), WIDTH_S
-    if i >= 2:
-        return ((i - 1, 2), (i - 1, 1), GROWTH), WIDTH_S
     return None, WIDTH_S + WIDTH_PER_SLEW[search.family] * (slews[j - 1] - slews[j - 2]) * 1e-9
 
 
 def width_value(search, i, j, answers):
     scaled, floor = width_of(search, i, j)
+    if search.family != "pulse" and predicted(i, j):
+        return floor + PREDICTED_SHARE * abs(seed_of(search, i, j, answers))
     if scaled is None:
         return floor
     first, second, factor = scaled
     return factor * abs(answers[first] - answers[second]) + floor
 
 
+def width_expression(search, i, j):
+    """width_value as an ngspice expression of the deck's ans_I_J vectors."""
+    scaled, floor = width_of(search, i, j)
+    if search.family != "pulse" and predicted(i, j):
+        return f"{floor:.12g} + {PREDICTED_SHARE:g} * abs({seed_expression(search, i, j)})"
+    if scaled is None:
+        return f"{floor:.12g}"
+    (a, b), (c, d), factor = scaled
+    return f"{factor:.12g} * abs(ans_{a}_{b} - ans_{c}_{d}) + {floor:.12g}"
+
+
+def tolerance(answer):
+    """How far apart a search's last pass and fail may lie: RESOLUTION_SHARE of the answer, or RESOLUTION_S."""
+    return max(RESOLUTION_SHARE * abs(answer), RESOLUTION_S)
+
+
 def search_deck(flop, corner, netlist, ports, waveform, gap_s, search, state):
-    """Every point of a table, each from its neighbour's answer in a fixed count of runs.
+    """Every point of a table, each from the seed that its neighbours' answers give.
 
     Point (i, j) has the constrained pin's slew i and the related pin's slew j; a
     pulse width table has one column. Every run starts from state, the node
     voltages after the lead-in to the search's state before its edges (read_capture).
     Each point runs once with the moving edge far away, for the outputs' delays,
-    and then its fixed count of search runs. It prints a reference line per output,
-    a trial line per run and an answer line per point.
+    and then searches until its last pass and fail lie within tolerance(answer),
+    in at most MAX_STEPS runs. It prints a reference line per output, a trial line
+    per run and an answer line per point.
     """
     cell = flop.cell
     target = search.before
@@ -952,7 +1011,7 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search, state):
 
     # state of the search, in the constant plot so that destroy all keeps it
     control = [".control"]
-    names = ["x", "width", "lo", "hi", "haslo", "hashi", "ok", "k", "at", "ca", "tstop", "tlast", "trun"]
+    names = ["x", "width", "lo", "hi", "haslo", "hashi", "ok", "k", "at", "ca", "tstop", "tlast", "trun", "tol"]
     names += [f"{prefix}_{pin.lower()}" for pin in outputs for prefix in ("dref", "tcheck")]
     names += [f"ans_{i}_{j}" for i in range(1, rows + 1) for j in range(1, columns + 1)]
     control += [f"let {name} = 0" for name in names]
@@ -1015,21 +1074,9 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search, state):
             control.append(f'echo "reference {i} {j} {pin} $&dref_{pin.lower()} $&vpre_{pin.lower()}"')
         control.append("destroy all")
 
-        # the search from the neighbour's answer
-        if (i, j) == (1, 1):
-            seed = f"{FIRST_SEED_S[search.family]:.12g}"
-        else:
-            seed = f"ans_{i - 1}_1" if j == 1 else f"ans_{i}_{j - 1}"
-            if search.family == "pulse":
-                seed = f"ans_{i - 1}_1 + {pulse_shift(search, i):.12g}"
-        scaled, floor = width_of(search, i, j)
-        if scaled is None:
-            width = f"{floor:.12g}"
-        else:
-            (a, b), (c, d) = scaled[0], scaled[1]
-            width = f"{scaled[2]:.12g} * abs(ans_{a}_{b} - ans_{c}_{d}) + {floor:.12g}"
-        control += [f"let x = {seed}", f"let width = {width}", "let haslo = 0", "let hashi = 0",
-                    "let k = 0", "let hi = 0", "let lo = 0", f"repeat {steps_of(i, j)}",
+        # the search from the seed that the neighbours' answers give
+        control += [f"let x = {seed_expression(search, i, j)}", f"let width = {width_expression(search, i, j)}",
+                    "let haslo = 0", "let hashi = 0", "let k = 0", "let hi = 0", "let lo = 0", f"repeat {MAX_STEPS}",
                     f"  if x gt {here.most:.12g}", f"    let x = {here.most:.12g}", "  end",
                     f"  if x lt {here.least:.12g}", f"    let x = {here.least:.12g}", "  end"]
         control += ["  " + line for line in place("x")]
@@ -1044,13 +1091,12 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search, state):
             control.append(f"  meas tran end_{name} find v({pin}) at=$&tlast")
             if before[pin] != after[pin]:
                 worst = "min" if after[pin] else "max"
-                control.append(f"  meas tran ext_{name} {worst} v({pin}) from=$&tcheck_{name} to=$&tstop")
-                if after[pin]:
-                    tests += [f"(ext_{name} gt {decks.DELAY_SHARE * swing_out:g})",
-                              f"(end_{name} gt {(1 - END_SHARE) * swing_out:g})"]
-                else:
-                    tests += [f"(ext_{name} lt {decks.DELAY_SHARE * swing_out:g})",
-                              f"(end_{name} lt {END_SHARE * swing_out:g})"]
+                control += [f"  meas tran check_{name} find v({pin}) at=$&tcheck_{name}",
+                            f"  meas tran ext_{name} {worst} v({pin}) from=$&tcheck_{name} to=$&tstop"]
+                sense, half = ("gt", (1 - END_SHARE)) if after[pin] else ("lt", END_SHARE)
+                tests += [f"(check_{name} {sense} {decks.DELAY_SHARE * swing_out:g})",
+                          f"(ext_{name} {sense} {decks.DELAY_SHARE * swing_out:g})",
+                          f"(end_{name} {sense} {half * swing_out:g})"]
             else:
                 worst = "max" if not after[pin] else "min"
                 control.append(f"  meas tran ext_{name} {worst} v({pin}) from={begin:.9g} to=$&tstop")
@@ -1064,35 +1110,30 @@ def search_deck(flop, corner, netlist, ports, waveform, gap_s, search, state):
             f'  echo "trial {i} {j} $&k $&x $&ok"',
             "  if ok", "    let hi = x", "    let hashi = 1",
             "  else", "    let lo = x", "    let haslo = 1", "  end",
-            "  if haslo * hashi", "    let x = (lo + hi) / 2",
+            "  destroy all",
+            "  if haslo * hashi",
+            f"    let tol = {RESOLUTION_SHARE:g} * abs(hi)",
+            f"    if tol lt {RESOLUTION_S:g}", f"      let tol = {RESOLUTION_S:g}", "    end",
+            "    if hi - lo le tol", "      break", "    end",
+            "    let x = (lo + hi) / 2",
             "  else", "    if hashi", "      let x = hi - width", "    else", "      let x = lo + width", "    end",
             "    let width = width * 2", "  end",
-            "  destroy all", "end",
+            "end",
             f"let ans_{i}_{j} = hi",
             f'echo "answer {i} {j} $&hi $&lo $&haslo $&hashi"',
         ]
-    control += [".endc", ".end", ""]
+    control += CLOSING
     return "\n".join(lines + control), frames
 
 
-def resolution(search, i, j, answer, delays, waveform=None):
-    """How far apart the last pass and fail may lie: half of the least shortfall at which signoff's
-    arcs check expects the cell disturbed (30 % of the answer, 10 % of a delay, 5 % of the edge's
-    length, 2 ps); with no waveform, a straight ramp, which is shorter, stands for the edge."""
-    moving = search.slews[i - 1]
-    fixed = moving if search.family == "pulse" else search.slews[j - 1]
-    slowest = max(moving, fixed)
-    ramp = slowest * 1e-9 / (decks.SLEW_HIGH - decks.SLEW_LOW) if waveform is None else length_s(waveform, slowest)
-    return RESOLUTION_SHARE * max(0.3 * abs(answer), 0.1 * max(delays, default=0.0), 0.05 * ramp, 2e-12)
-
-
-def read_search(text, flop, corner, search, frames, where, waveform=None):
+def read_search(text, flop, corner, search, frames, where):
     """{(i, j): least passing offset in s} of a search deck's output, with every check of its runs.
 
-    Each point must have run its fixed count of trials, the first at its seed and
-    the second one width from it, each within its frame, and have seen both a pass
-    and a fail; its answer is the least offset that passed, and no offset above a
-    fail may have passed.
+    Each point's runs must be counted from 1 to at most MAX_STEPS, the first at its
+    seed and the second one width from it, each within its frame, and have seen
+    both a pass and a fail; its answer is the least offset that passed, and no
+    offset above a fail may have passed. The search must have ended at the first
+    run after which its last pass and fail lay within tolerance(answer).
     """
     cell = flop.cell
     references, trials, answers = {}, {}, {}
@@ -1141,15 +1182,17 @@ def read_search(text, flop, corner, search, frames, where, waveform=None):
                 raise CharError(f"{here}: {pin}'s delay with the moving edge far away is {delay:.4g} s, "
                                 f"outside 0 to {span.gap + span.post_fixed:.4g} s")
         runs = trials.get((i, j), [])
-        steps = steps_of(i, j)
-        if [k for k, _, _ in runs] != list(range(1, steps + 1)):
-            raise CharError(f"{here}: {len(runs)} runs of the search, not {steps}")
+        if [k for k, _, _ in runs] != list(range(1, len(runs) + 1)) or not 2 <= len(runs) <= MAX_STEPS:
+            raise CharError(f"{here}: runs numbered {[k for k, _, _ in runs]}, not 1 to at most {MAX_STEPS}")
         if any(ok not in (0.0, 1.0) for _, _, ok in runs):
             raise CharError(f"{here}: a run's verdict is not 0 or 1")
 
         # seed and first step
         seed = min(max(seed_of(search, i, j, found), span.least), span.most)
-        if abs(runs[0][1] - seed) > PRINTED * max(abs(seed), 1e-12):
+        # a predicted seed sums three answers read back to six digits
+        terms = [found[key] for key in ((i, j - 1), (i - 1, j), (i - 1, j - 1))
+                 if search.family != "pulse" and predicted(i, j)]
+        if abs(runs[0][1] - seed) > PRINTED * max(abs(seed) + 2 * sum(abs(term) for term in terms), 1e-12):
             raise CharError(f"{here}: the search began at {runs[0][1]:.6g} s, not at its seed {seed:.6g} s")
         width = width_value(search, i, j, found)
         second = min(max(runs[0][1] + (-width if runs[0][2] else width), span.least), span.most)
@@ -1163,19 +1206,32 @@ def read_search(text, flop, corner, search, frames, where, waveform=None):
         passed = [x for _, x, ok in runs if ok]
         failed = [x for _, x, ok in runs if not ok]
         if not passed or not failed:
-            raise CharError(f"{here}: the search saw no {'pass' if not passed else 'fail'} in {steps} runs from "
-                            f"{seed:.4g} s; the answer lies outside what they reached")
+            raise CharError(f"{here}: the search saw no {'pass' if not passed else 'fail'} in {len(runs)} runs "
+                            f"from {seed:.4g} s; the answer lies outside what they reached")
         hi, lo, haslo, hashi = answers[(i, j)]
         if (haslo, hashi) != (1.0, 1.0) or abs(hi - min(passed)) > PRINTED * max(abs(hi), 1e-12):
             raise CharError(f"{here}: the answer {hi:.6g} s is not the least offset that passed")
         if max(failed) >= min(passed):
             raise CharError(f"{here}: the cell failed at {max(failed):.4g} s and passed at {min(passed):.4g} s, "
                             "so a pass and a fail are out of order")
-        bracket = min(passed) - max(failed)
-        allowed = resolution(search, i, j, min(passed), [delay for delay, _ in reference.values()], waveform)
-        if bracket > allowed:
-            raise CharError(f"{here}: the last pass and fail lie {bracket * 1e12:.4g} ps apart, more than the "
-                            f"{allowed * 1e12:.4g} ps that the answer may be off")
+
+        # the search ends at the first run after which its last pass and fail lie within the tolerance
+        for count in range(1, len(runs) + 1):
+            upto = runs[:count]
+            good = [x for _, x, ok in upto if ok]
+            bad = [x for _, x, ok in upto if not ok]
+            if not good or not bad:
+                continue
+            bracket, allowed = min(good) - max(bad), tolerance(min(good))
+            # six printed digits of each offset
+            slack = PRINTED * (abs(min(good)) + abs(max(bad))) + 1e-18
+            if count < len(runs) and bracket <= allowed - slack:
+                raise CharError(f"{here}: the search went on after run {count}, whose last pass and fail lay "
+                                f"{bracket * 1e12:.4g} ps apart, within the {allowed * 1e12:.4g} ps tolerance")
+            if count == len(runs) and bracket > allowed + slack:
+                raise CharError(f"{here}: the search ended after {count} runs with its last pass and fail "
+                                f"{bracket * 1e12:.4g} ps apart, more than the {allowed * 1e12:.4g} ps tolerance"
+                                + (f" (at most {MAX_STEPS} runs)" if count == MAX_STEPS else ""))
         found[(i, j)] = min(passed)
     return found
 
@@ -1228,9 +1284,9 @@ def characterise(cell, corner, netlist, ports, folder, waveform, jobs=None, prog
     workers = max(1, min(jobs or cores, cores, len(jobs_list)))
     progress(f"{where}: {len(jobs_list)} decks on {workers} workers")
 
-    def captured(target, run, here):
+    def captured(target, run, here, clocked=False):
         """The node voltages after the lead-in to target, from one run in the folder run."""
-        deck, stop_at = capture_deck(flop, corner, netlist, ports, waveform, gap_s, target)
+        deck, stop_at = capture_deck(flop, corner, netlist, ports, waveform, gap_s, target, clocked)
         output = measure.run_deck(deck, run, "capture.cir", f"{here}, lead-in")
         check_output(output, f"{here}, lead-in")
         return read_capture(run / CAPTURE_FILE, flop, corner, target, stop_at, f"{here}, lead-in")
@@ -1282,9 +1338,9 @@ def characterise(cell, corner, netlist, ports, folder, waveform, jobs=None, prog
             search = job[1]
             here = f"{where}, {search.kind} {search.pin} {search.edge}"
             deck, frames = search_deck(flop, corner, netlist, ports, waveform, gap_s, search,
-                                       captured(search.before, folder / search.name, here))
+                                       captured(search.before, folder / search.name, here, clocked=True))
             output = measure.run_deck(deck, folder / search.name, search.name + ".cir", here)
-            found = read_search(output.text, flop, corner, search, frames, here, waveform)
+            found = read_search(output.text, flop, corner, search, frames, here)
             check_output(output, here)
             result = found
         progress(f"{here}: done in {time.monotonic() - begun:.1f} s")

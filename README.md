@@ -50,6 +50,10 @@ sequencing report of ma_lsdvf4_1. It exits with an error today, because the
 cell has no defined state with VDD at 0 V, and `signoff/pending` lists this.
 `make kitstress` runs the kit's `sg13g2_dfrbp_1` through the stress bench's
 transient, for comparison with the thin-oxide stress rows.
+`.venv/bin/python benches/flop_crosscheck.py --corner typ_1p20V_3p30V_25C --jobs 6`
+simulates every constraint and pulse width point of ma_dfrls_1's Liberty a
+second way, after a clock edge stored the state, and prints each against the
+committed table. The unit tests run one of its points.
 
 `make test` is the test command of CI (`.ci/run`).
 

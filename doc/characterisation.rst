@@ -593,6 +593,46 @@ arcs check passed every delay, slew, constraint, pulse width, capacitance,
 energy and leakage item of the cell at tt and ss. An earlier run with the
 leakage held 20 ns had failed four leakage states.
 
+Constraint cross-check
+~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/flop_crosscheck.py`` simulates the constraint and pulse width tables
+of ma_dfrls_1 a second way and compares them with a Liberty file. Each of its
+runs is one transient from the operating point with RESET_B low. RESET_B is
+released, CLK rises with D at the stored value and falls 6 ns later (it stays
+high where the table needs CLK high), and D and RESET_B take their levels. The
+earlier edge of the point starts 10 ns after the last of these, because Q's
+delay after a RESET_B pulse at the slow corner grew by 93 ps from 1 ns to 10 ns
+after the clock's fall and by 0.04 ps more up to 40 ns. Q is judged by the
+definition above, from its waveform with the 50 % crossings interpolated,
+against its delay with the moving edge 6 ns before the clock (setup), 8 ns
+before it (recovery and the low clock pulse) or absent. A bisection from a fail
+and a pass at the ends of the offset's range ends within 1 ps. A point agrees
+when the Liberty's figure lies within 5 % or 2 ps of the figure found. The
+bench shares only the configured edge, the corners and the Liberty reader with
+the characteriser. You run it as follows::
+
+   .venv/bin/python benches/flop_crosscheck.py --corner typ_1p20V_3p30V_25C \
+       --corner slow_1p08V_3p00V_125C --corner cold_1p08V_3p60V_m40C --jobs 6
+
+The unit tests run one of its points on every ``make test``, the setup of
+rising D at typ with both slews at 0.0186 ns, against the committed table
+(``tests/test_flop_crosscheck.py``).
+
+A run of all 189 points on the extracted cell, on 24 December 2026 from 03:53
+UTC, agreed with the committed Liberty files at every point. The Liberty lay
+below the figure found at 16 points, by at most 0.9 ps. The point nearest its
+bound was the high CLK pulse at the cold corner and the fastest slew (4.184 ns
+in the Liberty, 4.003 ns found, 91 % of the 5 % bound). The same figures, set
+against the Liberty files of commit 15e16dd with the bench's own comparison,
+agreed at 156 of the 189 points. Those files came from searches of a fixed
+count of runs that judged the output only at the time points after its check
+time, and from a stored 0 reached by the clear alone. 31 of the 33 misses lay
+above the figure found, by up to 104 ps (the setup of falling D at the cold
+corner and the slowest D edge), and two lay below it at typ with both slews at
+0.0186 ns, the setup of rising D (0.0523 against 0.0563 ns) and the recovery
+(-6.4 against -3.0 ps).
+
 Kit comparison
 ~~~~~~~~~~~~~~
 

@@ -108,7 +108,9 @@ architecture (sections "Serious" and "Minor").
        garbled waveforms, which fail. On the first layout of ma_lsdvf4_1 it
        found both oxides over their rows (Device stress, section
        "Results"), and the cell was revised. On the revised cell all four
-       rows pass at every corner (104.3 % and 100.7 % at worst). The fault
+       rows pass at every corner (104.3 % and 100.7 % at worst) with the
+       bench's 20 ps largest step, and the thin-oxide row fails at the slow
+       and cold corners with a finer step. The fault
        ``cascode_gate_to_vddh`` failed the thin-oxide row on the first layout
        (221 % at typ). On the revised cell it breaks the logic, so the bench
        stops before it prints a figure. That fault is a listed miss in
@@ -342,7 +344,9 @@ final design, with the follower MNQ, through in the same way.
        before the change.
      - minor, open
      - Kept. With the kit's slew definition the stress bench finds 104.3 %
-       at worst on the extracted layout, 0.7 % inside the row. The second
+       at worst on the extracted layout with its 20 ps largest step, which
+       under-reads the overshoot of the 18.6 ps edge, and with a finer step
+       the row fails at the slow and cold corners. The second
        reviewer found 108.2 % on the schematic with an 18.6 ps ramp from 0
        to 100 % and no wiring capacitance on ``an`` (108.1 % before the
        change), so the margin depends on the input edge and the parasitics.

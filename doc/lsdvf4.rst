@@ -391,10 +391,11 @@ the chosen one was then drawn. A design review of the change worked cases
 through it (Design review, section "Review of the revision").
 
 On the revised layout the stress rows pass at every corner (worst 104.3 % of
-VDD and 100.7 % of VDDH), the margins bench counts no failure, and the
-contention rows pass (see Device stress, Margins bench and Contention bench).
-The revision costs two thin devices in the 1.2 V section and leaves the cell
-25 sites wide.
+VDD and 100.7 % of VDDH) with the bench's 20 ps largest step, and the
+thin-oxide row fails at the slow and cold corners with a finer step. The
+margins bench counts no failure, and the contention rows pass (see Device
+stress, Margins bench and Contention bench). The revision costs two thin
+devices in the 1.2 V section and leaves the cell 25 sites wide.
 
 The sizing script on the revised CDL, run as
 ``.venv/bin/python benches/lsdvf4_sizing.py --mismatch`` (44 s on 8 cores),

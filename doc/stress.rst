@@ -166,11 +166,12 @@ figure                   typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C cold_1p08V_3p
 ``hv_max_v``             3.6178              3.6177                3.6244                3.78
 ======================== =================== ===================== ===================== =======
 
-Every row passes at every corner. The thin-oxide worst case is the input
-inverter's output ``an``, which overshoots VDD by 3.4 to 4.3 % when A rises in
-18.6 ps, through the inverter's own gate-drain capacitance. It is seen between
-the source and bulk of M1 (extracted as X0) and is the margin that is left to
-the row (0.7 % at the cold corner). The thick-oxide worst case is ``xi``
+These figures were taken with a largest step of 20 ps, which under-reads the
+overshoot of the 18.6 ps edge. With a finer step the thin-oxide row fails at
+the slow and cold corners. The thin-oxide worst case is the input inverter's
+output ``an``, which overshoots VDD by 3.4 to 4.3 % when A rises in 18.6 ps,
+through the inverter's own gate-drain capacitance. It is seen between the
+source and bulk of M1 (extracted as X0). The thick-oxide worst case is ``xi``
 overshooting VDDH by 0.5 to 0.7 % when A falls, seen between the terminal of
 M2C (extracted as X5) on ``xi`` and its bulk.
 

@@ -37,7 +37,8 @@ STEP = "tran 5p {stop} 0 5p"
 # the reference: the moving edge this far before the fixed edge (setup, recovery,
 # a low clock pulse), or no moving edge at all (hold, removal, a high pulse)
 REFERENCE_S = {"setup": 6e-9, "recovery": 8e-9, "clock_low": 8e-9}
-# the range of the search, below the reference's offset
+# the bottom of a search's range, a constraint's lower by the sum of its slews; the
+# top is the reference's offset, MOST_PULSE_S for a high pulse, or the bottom's mirror
 LEAST_S = {"constraint": -1.0e-9, "pulse": 1e-12}
 LEAST_PER_SLEW = 1.0
 MOST_PULSE_S = 12e-9
@@ -400,7 +401,10 @@ def slews_of(kind, i, j):
 
 def point(kind, corner_name, i, j, lib=None, netlist=NETLIST, folder=None, config=CONFIG):
     """(needed, Liberty, agrees, runs) of one point."""
-    corner = corners.read(config, ROOT)[corner_name]
+    found = corners.read(config, ROOT)
+    if corner_name not in found:
+        raise CheckError(f"{config}: no corner {corner_name}")
+    corner = found[corner_name]
     waveform = corners.waveform(config, ROOT)
     lib = lib or ROOT / "cells" / CELL / f"{CELL}__{corner_name}.lib"
     folder = Path(folder or RUN / corner_name / f"{kind.name}_{i}_{j}")

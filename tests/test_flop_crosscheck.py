@@ -203,6 +203,11 @@ def test_a_missing_or_garbled_liberty_fails(tmp_path, change, pattern):
         check.table_value(path, check.BY_NAME["setup_rise"], 1, 1)
 
 
+def test_an_unknown_corner_fails():
+    with pytest.raises(check.CheckError, match="no corner nokit_corner"):
+        check.point(check.BY_NAME["setup_rise"], "nokit_corner", 1, 1)
+
+
 def test_a_netlist_without_the_cell_fails(tmp_path):
     path = tmp_path / "other.spice"
     path.write_text(".subckt other A Y VDD VSS\n.ends\n")

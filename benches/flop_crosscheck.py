@@ -127,7 +127,7 @@ def points(start, events, swing, waveform):
     return found
 
 
-def text(pwl):
+def pwl_line(pwl):
     return " ".join(f"{t:.12g} {v:.9g}" for t, v in pwl)
 
 
@@ -227,8 +227,8 @@ def deck(kind, corner, waveform, slews, x, netlist, ports, name):
     ]
     for pin in ("CLK", "D", "RESET_B"):
         fixed, moving = found[pin]
-        lines.append(f"vf_{pin.lower()} {pin} m_{pin.lower()} pwl({text(fixed)})")
-        lines.append(f"vm_{pin.lower()} m_{pin.lower()} 0 pwl({text(moving)})")
+        lines.append(f"vf_{pin.lower()} {pin} m_{pin.lower()} pwl({pwl_line(fixed)})")
+        lines.append(f"vm_{pin.lower()} m_{pin.lower()} 0 pwl({pwl_line(moving)})")
     lines += [f"cq Q 0 {LOAD_PF:g}p", f"xdut {' '.join(ports)} {CELL}", ".control",
               STEP.format(stop=f"{stop:.12g}"), "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt v(q)", ".endc", ".end", ""]
@@ -238,10 +238,10 @@ def deck(kind, corner, waveform, slews, x, netlist, ports, name):
 def ports_of(netlist):
     """The ports of the cell's subcircuit in the netlist, in order."""
     try:
-        text_ = Path(netlist).read_text()
+        netlist_text = Path(netlist).read_text()
     except OSError as error:
         raise CheckError(f"{netlist}: cannot read: {error.strerror or error}") from None
-    for raw in text_.splitlines():
+    for raw in netlist_text.splitlines():
         words = raw.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == CELL:
             return words[2:]
@@ -291,10 +291,10 @@ def judge(times, volts, swing, before, after, fixed_at, reference_delay, where):
 
 def run(kind, corner, waveform, slews, x, netlist, ports, folder, reference_delay, count):
     folder, name = Path(folder), f"run{count:03d}"
-    text_, line = deck(kind, corner, waveform, slews, x, netlist, ports, name)
+    deck_text, line = deck(kind, corner, waveform, slews, x, netlist, ports, name)
     where = f"{CELL} {kind.name} at {corner.name}, slews {slews}, " + ("reference" if x is None else f"x {x:.6g} s")
     try:
-        output = spice.execute(text_, folder, name + ".cir")
+        output = spice.execute(deck_text, folder, name + ".cir")
         output.check()
         times, volts = spice.read_wrdata(folder / f"{name}.txt", "time", ["v(q)"])
     except spice.SpiceError as error:

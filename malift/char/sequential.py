@@ -894,7 +894,10 @@ def frame(search, waveform, begin, gap_s, i, j):
 
 
 def predicted(i, j):
-    """Whether point (i, j) has the three answers that predict it: left, above and above left."""
+    """Whether point (i, j) has the three answers that predict it: left, above and above left.
+
+    A pulse width table has one column, so none of its points is predicted.
+    """
     return i >= 2 and j >= 2
 
 
@@ -958,7 +961,7 @@ def width_of(search, i, j):
 
 def width_value(search, i, j, answers):
     scaled, floor = width_of(search, i, j)
-    if search.family != "pulse" and predicted(i, j):
+    if predicted(i, j):
         return floor + PREDICTED_SHARE * abs(seed_of(search, i, j, answers))
     if scaled is None:
         return floor
@@ -969,7 +972,7 @@ def width_value(search, i, j, answers):
 def width_expression(search, i, j):
     """width_value as an ngspice expression of the deck's ans_I_J vectors."""
     scaled, floor = width_of(search, i, j)
-    if search.family != "pulse" and predicted(i, j):
+    if predicted(i, j):
         return f"{floor:.12g} + {PREDICTED_SHARE:g} * abs({seed_expression(search, i, j)})"
     if scaled is None:
         return f"{floor:.12g}"
@@ -1190,8 +1193,7 @@ def read_search(text, flop, corner, search, frames, where):
         # seed and first step
         seed = min(max(seed_of(search, i, j, found), span.least), span.most)
         # a predicted seed sums three answers read back to six digits
-        terms = [found[key] for key in ((i, j - 1), (i - 1, j), (i - 1, j - 1))
-                 if search.family != "pulse" and predicted(i, j)]
+        terms = [found[key] for key in ((i, j - 1), (i - 1, j), (i - 1, j - 1)) if predicted(i, j)]
         if abs(runs[0][1] - seed) > PRINTED * max(abs(seed) + 2 * sum(abs(term) for term in terms), 1e-12):
             raise CharError(f"{here}: the search began at {runs[0][1]:.6g} s, not at its seed {seed:.6g} s")
         width = width_value(search, i, j, found)
